@@ -1,0 +1,35 @@
+vierec cmrr: lfp range at 50 Hz, differential and common-mode drive through equal electrodes
+.include ../ip/lna.spice
+.include ../ip/pga.spice
+.include ../ip/vierec.spice
+.include datum.inc
+.option gmin=1e-15
+
+* supplies and range pin (lfp)
+vdd vdd vss {vdd}
+vlna vdd_lna vss {vdd}
+vrange range_drive vss 0
+rrange range_drive range 10k
+
+* electrodes
+vsp sp vss dc 0 ac 0.5
+vsn sn vss dc 0 ac 0.5 180
+rep sp inp 100k
+ren sn inn 100k
+
+xdut inp inn outp outn range vdd_lna vdd vss vierec
+cloadp outp vss 2p
+cloadn outn vss 2p
+
+.control
+ac lin 1 50 50
+let gdm = mag(v(outp) - v(outn))
+alter vsp acmag=1
+alter vsn acmag=1
+alter vsn acphase=0
+ac lin 1 50 50
+let gcm = mag(v(outp) - v(outn))
+let cmrr_50hz_db = 20*log10(ac1.gdm/gcm)
+print cmrr_50hz_db
+.endc
+.end

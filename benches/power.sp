@@ -1,0 +1,35 @@
+vierec power: supply current averaged over a settled transient with a 1 kHz tone
+.include ../ip/lna.spice
+.include ../ip/pga.spice
+.include ../ip/vierec.spice
+.include datum.inc
+.option gmin=1e-15 method=gear reltol=1e-4
+
+* supplies and range pin (ap)
+vdd vdd vss {vdd}
+vlna vdd_lna vss {vdd}
+vrange range_drive vss {vdd}
+rrange range_drive range 10k
+
+* electrodes
+vsp sp vss dc 0 sin(0 100u 1k)
+vsn sn vss dc 0 sin(0 -100u 1k)
+rep sp inp 100k
+ren sn inn 100k
+
+xdut inp inn outp outn range vdd_lna vdd vss vierec
+cloadp outp vss 2p
+cloadn outn vss 2p
+
+.control
+save v(vdd) v(vss) i(vdd) i(vlna)
+tran 2u 4m 0 10u
+meas tran i_vdd avg i(vdd) from=2m to=4m
+meas tran i_lna avg i(vlna) from=2m to=4m
+let supply_v = v(vdd) - v(vss)
+meas tran v_supply avg supply_v from=2m to=4m
+let p_uw = -1e6*v_supply*(i_vdd + i_lna)
+let i_lna_ua = -1e6*i_lna
+print p_uw i_lna_ua
+.endc
+.end

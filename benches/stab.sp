@@ -1,0 +1,156 @@
+vierec stab: loop gain of both stages, differential and common mode, by Tian double injection at od/out
+.include ../ip/lna.spice
+.include ../ip/pga.spice
+.include ../ip/vierec.spice
+.include datum.inc
+.option gmin=1e-15
+
+* supplies and range pin
+vdd vdd vss {vdd}
+vlna vdd_lna vss {vdd}
+vrange range_drive vss {range_ap*vdd}
+rrange range_drive range 10k
+
+* electrodes
+vsp sp vss 0
+vsn sn vss 0
+rep sp inp 100k
+ren sn inn 100k
+
+xdut inp inn lodp lodn loutp loutn podp podn outp outn range vdd_lna vdd vss vierec_open
+cloadp outp vss 2p
+cloadn outn vss 2p
+
+* probes: series source from od to out, current injected at out (the source's + node)
+vlp loutp lodp dc 0 ac 0
+vln loutn lodn dc 0 ac 0
+ilp vss loutp dc 0 ac 0
+iln vss loutn dc 0 ac 0
+vpp outp podp dc 0 ac 0
+vpn outn podn dc 0 ac 0
+ipp vss outp dc 0 ac 0
+ipn vss outn dc 0 ac 0
+
+.control
+* each loop is run twice, with a series voltage injected (v run) and with a shunt current
+* (i run), the pair driven in opposite phase (dm) or in phase (cm); with A the probe current
+* and D the out voltage, T = -1 / (1 - 1 / (2 (Av Di - Dv Ai) + Dv + Ai))
+op
+
+* lna dm
+alter vlp acmag=1
+alter vln acmag=1
+alter vln acphase=180
+ac dec 20 1 100meg
+let av = (i(vlp) - i(vln))/2
+let dv = (v(loutp) - v(loutn))/2
+set vplot = $curplot
+alter vlp acmag=0
+alter vln acmag=0
+alter vln acphase=0
+alter ilp acmag=1
+alter iln acmag=1
+alter iln acphase=180
+ac dec 20 1 100meg
+let ai = (i(vlp) - i(vln))/2
+let di = (v(loutp) - v(loutn))/2
+alter ilp acmag=0
+alter iln acmag=0
+alter iln acphase=0
+let av = {$vplot}.av
+let dv = {$vplot}.dv
+let loop_gain = -1/(1 - 1/(2*(av*di - dv*ai) + dv + ai))
+meas ac f_unity when vdb(loop_gain)=0 fall=last
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac phase_at_unity find phase_deg at=$&f_unity
+let pm_lna_dm_deg = 180 + phase_at_unity - 360*floor((phase_at_unity + 180)/360)
+print pm_lna_dm_deg
+
+* lna cm
+alter vlp acmag=1
+alter vln acmag=1
+alter vln acphase=0
+ac dec 20 1 100meg
+let av = (i(vlp) + i(vln))/2
+let dv = (v(loutp) + v(loutn))/2
+set vplot = $curplot
+alter vlp acmag=0
+alter vln acmag=0
+alter vln acphase=0
+alter ilp acmag=1
+alter iln acmag=1
+alter iln acphase=0
+ac dec 20 1 100meg
+let ai = (i(vlp) + i(vln))/2
+let di = (v(loutp) + v(loutn))/2
+alter ilp acmag=0
+alter iln acmag=0
+alter iln acphase=0
+let av = {$vplot}.av
+let dv = {$vplot}.dv
+let loop_gain = -1/(1 - 1/(2*(av*di - dv*ai) + dv + ai))
+meas ac f_unity when vdb(loop_gain)=0 fall=last
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac phase_at_unity find phase_deg at=$&f_unity
+let pm_lna_cm_deg = 180 + phase_at_unity - 360*floor((phase_at_unity + 180)/360)
+print pm_lna_cm_deg
+
+* pga dm
+alter vpp acmag=1
+alter vpn acmag=1
+alter vpn acphase=180
+ac dec 20 1 100meg
+let av = (i(vpp) - i(vpn))/2
+let dv = (v(outp) - v(outn))/2
+set vplot = $curplot
+alter vpp acmag=0
+alter vpn acmag=0
+alter vpn acphase=0
+alter ipp acmag=1
+alter ipn acmag=1
+alter ipn acphase=180
+ac dec 20 1 100meg
+let ai = (i(vpp) - i(vpn))/2
+let di = (v(outp) - v(outn))/2
+alter ipp acmag=0
+alter ipn acmag=0
+alter ipn acphase=0
+let av = {$vplot}.av
+let dv = {$vplot}.dv
+let loop_gain = -1/(1 - 1/(2*(av*di - dv*ai) + dv + ai))
+meas ac f_unity when vdb(loop_gain)=0 fall=last
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac phase_at_unity find phase_deg at=$&f_unity
+let pm_pga_dm_deg = 180 + phase_at_unity - 360*floor((phase_at_unity + 180)/360)
+print pm_pga_dm_deg
+
+* pga cm
+alter vpp acmag=1
+alter vpn acmag=1
+alter vpn acphase=0
+ac dec 20 1 100meg
+let av = (i(vpp) + i(vpn))/2
+let dv = (v(outp) + v(outn))/2
+set vplot = $curplot
+alter vpp acmag=0
+alter vpn acmag=0
+alter vpn acphase=0
+alter ipp acmag=1
+alter ipn acmag=1
+alter ipn acphase=0
+ac dec 20 1 100meg
+let ai = (i(vpp) + i(vpn))/2
+let di = (v(outp) + v(outn))/2
+alter ipp acmag=0
+alter ipn acmag=0
+alter ipn acphase=0
+let av = {$vplot}.av
+let dv = {$vplot}.dv
+let loop_gain = -1/(1 - 1/(2*(av*di - dv*ai) + dv + ai))
+meas ac f_unity when vdb(loop_gain)=0 fall=last
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac phase_at_unity find phase_deg at=$&f_unity
+let pm_pga_cm_deg = 180 + phase_at_unity - 360*floor((phase_at_unity + 180)/360)
+print pm_pga_cm_deg
+.endc
+.end

@@ -1,0 +1,29 @@
+vierec thd: lfp range, 8 mVpp differential 100 Hz from the operating point
+.include ../ip/lna.spice
+.include ../ip/pga.spice
+.include ../ip/vierec.spice
+.include datum.inc
+.option gmin=1e-15 method=gear reltol=1e-4
+
+* supplies and range pin (lfp)
+vdd vdd vss {vdd}
+vlna vdd_lna vss {vdd}
+vrange range_drive vss 0
+rrange range_drive range 10k
+
+* electrodes
+vsp sp vss dc 0 sin(0 2m 100)
+vsn sn vss dc 0 sin(0 -2m 100)
+rep sp inp 100k
+ren sn inn 100k
+
+xdut inp inn outp outn range vdd_lna vdd vss vierec
+cloadp outp vss 2p
+cloadn outn vss 2p
+
+.control
+save v(outp) v(outn) v(xdut.lout_p) v(xdut.lout_n) v(sp) v(sn)
+tran 20u 300m 0 50u
+write thd.raw v(outp) v(outn) v(xdut.lout_p) v(xdut.lout_n) v(sp) v(sn)
+.endc
+.end

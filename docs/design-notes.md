@@ -1,0 +1,103 @@
+# Design notes
+
+Each entry is a failure met while the first cut of the channel was designed, with its cause and
+fix. Figures come from block benches run at the named corner while designing; the benches that
+produced them are not kept in the project, and the channel's own figures are in the README.
+
+## Bias
+
+**Mirror ratios off by a quarter.** A 1 um reference mirrored into a 20 um tail gave 3.07 uA
+instead of 4 uA. The narrow-width effect shifts the threshold of the 1 um device. Every mirror
+is now built from equal fingers (`ng`), so reference and copy share one width.
+
+**Start-up branch could not start the loop.** The first cut pulled the start node up only
+through a PMOS with its gate at vdd and a capacitor kick, so a slow supply ramp left the beta
+multiplier at zero current. An always-on long PMOS now charges the start node, an NMOS pulls the
+PMOS mirror gate down while it is high, and a loop-driven NMOS discharges it once the loop runs.
+A PMOS diode in series with the pull-up takes its overdrive away; without it the pull-up drew
+57 nA at tt and 72 nA at ff_hot. With the discharge device at 1u/10u the start node sat at
+13.5 mV at ff_hot and its leakage raised the outputs by 0.2 %, so it is 2u/2u.
+
+**Compensation capacitor not needed.** A 0.6 pF cap_cmim on the NMOS gate line only slowed the
+start-up; a current kick and a supply step showed no ringing without it, so it was removed.
+
+## Pseudo-resistor bias and hold
+
+**Hold delay from a current-charged capacitor.** An rppd-cmim delay of a few hundred
+microseconds would need hundreds of megaohms of rppd (about a million squares). The hold is
+released when a cmim (two 18 um squares) charged by a 4 nA copy of the bias current crosses the
+threshold of a long-channel inverter chain: 92 us at tt, 122 us at ss_cold, 65 us at ff_hot.
+
+## LNA
+
+**Gate tunnelling into the summing nodes.** The thin-oxide input gates leak into the TOhm
+summing nodes, where the pseudo-resistor carries only femtoamps. The PMOS gate current flows
+into x and the NMOS gate current flows out of it, so the input NMOS area is sized to cancel the
+PMOS at tt, and a 1 um square NMOS (gate on x, drain, source and body on vss) trims the rest.
+The cancellation does not track over corners: PMOS and NMOS gate currents rise by about 3.5x
+and 5x from tt to ff_hot.
+
+**Input noise 23 uVrms, dominated by PMOS flicker.** With 2 um2 input PMOS the LNA's input
+noise at tt was 23 uVrms over 300 Hz to 5 kHz, 91 % of it PMOS flicker. Three attempts were
+run on the LNA inside an ideal-bias block bench at tt (net current into x from a 0 V source in
+the pseudo-resistor leg):
+
+| attempt | input devices | noise uVrms | net into x at ff_hot |
+|---|---|---|---|
+| first cut | P 4u/0.5u, N 4u/2u | 23.0 | -0.23 pA |
+| 1: area x16 at the same W/L | P 16u/2u ng=4, N 16u/8u ng=4 | 9.9 | -2.95 pA |
+| 2: four P fingers, N trimmed to cancel at tt | P 16u/0.5u ng=4, N 12u/4u ng=3 | 12.9 | -0.48 pA |
+| 3: as 2, plus a 1 um NMOS gate-leak trim | P 16u/0.5u ng=4, N 16u/2u ng=4 | 12.1 | -0.30 pA |
+
+The third attempt is the design now. Below about 12 uVrms two floors meet: flicker power falls
+as 1/area while gate current rises with area, and the shot noise of the total gate current
+(about 1.8 uV2 per pA per side over the AP band) grows with it. With perfect cancellation the
+estimate is about 9 uVrms at tt. The specification's 5 uVrms cannot be reached with thin-oxide
+input devices on the summing node; it needs inputs without gate current, a larger Cin, or
+chopping.
+
+**Gain lost at ss_cold.** With 2 um2 input PMOS, 25 fA into x through about 10 TOhm at 0 C
+lifted x 250 mV above out. The input PMOS then needed Vsg near 0.45 V and the tail fell out of
+saturation (17.9 to 21.2 dB instead of 25.7 dB). The wider input PMOS of the third attempt runs
+at a lower Vsg and keeps 25.9 dB.
+
+## PGA
+
+**Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at
+64 mV and the sinks went to triode (A0 55 dB). A diode-on-triode stack now holds the fold nodes
+near 0.19 V at every corner.
+
+**A0 stuck near 55 dB.** Wide NMOS at about 50 nA showed an Early voltage of only about 1.4 V,
+whatever their length. Narrow, long sinks and cascodes (0.3 um wide, 8 to 16 um long) at 50 nA
+folds give 71 dB at tt. At ff_hot the cascodes are left with 140 mV against a Vdsat of 155 mV
+(vcm 0.33 V) and A0 falls to 57 dB.
+
+**Noise 59 uVrms.** 2 um2 inputs made the PGA's own input noise 59 uVrms. 8 um2 inputs and 50 nA
+folds give 36 uVrms, 1.8 uVrms referred to the channel input.
+
+**Gate-leak trim sized on the wrong figure.** NMOS gate current at Vgs 0.4 V is about
+1.85 pA/um2 in these models, far above what a 1 um device at low Vgs suggested, so the trim
+device is sized from each device's gate current at its own operating point.
+
+## Simulation
+
+**Operating points with femtoamp nodes.** With the default abstol of 1 pA, Newton accepted PGA
+operating points with a 130 mV differential offset, because the summing-node currents are
+femtoamps. The benches set `abstol=1e-16`.
+
+**Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
+fell back to a transient operating point of 10 us, which left the summing nodes hundreds of
+millivolts from their DC values and gave a false high-pass response.
+
+**Measures on two-node dB expressions.** `meas ... vdb(outp,outn)` fails in ngspice; the
+benches measure a vector made with `let gain = db(v(outp)-v(outn))`.
+
+**Vectors renamed by `write`.** A vector made by `let name = v(node)` is written to the raw
+file as `v(name)`, and one made from a current as `i(name)`; the post-processing names them so.
+
+## Signoff
+
+**Kit diode refused in a leaf cell.** The sign-off tool's schematic check refused the kit's
+well diode (`ddnwpsub`) inside `pseudores`, a leaf cell, although ngspice loads the kit's
+diode library. The well-to-substrate diodes of the stacks sit in `lna.spice` and `pga.spice`
+instead, one per well, so every bench simulates them.

@@ -20,8 +20,10 @@ $(BENCHES):
 
 # the main benches at the typical corner, then their table
 main:
-	@for b in $(MAIN); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
-	@cat build/signoff/vierec.sim.power/spec/table.md 2>/dev/null || true
+	@status=0; \
+	for b in $(MAIN); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || status=1; done; \
+	for b in $(MAIN); do cat build/signoff/vierec.sim.$$b/spec/table.md || status=1; done; \
+	exit $$status
 
 headroom:
 	$(PYTHON) -m vierec.headroom --corners tt ss_cold ff_hot

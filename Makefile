@@ -27,3 +27,4 @@ main:
 
 headroom:
 	$(PYTHON) -m vierec.headroom --corners tt ss_cold ff_hot
+include benches/overload.mk

@@ -25,8 +25,19 @@ cloadp outp vss 2p
 cloadn outn vss 2p
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(vdd) v(vss)
-tran 2u 60m 0 10u
-write overload.raw v(outp) v(outn) v(sp) v(sn) v(vdd) v(vss)
+save v(outp) v(outn) v(sp) v(sn) v(vss)
+* 20 ms to settle, then a 20 ms window of 2 lfp and 25 spike periods
+tran 2u 40m 0 10u
+write overload.raw v(outp) v(outn) v(sp) v(sn)
+* swing per side in the window
+let out_p = v(outp) - v(vss)
+let out_n = v(outn) - v(vss)
+meas tran out_p_low_v min out_p from=20m to=40m
+meas tran out_p_high_v max out_p from=20m to=40m
+meas tran out_n_low_v min out_n from=20m to=40m
+meas tran out_n_high_v max out_n from=20m to=40m
+let swing_p_mvpp = (out_p_high_v - out_p_low_v) * 1e3
+let swing_n_mvpp = (out_n_high_v - out_n_low_v) * 1e3
+print swing_p_mvpp swing_n_mvpp
 .endc
 .end

@@ -6,7 +6,7 @@ vierec startup: 10 us supply ramp from 0 V, then a 1 kHz tone through the starte
 
 * ground held below node 0 for the operating point only (as in datum.inc); the transient's
 * ramp starts from 0 V everywhere with the ground back on node 0
-vdatum vss 0 dc -0.42 pwl(0 0 1 0)
+vdatum vss 0 dc {0.667*vdd - 1.22} pwl(0 0 1 0)
 
 * supplies: dc value for the operating point, ramp from 0 V for the transient
 vdd vdd vss dc {vdd} pwl(0 0 10u {vdd})

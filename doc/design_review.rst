@@ -49,8 +49,10 @@ in the project's review table.
        the PGA outputs to the rails, which hides the spikes riding on it. No
        AP bench applies a large LFP.
      - high
-     - Not built yet: a bench with a spike on an LFP tone in the AP range, and
-       the largest LFP at which the spike gain holds. Raising the AP-range
-       PGA f_L as far as the band edge and the settled THD allow is the
-       intended fix.
-     - Listed as open on the pending list (``ap_lfp_overload``).
+     - Open. A bench now drives a 1.25 kHz spike tone on a 100 Hz LFP in
+       the AP range: at tt the spike gain holds within 1 dB up to 1 mVpp of
+       LFP and falls 7.5 dB at 8 mVpp, where the PGA's NMOS cascodes leave
+       saturation. Raising the AP-range PGA f_L towards the band edge, as far
+       as the settled THD allows, is the intended fix.
+     - ``make overload``; listed as open on the pending list
+       (``ap_lfp_overload``).

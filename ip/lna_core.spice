@@ -39,9 +39,9 @@ xcp1 s1 outp cp cp sg13_lv_pmos w=2u l=2u      ; each output against vcm in its 
 xcp2 s2 vcm cp cp sg13_lv_pmos w=2u l=2u
 xcn1 s1 outn cn cn sg13_lv_pmos w=2u l=2u
 xcn2 s2 vcm cn cn sg13_lv_pmos w=2u l=2u
-xcd1 s1 s1 vss vss sg13_lv_nmos w=1u l=4u      ; dumps the output-side current
-xcd2 s2 s2 vss vss sg13_lv_nmos w=1u l=4u      ; rises with the output cm
-xntc tn s2 vss vss sg13_lv_nmos w=8u l=4u ng=8 ; 1.6 uA controlled share of the nmos tail
+xcd1 s1 s1 vss vss sg13_lv_nmos w=1u l=2u      ; dumps the output-side current, sized as xcd2 so both pair drains sit alike
+xcd2 s2 s2 vss vss sg13_lv_nmos w=1u l=2u      ; rises with the output cm; l=2u with xntc puts the s2 pole 4x above the cm crossover
+xntc tn s2 vss vss sg13_lv_nmos w=8u l=2u ng=8 ; 1.6 uA controlled share of the nmos tail, l=2u: 70 fF on s2 instead of 170 fF
 
 * input and feedback capacitors, 0.25 pF units
 * the 21st input unit recovers the loss from finite A0 and the input Cgd across Cf

@@ -53,6 +53,7 @@ def deck(corner, devs):
                                                         "lna", "pga", "vierec")],
         f".include {ROOT / 'benches' / 'datum.inc'}",
         f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
         ".option gmin=1e-15",
         f"vdd vdd vss {corner['vdd']}",
         f"vlna vdd_lna vss {corner['vdd']}",

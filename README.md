@@ -44,36 +44,38 @@ output (out) so that the stability bench can open every loop; `vierec` joins the
 
 Every row of the specification, on the schematic (nothing is extracted yet), from
 `signoff run signoff/vierec.toml` on 2026-12-23 (`build/signoff/vierec/spec/*/*/run.log`).
-"none" means the corner gave no figure: ss_cold finds no Newton operating point for the
-channel, and the ff_hot start-up transient stops early.
+"none" means the corner gave no figure: at ss_cold most benches find no Newton operating point
+for the channel, and every bench fails rather than go on from ngspice's transient fallback.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | ap_noise (uVrms, 300 Hz-5 kHz) | <= 5 | 12.2 | 11.2 | 16.1 | not met, pending |
-| lfp_thd (dB, 8 mVpp 100 Hz) | <= -55 | -56.1 | none | -44.5 | met at tt only, pending |
-| gain_ap (dB) | 51-53 | 51.78 | none | 49.88 | met at tt only, pending |
-| gain_lfp (dB) | 33-35 | 33.88 | none | 31.91 | met at tt only, pending |
-| band_ap_low (Hz) | <= 300 | 0.61 | none | 17.2 | met at tt and ff_hot, pending |
-| band_ap_high (Hz) | >= 5000 | 8382 | none | 9442 | met at tt and ff_hot, pending |
-| band_lfp_low (Hz) | <= 5 | 0.42 | none | 7.42 | met at tt only, pending |
-| band_lfp_high (Hz) | >= 200 | 53480 | none | 64160 | met at tt and ff_hot, pending |
-| mains_cmrr (dB, worst of 20 samples) | >= 55 | 29.0 (15 samples) | | | not met, pending; 5 samples find no operating point |
+| lfp_thd (dB, 8 mVpp 100 Hz) | <= -55 | -56.2 | -72.8 | -44.3 | missed at ff_hot, pending |
+| gain_ap (dB) | 51-53 | 51.78 | none | 49.86 | met at tt only, pending |
+| gain_lfp (dB) | 33-35 | 33.88 | none | 31.89 | met at tt only, pending |
+| band_ap_low (Hz) | <= 300 | 0.61 | none | 17.2 | no figure at ss_cold, pending |
+| band_ap_high (Hz) | >= 5000 | 8382 | none | 9442 | no figure at ss_cold, pending |
+| band_lfp_low (Hz) | <= 5 | 0.42 | none | 7.40 | met at tt only, pending |
+| band_lfp_high (Hz) | >= 200 | 53470 | none | 64150 | no figure at ss_cold, pending |
+| mains_cmrr (dB, worst of 20 samples at tt) | >= 55 | 29.9 (17 samples) | | | not met, pending; 3 samples find no operating point |
 | power (uW, tt) | <= 15 | 7.76 | | | met |
-| pm_lna_dm (deg, AP / LFP) | >= 55 | 102.6 / 101.3 | 106.1 / 104.5 | 104.5 / 103.4 | met |
-| pm_lna_cm (deg, AP / LFP) | >= 55 | 57.3 / 56.4 | 63.5 / 62.1 | 50.1 / 50.1 | missed at ff_hot, pending |
+| pm_lna_dm (deg, AP / LFP) | >= 55 | 102.6 / 101.3 | 106.1 / 104.5 | 104.6 / 103.4 | met |
+| pm_lna_cm (deg, AP / LFP) | >= 55 | 77.3 / 72.9 | 82.3 / 77.1 | 69.8 / 67.7 | met |
 | pm_pga_dm (deg, AP / LFP) | >= 55 | 90.9 / 92.9 | 90.9 / 93.2 | 92.5 / 92.7 | met |
-| pm_pga_cm (deg, AP / LFP) | >= 55 | 84.4 / 85.7 | 83.5 / 85.1 | 85.7 / 86.9 | met |
+| pm_pga_cm (deg, AP / LFP) | >= 55 | 84.4 / 85.8 | 83.5 / 85.1 | 85.7 / 86.9 | met |
 | function_tt (dB, tone at tt) | 51-53 | 51.81 | | | met |
-| function (dB, tone) | 51-53 | 51.81 | none | 49.86 | met at tt only, pending |
-| startup (ms) | <= 2 | 1.10 | none | none | met at tt only, pending |
+| function (dB, tone) | 51-53 | 51.81 | none | 49.84 | met at tt only, pending |
+| startup (ms) | <= 2 | 1.11 | none | 0.68 | no figure at ss_cold, pending |
 | model_gain_ap, model_gain_lfp (dB) | <= 0.25 | | | | model not built, pending |
 | nef (stretch) | <= 3 | 15.1 | | | not met |
 | lfp_dynamic_range (stretch, dB) | >= 66 | | | | model not built |
 | lna_core_area (stretch, um2) | | | | | not drawn |
 
 The project adds rows for the design review: `gmin_shift` (0.06 % at tt), `summing_node_*`
-(LNA 30.7 mV and PGA 1.0 mV at tt), and `startup_gain` (51.94 dB at tt, for a tone applied
-after power-up). The channel draws 1.48 uA from vdd and 4.98 uA from vdd_lna at tt.
+(LNA 30.5 mV and PGA 1.0 mV at tt), and `startup_gain` (51.94 dB at tt, for a tone applied
+after power-up). The channel draws 1.48 uA from vdd and 4.98 uA from vdd_lna at tt. In the AP
+range the spike gain holds within 1 dB under up to 1 mVpp of 100 Hz LFP (`make overload` at
+tt); it falls 1.5 dB at 2 mVpp and 7.5 dB at 8 mVpp.
 
 ## Set-up
 
@@ -82,7 +84,8 @@ after power-up). The channel draws 1.48 uA from vdd and 4.98 uA from vdd_lna at 
 
 `.ci/run` installs what it needs (numpy and pytest from PyPI) and runs `make test`. Each
 bench alone runs at tt with `make ac`, `make noise` and so on; `make headroom` prints the Vds
-of every OTA device against 5 UT at tt, ss_cold and ff_hot.
+of every OTA device against 5 UT at tt, ss_cold and ff_hot; `make overload` sweeps a 100 Hz LFP
+under a 1.25 kHz spike tone in the AP range at tt and prints the spike gain.
 
 ## Sign-off
 

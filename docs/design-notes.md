@@ -23,10 +23,10 @@ start-up; a current kick and a supply step showed no ringing without it, so it w
 
 ## Pseudo-resistor bias and hold
 
-**Hold delay from a current-charged capacitor.** An rppd-cmim delay of a few hundred
-microseconds would need hundreds of megaohms of rppd (about a million squares). The hold is
-released when a cmim (two 18 um squares) charged by a 4 nA copy of the bias current crosses the
-threshold of a long-channel inverter chain: 92 us at tt, 122 us at ss_cold, 65 us at ff_hot.
+**Hold delay from a current-charged capacitor.** An rppd-cmim delay of about a millisecond
+would need gigaohms of rppd (millions of squares). The hold is released when a cmim charged by
+a sub-nanoampere copy of the bias current crosses the threshold of a long-channel inverter
+chain.
 
 ## LNA
 
@@ -61,6 +61,13 @@ lifted x 250 mV above out. The input PMOS then needed Vsg near 0.45 V and the ta
 saturation (17.9 to 21.2 dB instead of 25.7 dB). The wider input PMOS of the third attempt runs
 at a lower Vsg and keeps 25.9 dB.
 
+**Common-mode loop margin 50 deg at ff_hot.** The CMFB diode node drove the gate of the 32 um2
+controlled tail, about 200 fF in all; with about 4 uS from the diode its pole sat at 3.3 MHz,
+only 1.7 times the 1.9 MHz common-mode crossover. Halving L of the diodes and the controlled
+tail (4 to 2 um) cut the node to about 80 fF and moved the pole to about 4.5 times the
+crossover: 67.7 deg at ff_hot, 72.9 deg at tt. L = 1 um gave 75.7 deg but more mismatch, and a
+smaller controlled share of the tail halved the correction range, so both were left.
+
 ## PGA
 
 **Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at
@@ -81,19 +88,53 @@ device is sized from each device's gate current at its own operating point.
 
 ## Simulation
 
-**Operating points with femtoamp nodes.** With the default abstol of 1 pA, Newton accepted PGA
-operating points with a 130 mV differential offset, because the summing-node currents are
-femtoamps. The benches set `abstol=1e-16`.
+**No Newton operating point for the whole channel.** Direct Newton, gmin stepping and source
+stepping all failed on the whole channel, although each stage converged alone, and even when
+every node was preset to the exact solution. The kit's cap_cmim carries a fixed 55 mOhm in
+series with each unit, and 22 (LNA) or 28 (PGA) units sit on each summing node whose only DC
+path is a TOhm pseudo-resistor. Eliminating the 18 S branches leaves a rounding error of up to
+about 1e-13 S from each summing node to node 0, which at 0.4 V carries tens of femtoamps, as
+much as the pseudo-resistor. The benches hold their ground `vss` below node 0 by about the
+summing-node voltage (`benches/datum.inc`), so the error carries almost no current; the offset
+follows the corners' supply, because the summing nodes sit near 0.50 V at ss_cold and 0.34 V at
+ff_hot. Copies of the channel with 10 ohm or 1 kohm in place of 55 mOhm converged at tt, which
+confirmed the cause; the netlists keep the kit's cap.
 
 **Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
 fell back to a transient operating point of 10 us, which left the summing nodes hundreds of
-millivolts from their DC values and gave a false high-pass response.
+millivolts from their DC values and gave a false high-pass response. Every bench now fails
+when its log shows that fallback (`python3 -m vierec.oplog`).
+
+**Power-up hold too short.** With the stack gates released after 92 us, the LNA summing nodes
+were still 65 mV below their outputs and then crept back with a time constant of seconds, so
+the start-up criterion was never met. The gates at vss conduct only nanoamps into the 5.5 pF
+of each summing node, which needs a few hundred microseconds. The hold now lasts about 1 ms at
+tt (two 0.15/40 um PMOS in series charge four cmim units), and the channel settles in 1.10 ms.
+
+**Start-up transient stopped at the release.** The transient stopped with 'timestep too small'
+in a well diode at the moment of release with a 20 us step limit; a 5 us limit carries it
+through at tt.
+
+**A mismatch sample stalls.** One mismatch sample of the CMRR bench, whose Newton operating
+point fails, stalled for more than 15 minutes in ngspice's transient operating point, also with
+a 10 ns fallback window. The CMRR bench carries a 5 minute time-out, which ends such a sample as
+a failed one.
 
 **Measures on two-node dB expressions.** `meas ... vdb(outp,outn)` fails in ngspice; the
 benches measure a vector made with `let gain = db(v(outp)-v(outn))`.
 
 **Vectors renamed by `write`.** A vector made by `let name = v(node)` is written to the raw
 file as `v(name)`, and one made from a current as `i(name)`; the post-processing names them so.
+
+## Channel
+
+**Spike gain lost under a large LFP in the AP range.** With a 100 Hz LFP under a 1.25 kHz spike
+tone in the AP range at tt (`make overload`), the spike gain holds within 1 dB up to 1 mVpp of
+LFP (about 1.8 mVpp interpolated), falls 1.5 dB at 2 mVpp and 7.5 dB at 8 mVpp. The PGA's
+output common mode is 0.40 V, only 0.21 V above its fold nodes, so a downward swing of about
+0.2 V puts its NMOS cascodes into triode. 8 mVpp at a gain of 400 is 3.2 Vpp differential,
+more than one stage on 1.2 V can deliver, so the AP range must attenuate the LFP, for example
+with the PGA's high-pass near the 300 Hz band edge. Not fixed yet.
 
 ## Signoff
 

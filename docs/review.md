@@ -8,7 +8,7 @@ figure, the status says so. Nothing here is drawn or extracted yet.
 
 | finding | covered by | status today |
 |---|---|---|
-| DR-1 input NMOS at Vds = Vgs | `make headroom` (Vds of every OTA device against 5 UT at tt, ss_cold, ff_hot); the gain rows at every corner | open: at tt the LNA input NMOS has 100 mV and its NMOS cascode 110 mV against 5 UT = 129 mV; ss_cold finds no operating point, so the target prints no table there |
+| DR-1 input NMOS at Vds = Vgs | `make headroom` (Vds of every OTA device against 5 UT at tt, ss_cold, ff_hot); the gain rows at every corner | open (`make headroom`, 2026-12-23): the LNA input NMOS has 100 mV at tt and 66 mV at ff_hot against 5 UT (129 and 148 mV), 157 mV at ss_cold (118 mV); the LNA input PMOS and NMOS cascode are also below 5 UT at tt and ff_hot; in the PGA only the NMOS cascodes fall short, by 3 mV at ff_hot |
 | DR-2 power-up strands the summing nodes | `startup` bench: supply current, output CM, both stack gate biases and all four summing nodes against a separate operating point | met at tt (1.11 ms, hold released at 1.05 ms) and ff_hot (0.68 ms); no figure at ss_cold |
 | DR-3 leakage into TOhm summing nodes | `ac` prints `dx_*_mv` per summing node; rows `summing_node_*` (50 mV) | met at tt (30.5 mV LNA, 1.0 mV PGA) and ff_hot (7.0 and 27.0 mV); no figure at ss_cold |
 | DR-4 gmin shunts the stacks | every deck sets gmin 1e-15 and sweeps from 1 mHz; `ac` prints `f_low_gmin_shift_pct`, row `gmin_shift` (5 %) | met at tt (0.06 %) and ff_hot; no figure at ss_cold |

@@ -27,4 +27,6 @@ main:
 
 headroom:
 	$(PYTHON) -m vierec.headroom --corners tt ss_cold ff_hot
+
+# the spike-under-lfp sweep
 include benches/overload.mk

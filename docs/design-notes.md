@@ -1,8 +1,10 @@
 # Design notes
 
 Each entry is a failure met while the first cut of the channel was designed, with its cause and
-fix. Figures come from block benches run at the named corner while designing; the benches that
-produced them are not kept in the project, and the channel's own figures are in the README.
+fix. Figures of single blocks come from block benches run at the named corner while designing,
+which are not kept in the project. Figures of the whole channel (phase margins, start-up, the
+summing nodes) come from `signoff run signoff/vierec.toml` of 2026-12-23, and the overload
+figures from `make overload` at tt on the same day; the README holds the channel's results.
 
 ## Bias
 

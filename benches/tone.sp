@@ -3,7 +3,7 @@ vierec tone: ap range, 1 kHz 400 uVpp differential through the whole channel
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 method=gear reltol=1e-4
+.option gmin=1e-15 method=gear reltol=1e-4 itl1=2000
 
 * supplies and range pin (ap)
 vdd vdd vss {vdd}

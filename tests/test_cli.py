@@ -141,6 +141,10 @@ def test_noise_cli_current_from_operating_point(tmp_path):
     rc, given, _ = cli("noise", both, *common, "--current-a", 4.4e-6)
     rc2, taken, err = cli("noise", both, *common, "--current-from", "i(vlna)")
     assert rc == rc2 == 0 and err == "" and taken == given
+    # 20 nV/rtHz over 300 Hz-5 kHz, 4.4 uA, 27 C: NEF 1.6166 by hand; a bandwidth of 5 kHz gives 1.5673
+    assert float(taken["nef"]) == pytest.approx(1.61659, rel=1e-4)
+    rc, reversed_band, _ = cli("noise", both, *common[:2], "--band", 5000, 300, *common[5:], "--current-a", 4.4e-6)
+    assert rc == 0 and reversed_band == given
     rc, doubled, _ = cli("noise", both, *common, "--current-a", 8.8e-6)
     assert float(doubled["nef"]) == pytest.approx(float(taken["nef"]) * np.sqrt(2), rel=1e-5)
     for bad in (["--current-from", "i(vdd)"], ["--current-from", "i(vlna)", "--current-a", 4.4e-6]):

@@ -22,6 +22,12 @@ cloadp outp vss 2p
 cloadn outn vss 2p
 
 .control
+op
+let lna_offset_mv = 1000*abs(v(xdut.lout_p) - v(xdut.lout_n))
+let dx_lna_mv = 1000*max(abs(v(xdut.xopen.xlna.xp) - v(xdut.lout_n)), abs(v(xdut.xopen.xlna.xn) - v(xdut.lout_p)))
+let dx_pga_mv = 1000*max(abs(v(xdut.xopen.xpga.xp) - v(outn)), abs(v(xdut.xopen.xpga.xn) - v(outp)))
+print lna_offset_mv dx_lna_mv dx_pga_mv
+
 ac lin 1 50 50
 let gdm = mag(v(outp) - v(outn))
 alter vsp acmag=1

@@ -1,24 +1,32 @@
+import subprocess
+import sys
+
 import pytest
 
-from vierec.overload import held_up_to, read_runs
+from vierec.overload import held_up_to, read_values
 
-LOG = """overload tt lfp_mvpp=2.0: swing_p_mvpp=398.44, spike_gain_db=50.277
-overload tt lfp_mvpp=0.0: swing_p_mvpp=77.591, spike_gain_db=51.775
-overload tt lfp_mvpp=1.0: swing_p_mvpp=268.8, spike_gain_db=51.675
-overload tt lfp_mvpp=4.0: swing_p_mvpp=526.36, spike_gain_db=46.383
-Not a sign-off. Schematic of bias; runs in build/x
+VALUES = """row,where,value,unit,netlist
+spike_gain_under_lfp,tt lfp_mvpp=2.0,50.277,dB,schematic
+spike_gain_under_lfp,tt lfp_mvpp=0.0,51.775,dB,schematic
+function,tt,51.8,dB,schematic
+spike_gain_under_lfp,tt lfp_mvpp=1.0,51.675,dB,schematic
+spike_gain_under_lfp,tt lfp_mvpp=4.0,46.383,dB,schematic
+spike_gain_under_lfp,ff_hot lfp_mvpp=0.0,49.9,dB,schematic
+spike_gain_under_lfp,ff_hot lfp_mvpp=4.0,49.1,dB,schematic
 """
 
 
 def test_held_up_to_in_any_order():
-    runs = read_runs(LOG, "overload", "lfp_mvpp")
-    assert sorted(runs) == [0, 1, 2, 4] and runs[2]["spike_gain_db"] == pytest.approx(50.277)
-    amplitudes = list(runs)
-    gains = [runs[v]["spike_gain_db"] for v in amplitudes]
+    runs = read_values(VALUES, "spike_gain_under_lfp", "lfp_mvpp")
+    assert sorted(runs) == ["ff_hot", "tt"] and sorted(runs["tt"]) == [0, 1, 2, 4]
+    assert runs["tt"][2] == pytest.approx(50.277)
+    amplitudes = list(runs["tt"])
+    gains = [runs["tt"][v] for v in amplitudes]
     assert held_up_to(amplitudes, gains, 1.0) == 1
     assert held_up_to(amplitudes[::-1], gains[::-1], 1.0) == 1
     assert held_up_to(amplitudes, gains, 2.0) == 2
     assert held_up_to(amplitudes, gains, 0.05) == 0
+    assert held_up_to(list(runs["ff_hot"]), list(runs["ff_hot"].values()), 1.0) == 4
 
 
 def test_a_gain_rise_counts_too():
@@ -31,21 +39,31 @@ def test_held_up_to_rejects(amplitudes, gains):
         held_up_to(amplitudes, gains, 1.0)
 
 
-@pytest.mark.parametrize("line", ["overload tt lfp_mvpp=1.0 spike_gain_db=51", "overload tt lfp_mvpp=1.0: spike_gain_db=fast",
-                                  "overload tt other=1.0: spike_gain_db=51"])
-def test_garbled_run_line_fails(line):
+@pytest.mark.parametrize("line", ["spike_gain_under_lfp,tt,51,dB,schematic",
+                                  "spike_gain_under_lfp,tt lfp_mvpp=1.0,fast,dB,schematic",
+                                  "spike_gain_under_lfp,tt other=1.0,51,dB,schematic",
+                                  "spike_gain_under_lfp,tt lfp_mvpp=2.0,51,dB,schematic"])
+def test_garbled_or_repeated_value_fails(line):
     with pytest.raises(ValueError):
-        read_runs(line + "\n", "overload", "lfp_mvpp")
+        read_values(VALUES + line + "\n", "spike_gain_under_lfp", "lfp_mvpp")
+
+
+def test_not_a_values_file():
+    with pytest.raises(ValueError):
+        read_values("overload tt lfp_mvpp=1.0: spike_gain_db=51\n", "spike_gain_under_lfp", "lfp_mvpp")
 
 
 def test_cli(tmp_path):
-    from test_cli import cli
-    log = tmp_path / "sim.log"
-    log.write_text(LOG)
-    rc, _, err = cli("overload", log, "--expect", 5)
-    assert rc != 0 and "4 of 5" in err
-    rc, _, err = cli("overload", tmp_path / "none.log", "--expect", 4)
+    from test_cli import ROOT, cli
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES)
+    r = subprocess.run([sys.executable, "-m", "vierec.overload", str(values), "--expect", "4", "--corners", "tt"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and r.stderr == ""
+    assert r.stdout.splitlines()[-1] == "tt: largest lfp_mvpp with spike_gain_under_lfp within 1 dB of its value at 0: 1"
+    rc, _, err = cli("overload", values, "--expect", 4, "--corners", "tt", "ff_hot")
+    assert rc != 0 and "2 of 4 runs at ff_hot" in err
+    rc, _, err = cli("overload", values, "--expect", 4, "--corners", "ss_cold")
+    assert rc != 0 and "0 of 4" in err
+    rc, _, err = cli("overload", tmp_path / "none.csv", "--expect", 4, "--corners", "tt")
     assert rc != 0 and "cannot read" in err
-    log.write_text(LOG.replace(", spike_gain_db=46.383", ""))
-    rc, _, err = cli("overload", log, "--expect", 4)
-    assert rc != 0 and "no spike_gain_db" in err

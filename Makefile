@@ -4,7 +4,7 @@ CONFIG := signoff/vierec.toml
 BENCHES := ac noise lna thd cmrr power stab startup tone
 MAIN := ac noise tone power
 
-.PHONY: test pytest signoff main headroom $(BENCHES)
+.PHONY: test pytest signoff main headroom crossings mismatch drift $(BENCHES)
 
 test: pytest signoff
 
@@ -25,8 +25,26 @@ main:
 	for b in $(MAIN); do cat build/signoff/vierec.sim.$$b/spec/table.md || status=1; done; \
 	exit $$status
 
+# least Vds - Vdsat of each device group at the three corners
 headroom:
-	$(PYTHON) -m vierec.headroom --corners tt ss_cold ff_hot
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot -j 3 --out build/headroom
+
+# records too long for CI, failures too: crossings, mismatch spreads, the 10 s drift
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_low,ff_passive_high
+CROSSING_BENCHES := ac lna headroom startup
+
+crossings:
+	@status=0; for b in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSSINGS) -j 4 --out build/crossings/$$b || status=1; \
+	  cat build/crossings/$$b/spec/values.csv; done; exit $$status
+
+mismatch:
+	@status=0; for b in ac thd; do \
+	  $(SIGNOFF) sim sweeps/mismatch.toml $$b --corner tt --samples 20 -j 4 --out build/mismatch/$$b || status=1; \
+	  cat build/mismatch/$$b/spec/values.csv; done; exit $$status
+
+drift:
+	$(SIGNOFF) sim sweeps/long.toml drift --corner ss_cold --out build/drift
 
 # the spike-under-lfp sweep
 include benches/overload.mk

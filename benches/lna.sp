@@ -23,6 +23,8 @@ cloadn outn vss 2p
 
 .control
 op
+let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+print hold_pct
 let lna_current = -i(vlna)
 write lna.raw lna_current
 set appendwrite

@@ -22,6 +22,9 @@ cloadp outp vss 2p
 cloadn outn vss 2p
 
 .control
+op
+let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+print hold_pct
 save v(vdd) v(vss) i(vdd) i(vlna)
 tran 2u 4m 0 10u
 meas tran i_vdd avg i(vdd) from=2m to=4m

@@ -22,6 +22,9 @@ cloadp outp vss 2p
 cloadn outn vss 2p
 
 .control
+op
+let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+print hold_pct
 save v(outp) v(outn) v(xdut.lout_p) v(xdut.lout_n) v(sp) v(sn)
 tran 20u 300m 0 50u
 write thd.raw v(outp) v(outn) v(xdut.lout_p) v(xdut.lout_n) v(sp) v(sn)

@@ -22,6 +22,9 @@ cloadp outp vss 2p
 cloadn outn vss 2p
 
 .control
+op
+let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+print hold_pct
 save v(outp) v(outn) v(sp) v(sn)
 tran 2u 15m 0 10u
 write tone.raw v(outp) v(outn) v(sp) v(sn)

@@ -11,18 +11,22 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole; the verdict is each run's last line
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 # one bench at the typical corner
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-# the main benches at the typical corner, then their table
+# the main benches at the typical corner, then their tables; exits 1 when a row is unmet
 main:
 	@status=0; \
 	for b in $(MAIN); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || status=1; done; \
 	for b in $(MAIN); do cat build/signoff/vierec.sim.$$b/spec/table.md || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "make main: a row above is unmet or a bench failed at tt"; fi; \
 	exit $$status
 
 # least Vds - Vdsat of each device group at the three corners

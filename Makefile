@@ -4,7 +4,7 @@ CONFIG := signoff/vierec.toml
 BENCHES := ac noise lna thd cmrr power stab startup tone
 MAIN := ac noise tone power
 
-.PHONY: test pytest signoff main headroom crossings mismatch drift $(BENCHES)
+.PHONY: test pytest signoff main headroom crossings mismatch drift results $(BENCHES)
 
 test: pytest signoff
 
@@ -52,3 +52,8 @@ drift:
 
 # the spike-under-lfp sweep
 include benches/overload.mk
+
+# the results table of the last whole sign-off run of the channel
+results:
+	$(PYTHON) -m vierec.results $(CONFIG) --values build/signoff/vierec/spec/values.csv \
+		--report build/signoff/vierec/report.json

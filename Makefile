@@ -30,7 +30,7 @@ main:
 	exit $$status
 
 # least Vds - Vdsat of each device group at the three corners
-headroom:
+headroom:  # needs benches/headroom.sp, not written yet
 	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot -j 3 --out build/headroom
 
 # records too long for CI, failures too: crossings, mismatch spreads, the 10 s drift

@@ -90,17 +90,16 @@ device is sized from each device's gate current at its own operating point.
 
 ## Simulation
 
-**No Newton operating point for the whole channel.** Direct Newton, gmin stepping and source
-stepping all failed on the whole channel, although each stage converged alone, and even when
-every node was preset to the exact solution. The kit's cap_cmim carries a fixed 55 mOhm in
-series with each unit, and 22 (LNA) or 28 (PGA) units sit on each summing node whose only DC
-path is a TOhm pseudo-resistor. Eliminating the 18 S branches leaves a rounding error of up to
-about 1e-13 S from each summing node to node 0, which at 0.4 V carries tens of femtoamps, as
-much as the pseudo-resistor. The benches hold their ground `vss` below node 0 by about the
-summing-node voltage (`benches/datum.inc`), so the error carries almost no current; the offset
-follows the corners' supply, because the summing nodes sit near 0.50 V at ss_cold and 0.34 V at
-ff_hot. Copies of the channel with 10 ohm or 1 kohm in place of 55 mOhm converged at tt, which
-confirmed the cause; the netlists keep the kit's cap.
+**No Newton operating point for the whole channel.** At ss_cold the ac, tone and startup
+benches found no Newton operating point with `.option method=gear reltol=1e-4`. With
+`itl1=2000` added, the ac bench converges at every corner (ac, 2026-12-23: 52.05 dB AP and
+34.16 dB LFP at ss_cold), and every deck now carries it. The bench ground `vss` is still held
+below node 0 (`benches/datum.inc`): without it the ac bench finds no Newton operating point at
+tt, ss_cold or ff_hot, also with itl1=2000 and pivtol=1e-20, gminsteps=0, srcsteps=0, noopiter
+or itl1=10000 (ac, tt, 2026-12-23). The earlier explanation, a rounding conductance left by the
+cap_cmim's 55 mOhm series resistor, is not supported: a 10 Ohm series resistor failed as well
+in the first-channel review. Why the datum helps is not established; a shunt to node 0 left by
+the solver's gmin stepping is a guess that no kept run shows.
 
 **Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
 fell back to a transient operating point of 10 us, which left the summing nodes hundreds of

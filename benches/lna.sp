@@ -27,6 +27,25 @@ let lna_current = -i(vlna)
 write lna.raw lna_current
 set appendwrite
 
+* summing nodes: the inputs' gate current stays on the split gates; x sees the follower gate and the reset switch
+let hold_v = v(xdut.xopen.hold) - v(vss)
+let vcm_lna_v = v(xdut.xopen.vcm_lna) - v(vss)
+let vg_lna_v = v(xdut.xopen.vg_lna) - v(vss)
+let i_replica_pa = 1e12*@n.xdut.xopen.xprb.xrl.nsg13_lv_pmos[ids]
+print hold_v vcm_lna_v vg_lna_v i_replica_pa
+let ig_gross_p_pa = 1e12*(abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[igb]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igb]))
+let ig_net_p_pa = 1e12*(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[ige] + @n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige])
+let ix_p_pa = -1e12*(@n.xdut.xopen.xlna.xcore.xfp.nsg13_lv_nmos[ige] + @n.xdut.xopen.xlna.xcore.xrxp.nsg13_lv_pmos[ide])
+let i_stack_p_pa = 1e12*@n.xdut.xopen.xlna.xrp.xa1.nsg13_lv_pmos[ids]
+let dx_p_mv = 1000*(v(xdut.xopen.xlna.xp) - v(xdut.lout_n))
+print ig_gross_p_pa ig_net_p_pa ix_p_pa i_stack_p_pa dx_p_mv
+let ig_gross_n_pa = 1e12*(abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[igb]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igb]))
+let ig_net_n_pa = 1e12*(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[ige] + @n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[ige])
+let ix_n_pa = -1e12*(@n.xdut.xopen.xlna.xcore.xfn.nsg13_lv_nmos[ige] + @n.xdut.xopen.xlna.xcore.xrxn.nsg13_lv_pmos[ide])
+let i_stack_n_pa = 1e12*@n.xdut.xopen.xlna.xrn.xa1.nsg13_lv_pmos[ids]
+let dx_n_mv = 1000*(v(xdut.xopen.xlna.xn) - v(xdut.lout_p))
+print ig_gross_n_pa ig_net_n_pa ix_n_pa i_stack_n_pa dx_n_mv
+
 ac dec 20 1m 1meg
 let gain = db(v(xdut.lout_p)-v(xdut.lout_n))
 meas ac gain_db find gain at=1k
@@ -34,8 +53,24 @@ let edge = gain_db - 3
 meas ac f_low_hz when gain=$&edge rise=1
 meas ac f_high_hz when gain=$&edge fall=last
 
-noise v(xdut.lout_p,xdut.lout_n) vin dec 20 100 10k
+* noise split over 300 Hz to 5 kHz, referred to the input
+noise v(xdut.lout_p,xdut.lout_n) vin dec 20 300 5000 1
 setplot noise1
+let g2 = (onoise_spectrum/inoise_spectrum)^2
+let total = integ(inoise_spectrum^2)
+let flicker = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_flicker^2)/g2)
+let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xepp1.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepp2.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepn1.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepn2.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp1.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp2.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn1.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn2.nsg13_lv_pmos^2)/g2)
+let cascodes = integ((onoise_n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xcnn.nsg13_lv_nmos^2)/g2)
+let n_last = length(total) - 1
+let noise_total_uvrms = 1e6*sqrt(total[n_last])
+let noise_flicker_uvrms = 1e6*sqrt(flicker[n_last])
+let noise_shot_uvrms = 1e6*sqrt(shot[n_last])
+let noise_cascode_uvrms = 1e6*sqrt(cascodes[n_last])
+let noise_rest_uvrms = 1e6*sqrt(total[n_last] - flicker[n_last] - shot[n_last] - cascodes[n_last])
+print noise_total_uvrms noise_flicker_uvrms noise_shot_uvrms noise_cascode_uvrms noise_rest_uvrms
+
+noise v(xdut.lout_p,xdut.lout_n) vin dec 20 100 10k
+setplot noise3
 write lna.raw inoise_spectrum
 .endc
 .end

@@ -1,98 +1,311 @@
 * lna core
-* op at tt: 4.0 uA through the two inverters (2.0 uA each), 5.0 uA on vdd_lna with the cmfb and mirrors, outputs at vcm (about 0.40 V)
+* op at tt: 2.0 uA through each inverter, outputs at vcm; every input gate is ac-coupled from its summing node
 
-.subckt lna_core inp inn xp xn odp odn outp outn vcm ib ibcm vdd_lna vss
+.subckt lna_core inp inn xp xn odp odn outp outn vcm ib ibcm hold vdd_lna vss
 
 * bias mirrors
 xpb ib ib vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u              ; 200 nA reference, long L for tail accuracy
-xpt tp ib vdd_lna vdd_lna sg13_lv_pmos w=20u l=4u ng=20       ; 20 fingers of the reference: 4.0 uA tail, Vsd_sat about 0.1 V
+xptf tp ib vdd_lna vdd_lna sg13_lv_pmos w=12u l=4u ng=12      ; 2.4 uA fixed share of the pmos tail
+xpnr nr ib vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u             ; 200 nA into the nmos tail reference
+xnr nr nr vss vss sg13_lv_nmos w=2u l=2u                      ; tail reference unit
+xnt tn nr vss vss sg13_lv_nmos w=40u l=2u ng=20               ; 4.0 uA nmos tail, twenty units
 xpc ibcm ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA cmfb reference
-xpcp cp ibcm vdd_lna vdd_lna sg13_lv_pmos w=2u l=4u ng=2      ; 200 nA tail of cmfb pair p
-xpcn cn ibcm vdd_lna vdd_lna sg13_lv_pmos w=2u l=4u ng=2      ; 200 nA tail of cmfb pair n
-xpf nf ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u            ; 100 nA into the fixed-tail diode
-xnf nf nf vss vss sg13_lv_nmos w=1u l=4u                      ; fixed-tail reference
-xntf tn nf vss vss sg13_lv_nmos w=24u l=4u ng=24              ; 2.4 uA fixed share of the nmos tail
+xpcr ncr ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the cmfb tail reference
+xncr ncr ncr vss vss sg13_lv_nmos w=1u l=4u
+xncp cp ncr vss vss sg13_lv_nmos w=2u l=4u ng=2               ; 200 nA tail of cmfb pair p
+xncn cn ncr vss vss sg13_lv_nmos w=2u l=4u ng=2               ; 200 nA tail of cmfb pair n
 
-* cascode bias
-xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the nmos cascode bias stack
-xbn1 vbn vbn nb vss sg13_lv_nmos w=0.3u l=4u                    ; stack of two Vgs: cascode source about Vgs above tn
-xbn2 nb nb vss vss sg13_lv_nmos w=1u l=4u                      ; long: the extra margin that keeps xmn in saturation
-xpbp vbp ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the pmos cascode bias
-xbp vbp vbp vss vss sg13_lv_nmos w=1u l=4u                     ; about 0.33 V: pmos cascode source near 0.75 V
+* input gate and cascode references
+xpgr gnr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the nmos gate reference
+xngr gnr gnr tr vss sg13_lv_nmos w=10u l=0.5u                 ; input nmos at 1/40 of its width: same Vgs
+xntr tr tr vss vss sg13_lv_nmos w=1u l=2u                     ; tail stand-in: puts tn near 0.2 V
+xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the cascode bias
+xnbc vbn vbn kb vss sg13_lv_nmos w=2u l=1u                    ; cascode at 1/20 of its width
+xnbk kb kb vss vss sg13_lv_nmos w=1u l=10u                     ; input nmos drain about 0.18 V above its tail
 
-* current-reuse inverters, cascoded
-xmpp dpn xp tp tp sg13_lv_pmos w=16u l=0.5u ng=4  ; 8 um2: flicker against gate current into xp, Vsg about 0.35 V
-xcpp odn vbp dpn tp sg13_lv_pmos w=4u l=0.5u    ; cascode: A0 above 60 dB with short inputs
-xcnp odn vbn dnn vss sg13_lv_nmos w=12u l=0.5u
-xmnp dnn xp tn vss sg13_lv_nmos w=16u l=2u ng=4  ; 32 um2 at Vgs near 0.26 V: its gate current cancels most of xmpp
-xmpn dpp xn tp tp sg13_lv_pmos w=16u l=0.5u ng=4
-xcpn odp vbp dpp tp sg13_lv_pmos w=4u l=0.5u
-xcnn odp vbn dnp vss sg13_lv_nmos w=12u l=0.5u
-xmnn dnp xn tn vss sg13_lv_nmos w=16u l=2u ng=4
+* followers: each pmos gate bias tracks its summing node at dc
+xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 0.5 nA at about zero Vgs: gate leak in femtoamperes
+xfn tp xn fon vss sg13_lv_nmos w=1u l=0.5u
+xpfr nfr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the follower sink reference
+xnfr nfr nfr vss vss sg13_lv_nmos w=15u l=4u ng=15
+xnfp fop nfr vss vss sg13_lv_nmos w=0.15u l=4u                ; about 0.5 nA follower sink
+xnfn fon nfr vss vss sg13_lv_nmos w=0.15u l=4u
 
-* gate-leak trim
-xlkp vss xp vss vss sg13_lv_nmos w=1u l=1u      ; gate current only: sinks what xmpp sources beyond xmnp at tt
-xlkn vss xn vss vss sg13_lv_nmos w=1u l=1u
+* gate bias elements: anti-parallel pmos, gigaohms at zero volts, exponential beyond
+* the pmos-gate pair carries about 45 pA; 16 um2 keeps its flicker under its shot noise
+xepp1 gpp fop fop gpp sg13_lv_pmos w=2u l=8u
+xepp2 fop gpp gpp fop sg13_lv_pmos w=2u l=8u
+xepn1 gpn fon fon gpn sg13_lv_pmos w=2u l=8u
+xepn2 fon gpn gpn fon sg13_lv_pmos w=2u l=8u
+* the nmos-gate pair carries under 1 pA at tt: a narrow pair keeps its 4kT/R below the gate's shot noise
+xenp1 gnp gnr gnr gnp sg13_lv_pmos w=0.5u l=2u
+xenp2 gnr gnp gnp gnr sg13_lv_pmos w=0.5u l=2u
+xenn1 gnn gnr gnr gnn sg13_lv_pmos w=0.5u l=2u
+xenn2 gnr gnn gnn gnr sg13_lv_pmos w=0.5u l=2u
 
-* tail-current cmfb
-xcp1 s1 outp cp cp sg13_lv_pmos w=2u l=2u      ; each output against vcm in its own pair, so dm cancels
-xcp2 s2 vcm cp cp sg13_lv_pmos w=2u l=2u
-xcn1 s1 outn cn cn sg13_lv_pmos w=2u l=2u
-xcn2 s2 vcm cn cn sg13_lv_pmos w=2u l=2u
-xcd1 s1 s1 vss vss sg13_lv_nmos w=1u l=2u      ; dumps the output-side current, sized as xcd2 so both pair drains sit alike
-xcd2 s2 s2 vss vss sg13_lv_nmos w=1u l=2u      ; rises with the output cm; l=2u with xntc puts the s2 pole 4x above the cm crossover
-xntc tn s2 vss vss sg13_lv_nmos w=8u l=2u ng=8 ; 1.6 uA controlled share of the nmos tail, l=2u: 70 fF on s2 instead of 170 fF
+* power-up reset: summing nodes to their outputs, split gates to their bias
+* the summing-node switches are pmos with the well on the output, so their junctions see no bias;
+* their gate swings only up to tp, since at vdd it tunnels half a picoampere into x at ff_hot
+xhi holdb hold tp tp sg13_lv_pmos w=0.3u l=0.5u
+xhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.5u
+xrxp xp holdb outn outn sg13_lv_pmos w=0.3u l=0.5u             ; about 1 MOhm at ss_cold
+xrxn xn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
+xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=0.5u
+xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=0.5u
+xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=0.5u
+xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=0.5u
 
-* input and feedback capacitors, 0.25 pF units
-* the 21st input unit recovers the loss from finite A0 and the input Cgd across Cf
-xcinp1 xp inp cap_cmim w=12.9u l=12.9u
-xcinp2 xp inp cap_cmim w=12.9u l=12.9u
-xcinp3 xp inp cap_cmim w=12.9u l=12.9u
-xcinp4 xp inp cap_cmim w=12.9u l=12.9u
-xcinp5 xp inp cap_cmim w=12.9u l=12.9u
-xcinp6 xp inp cap_cmim w=12.9u l=12.9u
-xcinp7 xp inp cap_cmim w=12.9u l=12.9u
-xcinp8 xp inp cap_cmim w=12.9u l=12.9u
-xcinp9 xp inp cap_cmim w=12.9u l=12.9u
-xcinp10 xp inp cap_cmim w=12.9u l=12.9u
-xcinp11 xp inp cap_cmim w=12.9u l=12.9u
-xcinp12 xp inp cap_cmim w=12.9u l=12.9u
-xcinp13 xp inp cap_cmim w=12.9u l=12.9u
-xcinp14 xp inp cap_cmim w=12.9u l=12.9u
-xcinp15 xp inp cap_cmim w=12.9u l=12.9u
-xcinp16 xp inp cap_cmim w=12.9u l=12.9u
-xcinp17 xp inp cap_cmim w=12.9u l=12.9u
-xcinp18 xp inp cap_cmim w=12.9u l=12.9u
-xcinp19 xp inp cap_cmim w=12.9u l=12.9u
-xcinp20 xp inp cap_cmim w=12.9u l=12.9u
-xcinp21 xp inp cap_cmim w=12.9u l=12.9u
-xcinn1 xn inn cap_cmim w=12.9u l=12.9u
-xcinn2 xn inn cap_cmim w=12.9u l=12.9u
-xcinn3 xn inn cap_cmim w=12.9u l=12.9u
-xcinn4 xn inn cap_cmim w=12.9u l=12.9u
-xcinn5 xn inn cap_cmim w=12.9u l=12.9u
-xcinn6 xn inn cap_cmim w=12.9u l=12.9u
-xcinn7 xn inn cap_cmim w=12.9u l=12.9u
-xcinn8 xn inn cap_cmim w=12.9u l=12.9u
-xcinn9 xn inn cap_cmim w=12.9u l=12.9u
-xcinn10 xn inn cap_cmim w=12.9u l=12.9u
-xcinn11 xn inn cap_cmim w=12.9u l=12.9u
-xcinn12 xn inn cap_cmim w=12.9u l=12.9u
-xcinn13 xn inn cap_cmim w=12.9u l=12.9u
-xcinn14 xn inn cap_cmim w=12.9u l=12.9u
-xcinn15 xn inn cap_cmim w=12.9u l=12.9u
-xcinn16 xn inn cap_cmim w=12.9u l=12.9u
-xcinn17 xn inn cap_cmim w=12.9u l=12.9u
-xcinn18 xn inn cap_cmim w=12.9u l=12.9u
-xcinn19 xn inn cap_cmim w=12.9u l=12.9u
-xcinn20 xn inn cap_cmim w=12.9u l=12.9u
-xcinn21 xn inn cap_cmim w=12.9u l=12.9u
-xcfp xp outn cap_cmim w=12.9u l=12.9u
-xcfn xn outp cap_cmim w=12.9u l=12.9u
+* current-reuse inverters, nmos side cascoded
+xmpp odn gpp tp tp sg13_lv_pmos w=400u l=1u ng=40             ; 400 um2 on flicker; W/L 400 keeps Vsg near 0.25 V
+xcnp odn vbn dnn vss sg13_lv_nmos w=40u l=1u ng=4
+xmnp dnn gnp tn vss sg13_lv_nmos w=400u l=0.5u ng=40          ; 200 um2: nmos flickers a third as much per um2
+xmpn odp gpn tp tp sg13_lv_pmos w=400u l=1u ng=40
+
+* neutralisation: each pmos gate sees the opposite output through a dummy's two overlaps,
+* so the Cgd of the uncascoded input carries almost no Miller multiple of the differential swing;
+* the pmos dummy is kept 10 % short of full cancellation, since a gate node driven past it peaks;
+* the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs at 1/35
+xzp odp gpp odp odp sg13_lv_pmos w=180u l=0.13u ng=18
+xzn odn gpn odn odn sg13_lv_pmos w=180u l=0.13u ng=18
+xzq dnp gnp dnp vss sg13_lv_nmos w=200u l=0.13u ng=20
+xzr dnn gnn dnn vss sg13_lv_nmos w=200u l=0.13u ng=20
+xcnn odp vbn dnp vss sg13_lv_nmos w=40u l=1u ng=4
+xmnn dnp gnn tn vss sg13_lv_nmos w=400u l=0.5u ng=40
+
+* tail-current cmfb on the pmos tail
+xcp1 s1 outp cp vss sg13_lv_nmos w=1u l=4u                    ; each output against vcm in its own pair, so dm cancels
+xcp2 s2 vcm cp vss sg13_lv_nmos w=1u l=4u
+xcn1 s1 outn cn vss sg13_lv_nmos w=1u l=4u
+xcn2 s2 vcm cn vss sg13_lv_nmos w=1u l=4u
+xcd1 s1 s1 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; dumps the output-side current, sized as xcd2
+xcd2 s2 s2 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; falls as the output cm rises
+xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlled share of the pmos tail
+
+* coupling capacitors, 1 pF units
+* the pmos gates tunnel about 45 pA each through their source overlap, so their units are many
+xccpp1 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp2 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp3 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp4 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp5 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp6 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp7 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp8 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp9 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp10 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp11 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp12 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp13 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp14 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp15 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp16 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp17 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp18 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp19 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp20 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp21 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp22 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp23 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp24 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp25 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp26 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp27 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp28 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp29 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp30 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp31 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp32 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp33 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp34 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp35 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp36 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp37 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp38 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp39 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp40 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp41 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp42 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp43 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp44 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp45 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp46 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp47 xp gpp cap_cmim w=25.8u l=25.8u
+xccpp48 xp gpp cap_cmim w=25.8u l=25.8u
+xccnp1 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp2 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp3 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp4 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp5 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp6 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp7 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp8 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp9 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp10 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp11 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp12 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp13 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp14 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp15 xp gnp cap_cmim w=25.8u l=25.8u
+xccnp16 xp gnp cap_cmim w=25.8u l=25.8u
+xccpn1 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn2 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn3 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn4 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn5 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn6 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn7 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn8 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn9 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn10 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn11 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn12 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn13 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn14 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn15 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn16 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn17 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn18 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn19 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn20 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn21 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn22 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn23 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn24 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn25 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn26 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn27 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn28 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn29 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn30 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn31 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn32 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn33 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn34 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn35 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn36 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn37 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn38 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn39 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn40 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn41 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn42 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn43 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn44 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn45 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn46 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn47 xn gpn cap_cmim w=25.8u l=25.8u
+xccpn48 xn gpn cap_cmim w=25.8u l=25.8u
+xccnn1 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn2 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn3 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn4 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn5 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn6 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn7 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn8 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn9 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn10 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn11 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn12 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn13 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn14 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn15 xn gnn cap_cmim w=25.8u l=25.8u
+xccnn16 xn gnn cap_cmim w=25.8u l=25.8u
+
+* input and feedback capacitors, 1 pF units
+* units beyond 40 recover the loss from finite A0 and the input Cgd across Cf
+xcinp1 xp inp cap_cmim w=25.8u l=25.8u
+xcinp2 xp inp cap_cmim w=25.8u l=25.8u
+xcinp3 xp inp cap_cmim w=25.8u l=25.8u
+xcinp4 xp inp cap_cmim w=25.8u l=25.8u
+xcinp5 xp inp cap_cmim w=25.8u l=25.8u
+xcinp6 xp inp cap_cmim w=25.8u l=25.8u
+xcinp7 xp inp cap_cmim w=25.8u l=25.8u
+xcinp8 xp inp cap_cmim w=25.8u l=25.8u
+xcinp9 xp inp cap_cmim w=25.8u l=25.8u
+xcinp10 xp inp cap_cmim w=25.8u l=25.8u
+xcinp11 xp inp cap_cmim w=25.8u l=25.8u
+xcinp12 xp inp cap_cmim w=25.8u l=25.8u
+xcinp13 xp inp cap_cmim w=25.8u l=25.8u
+xcinp14 xp inp cap_cmim w=25.8u l=25.8u
+xcinp15 xp inp cap_cmim w=25.8u l=25.8u
+xcinp16 xp inp cap_cmim w=25.8u l=25.8u
+xcinp17 xp inp cap_cmim w=25.8u l=25.8u
+xcinp18 xp inp cap_cmim w=25.8u l=25.8u
+xcinp19 xp inp cap_cmim w=25.8u l=25.8u
+xcinp20 xp inp cap_cmim w=25.8u l=25.8u
+xcinp21 xp inp cap_cmim w=25.8u l=25.8u
+xcinp22 xp inp cap_cmim w=25.8u l=25.8u
+xcinp23 xp inp cap_cmim w=25.8u l=25.8u
+xcinp24 xp inp cap_cmim w=25.8u l=25.8u
+xcinp25 xp inp cap_cmim w=25.8u l=25.8u
+xcinp26 xp inp cap_cmim w=25.8u l=25.8u
+xcinp27 xp inp cap_cmim w=25.8u l=25.8u
+xcinp28 xp inp cap_cmim w=25.8u l=25.8u
+xcinp29 xp inp cap_cmim w=25.8u l=25.8u
+xcinp30 xp inp cap_cmim w=25.8u l=25.8u
+xcinp31 xp inp cap_cmim w=25.8u l=25.8u
+xcinp32 xp inp cap_cmim w=25.8u l=25.8u
+xcinp33 xp inp cap_cmim w=25.8u l=25.8u
+xcinp34 xp inp cap_cmim w=25.8u l=25.8u
+xcinp35 xp inp cap_cmim w=25.8u l=25.8u
+xcinp36 xp inp cap_cmim w=25.8u l=25.8u
+xcinp37 xp inp cap_cmim w=25.8u l=25.8u
+xcinp38 xp inp cap_cmim w=25.8u l=25.8u
+xcinp39 xp inp cap_cmim w=25.8u l=25.8u
+xcinp40 xp inp cap_cmim w=25.8u l=25.8u
+xcinp41 xp inp cap_cmim w=25.8u l=25.8u
+xcinp42 xp inp cap_cmim w=25.8u l=25.8u
+xcinn1 xn inn cap_cmim w=25.8u l=25.8u
+xcinn2 xn inn cap_cmim w=25.8u l=25.8u
+xcinn3 xn inn cap_cmim w=25.8u l=25.8u
+xcinn4 xn inn cap_cmim w=25.8u l=25.8u
+xcinn5 xn inn cap_cmim w=25.8u l=25.8u
+xcinn6 xn inn cap_cmim w=25.8u l=25.8u
+xcinn7 xn inn cap_cmim w=25.8u l=25.8u
+xcinn8 xn inn cap_cmim w=25.8u l=25.8u
+xcinn9 xn inn cap_cmim w=25.8u l=25.8u
+xcinn10 xn inn cap_cmim w=25.8u l=25.8u
+xcinn11 xn inn cap_cmim w=25.8u l=25.8u
+xcinn12 xn inn cap_cmim w=25.8u l=25.8u
+xcinn13 xn inn cap_cmim w=25.8u l=25.8u
+xcinn14 xn inn cap_cmim w=25.8u l=25.8u
+xcinn15 xn inn cap_cmim w=25.8u l=25.8u
+xcinn16 xn inn cap_cmim w=25.8u l=25.8u
+xcinn17 xn inn cap_cmim w=25.8u l=25.8u
+xcinn18 xn inn cap_cmim w=25.8u l=25.8u
+xcinn19 xn inn cap_cmim w=25.8u l=25.8u
+xcinn20 xn inn cap_cmim w=25.8u l=25.8u
+xcinn21 xn inn cap_cmim w=25.8u l=25.8u
+xcinn22 xn inn cap_cmim w=25.8u l=25.8u
+xcinn23 xn inn cap_cmim w=25.8u l=25.8u
+xcinn24 xn inn cap_cmim w=25.8u l=25.8u
+xcinn25 xn inn cap_cmim w=25.8u l=25.8u
+xcinn26 xn inn cap_cmim w=25.8u l=25.8u
+xcinn27 xn inn cap_cmim w=25.8u l=25.8u
+xcinn28 xn inn cap_cmim w=25.8u l=25.8u
+xcinn29 xn inn cap_cmim w=25.8u l=25.8u
+xcinn30 xn inn cap_cmim w=25.8u l=25.8u
+xcinn31 xn inn cap_cmim w=25.8u l=25.8u
+xcinn32 xn inn cap_cmim w=25.8u l=25.8u
+xcinn33 xn inn cap_cmim w=25.8u l=25.8u
+xcinn34 xn inn cap_cmim w=25.8u l=25.8u
+xcinn35 xn inn cap_cmim w=25.8u l=25.8u
+xcinn36 xn inn cap_cmim w=25.8u l=25.8u
+xcinn37 xn inn cap_cmim w=25.8u l=25.8u
+xcinn38 xn inn cap_cmim w=25.8u l=25.8u
+xcinn39 xn inn cap_cmim w=25.8u l=25.8u
+xcinn40 xn inn cap_cmim w=25.8u l=25.8u
+xcinn41 xn inn cap_cmim w=25.8u l=25.8u
+xcinn42 xn inn cap_cmim w=25.8u l=25.8u
+xcfp1 xp outn cap_cmim w=25.8u l=25.8u
+xcfp2 xp outn cap_cmim w=25.8u l=25.8u
+xcfn1 xn outp cap_cmim w=25.8u l=25.8u
+xcfn2 xn outp cap_cmim w=25.8u l=25.8u
 
 * wire loads
-xwxp xp vss cparasitic c=5f
-xwxn xn vss cparasitic c=5f
+xwxp xp vss cparasitic c=10f
+xwxn xn vss cparasitic c=10f
 xwop outp vss cparasitic c=10f
 xwon outn vss cparasitic c=10f
 .ends lna_core

@@ -1,8 +1,9 @@
 * MOS-bipolar pseudo-resistor
-* about 1.6 TOhm at vg = vcm + 58 mV (tt), set by pr_bias; odd I-V, no junction of its own at a or b
+* four series pmos mirrored about the middle, so I(a,b) = -I(b,a); each end's pair shares a well on that end
 
 .subckt pseudores a b vg
-* each half's well sits on its own outer terminal, so a and b see only a shorted source-well junction
-xa mid vg a a sg13_lv_pmos w=0.15u l=10u  ; narrow and long: fA currents at vsg near 0, 1.5 um2 for Vth matching
-xb mid vg b b sg13_lv_pmos w=0.15u l=10u  ; mirror image of xa, so I(a,b) = -I(b,a)
+xa1 m1 vg a a sg13_lv_pmos w=0.3u l=10u  ; 3 um2: Vth mismatch moves R by about 2 % over the four
+xa2 m2 vg m1 a sg13_lv_pmos w=0.3u l=10u
+xb2 m2 vg m3 b sg13_lv_pmos w=0.3u l=10u
+xb1 m3 vg b b sg13_lv_pmos w=0.3u l=10u
 .ends pseudores

@@ -3,8 +3,8 @@
 * od and out of each stage stay apart here, so a stability bench can open both loops
 .subckt vierec_open inp inn lodp lodn loutp loutn podp podn outp outn range vdd_lna vdd vss
 xbias ib_lna ib_lcm ib_pga ib_pcm ib_pr vdd vss bias
-xprb ib_pr vg_lna vg_pga vcm_lna vcm_pga vdd vss pr_bias
-xlna inp inn lodp lodn loutp loutn vg_lna vcm_lna ib_lna ib_lcm vdd_lna vss lna
+xprb ib_pr vg_lna vg_pga vcm_lna vcm_pga hold vdd vss pr_bias
+xlna inp inn lodp lodn loutp loutn vg_lna vcm_lna ib_lna ib_lcm hold vdd_lna vss lna
 xpga loutp loutn podp podn outp outn range vg_pga vcm_pga ib_pga ib_pcm vdd vss pga
 
 * wire loads of the bias nets that cross the channel

@@ -30,6 +30,17 @@ would need gigaohms of rppd (millions of squares). The hold is released when a c
 a sub-nanoampere copy of the bias current crosses the threshold of a long-channel inverter
 chain.
 
+**Replica current floored at ff_hot.** A 54 pA copy made by 0.15 um devices of unequal width came
+out at 0.94 nA at ff_hot: a long NMOS at tens of picoamperes conducts more at zero Vgs than the copy
+asks for when hot. The copy is now built from equal 0.2 um fingers with the last pair 40 um long,
+into a replica of 500 stack devices at 133 pA (tt). At ff_hot it still reads high (the lna bench
+prints i_replica_pa).
+
+**CM reference spread of 0.3 V.** A ground-referenced diode stack of narrow NMOS gave vcm_lna 0.67 V
+at ss_cold and 0.38 V at ff_hot, which left the PMOS tail at 30 mV of margin cold and the inputs in
+triode hot. vcm_lna is now half the supply from two equal PMOS diodes with their wells on their
+sources.
+
 ## LNA
 
 **Gate tunnelling into the summing nodes.** The thin-oxide input gates leak into the TOhm
@@ -69,6 +80,33 @@ only 1.7 times the 1.9 MHz common-mode crossover. Halving L of the diodes and th
 tail (4 to 2 um) cut the node to about 80 fF and moved the pole to about 4.5 times the
 crossover: 67.7 deg at ff_hot, 72.9 deg at tt. L = 1 um gave 75.7 deg but more mismatch, and a
 smaller controlled share of the tail halved the correction range, so both were left.
+
+**Gate current of the input PMOS is source overlap, not channel.** With the inputs split from the
+summing node, the lna bench at tt prints about 47 pA of gross gate current a side, almost all of
+it the input PMOS's gate-source overlap component (400 um at Vsg 0.25 V, about 0.11 pA per um of
+width); the channel part is under 3 pA. The current leaves through the PMOS gate's own bias
+element, so the summing node carries only the follower gate and the reset switch (about 15 fA).
+Its shot noise is referred through the coupling capacitor, so the PMOS gates have 48 units of
+1 pF and the NMOS gates 16.
+
+**Coupling divider lost to Miller capacitance.** On the first split-gate cut the PMOS input drains
+straight into the output, and a block run at tt (not kept) showed the PMOS gate receiving only
+-17.5 dB of the summing-node signal at 1 kHz: its overlap Cgd, multiplied by the stage gain, loads
+the coupling capacitor. A dummy PMOS per gate, its source and drain on the opposite output, cancels
+about 90 % of it; the NMOS gates see their cascode sources, which follow the outputs at about
+1/35 (NMOS gm/gds near 35 in this kit), and get dummies on the opposite cascode source.
+
+**Element noise above the gate's own shot noise.** The lna bench at tt showed the PMOS gate bias
+element (1 um2 anti-parallel pair) contributing twice the gate current's shot noise, and the
+NMOS-gate element, which carries under 1 pA in its linear region, five times the NMOS gate's shot
+noise. The PMOS-gate pair is now 16 um2 and the coupling units were raised; the LNA noise fell
+from 4.52 to 3.87 uVrms at tt. A narrower NMOS-gate pair (0.3/4 um) lost the Newton operating
+point at tt and was put back.
+
+**Summing-node leakage of an NMOS reset switch.** At ff_hot an NMOS reset switch on each summing
+node leaked 0.14 pA into the substrate, and x sat 101 mV below its output. The switch is a PMOS
+with its well on the output, whose junctions see no bias; with its gate at vdd the gate tunnelled
+0.6 pA into x at ff_hot, so its inverter swings only up to the PMOS tail node.
 
 ## PGA
 

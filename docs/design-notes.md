@@ -108,6 +108,23 @@ node leaked 0.14 pA into the substrate, and x sat 101 mV below its output. The s
 with its well on the output, whose junctions see no bias; with its gate at vdd the gate tunnelled
 0.6 pA into x at ff_hot, so its inverter swings only up to the PMOS tail node.
 
+**Open at ff_hot: noise and the lower band edge.** The lna bench at ff_hot prints 180 pA of gross
+gate current a side (3.8 times tt), gate shot noise of 9.5 uVrms and f_low_hz of 25 Hz, while each
+summing node sits within 3 mV of its output and carries 0.25 pA from the follower gate and the
+reset switch. The likely cause of the raised edge, not yet shown by a kept run, is the PMOS-gate
+element: at 180 pA its conductance puts the gate's own corner near 16 Hz, below which the gate sees
+x only through the follower, whose body effect gives it a gain well under one. The fix under way
+is a lower gate current (shorter input PMOS width at the same area) and a follower without body
+effect.
+
+**Newton operating point lost at tt in the noise bench.** With the coupling units at 48 and 16,
+the lna bench finds a Newton operating point at every corner but the noise bench, whose deck
+differs only in going straight to .noise, falls back to the transient operating point at tt.
+
+**Start-up transient stops at the release.** The startup bench at tt stops with 'timestep too
+small' at 1.03 ms, the release of the hold, in the well diode of the positive summing node's
+stack. Not fixed yet; the step limit and the release edge are the first things to try.
+
 ## PGA
 
 **Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at

@@ -31,17 +31,13 @@ xnfr nfr nfr vss vss sg13_lv_nmos w=15u l=4u ng=15
 xnfp fop nfr vss vss sg13_lv_nmos w=0.15u l=4u                ; about 0.5 nA follower sink
 xnfn fon nfr vss vss sg13_lv_nmos w=0.15u l=4u
 
-* gate bias elements: anti-parallel pmos, gigaohms at zero volts, exponential beyond
-* the pmos-gate pair carries about 45 pA; 16 um2 keeps its flicker under its shot noise
-xepp1 gpp fop fop gpp sg13_lv_pmos w=2u l=8u
-xepp2 fop gpp gpp fop sg13_lv_pmos w=2u l=8u
-xepn1 gpn fon fon gpn sg13_lv_pmos w=2u l=8u
-xepn2 fon gpn gpn fon sg13_lv_pmos w=2u l=8u
-* the nmos-gate pair carries under 1 pA at tt: a narrow pair keeps its 4kT/R below the gate's shot noise
-xenp1 gnp gnr gnr gnp sg13_lv_pmos w=0.5u l=2u
-xenp2 gnr gnp gnp gnr sg13_lv_pmos w=0.5u l=2u
-xenn1 gnn gnr gnr gnn sg13_lv_pmos w=0.5u l=2u
-xenn2 gnr gnn gnn gnr sg13_lv_pmos w=0.5u l=2u
+* gate bias elements: one pmos each, diode-connected toward the bias node, so its current is
+* exponential in one direction and limited to its zero-Vsg current in the other; an anti-parallel
+* pair lost the Newton operating point of the ac bench at tt
+xepp gpp fop fop gpp sg13_lv_pmos w=2u l=8u                   ; about 45 pA at tt; 16 um2 keeps its flicker under its shot noise
+xepn gpn fon fon gpn sg13_lv_pmos w=2u l=8u
+xenp gnp gnr gnr gnp sg13_lv_pmos w=0.5u l=2u                 ; under 1 pA at tt, either sign over the corners
+xenn gnn gnr gnr gnn sg13_lv_pmos w=0.5u l=2u
 
 * power-up reset: summing nodes to their outputs, split gates to their bias
 * the summing-node switches are pmos with the well on the output, so their junctions see no bias;
@@ -64,7 +60,9 @@ xmpn odp gpn tp tp sg13_lv_pmos w=400u l=1u ng=40
 * neutralisation: each pmos gate sees the opposite output through a dummy's two overlaps,
 * so the Cgd of the uncascoded input carries almost no Miller multiple of the differential swing;
 * the pmos dummy is kept 10 % short of full cancellation, since a gate node driven past it peaks;
-* the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs at 1/35
+* the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs at 1/35.
+* dummy transistors rather than cmim: their gate tunnelling also cancels that of the input's
+* drain overlap, and with cmim in their place the lower band edge rose fourfold
 xzp odp gpp odp odp sg13_lv_pmos w=180u l=0.13u ng=18
 xzn odn gpn odn odn sg13_lv_pmos w=180u l=0.13u ng=18
 xzq dnp gnp dnp vss sg13_lv_nmos w=200u l=0.13u ng=20
@@ -81,136 +79,18 @@ xcd1 s1 s1 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; dumps the output
 xcd2 s2 s2 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; falls as the output cm rises
 xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlled share of the pmos tail
 
-* coupling capacitors, 1 pF units
-* the pmos gates tunnel about 45 pA each through their source overlap, so their units are many
-xccpp1 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp2 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp3 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp4 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp5 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp6 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp7 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp8 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp9 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp10 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp11 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp12 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp13 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp14 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp15 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp16 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp17 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp18 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp19 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp20 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp21 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp22 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp23 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp24 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp25 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp26 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp27 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp28 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp29 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp30 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp31 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp32 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp33 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp34 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp35 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp36 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp37 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp38 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp39 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp40 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp41 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp42 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp43 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp44 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp45 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp46 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp47 xp gpp cap_cmim w=25.8u l=25.8u
-xccpp48 xp gpp cap_cmim w=25.8u l=25.8u
-xccnp1 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp2 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp3 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp4 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp5 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp6 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp7 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp8 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp9 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp10 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp11 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp12 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp13 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp14 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp15 xp gnp cap_cmim w=25.8u l=25.8u
-xccnp16 xp gnp cap_cmim w=25.8u l=25.8u
-xccpn1 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn2 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn3 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn4 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn5 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn6 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn7 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn8 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn9 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn10 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn11 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn12 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn13 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn14 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn15 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn16 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn17 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn18 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn19 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn20 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn21 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn22 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn23 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn24 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn25 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn26 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn27 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn28 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn29 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn30 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn31 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn32 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn33 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn34 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn35 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn36 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn37 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn38 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn39 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn40 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn41 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn42 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn43 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn44 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn45 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn46 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn47 xn gpn cap_cmim w=25.8u l=25.8u
-xccpn48 xn gpn cap_cmim w=25.8u l=25.8u
-xccnn1 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn2 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn3 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn4 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn5 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn6 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn7 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn8 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn9 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn10 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn11 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn12 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn13 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn14 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn15 xn gnn cap_cmim w=25.8u l=25.8u
-xccnn16 xn gnn cap_cmim w=25.8u l=25.8u
+* coupling capacitors, 16 pF units
+* the pmos gates tunnel about 45 pA each through their source overlap, so they get 48 pF; the
+* units are few and large because every cmim unit on a node adds to the solver's rounding
+* conductance there, and 64 small units a gate cost the Newton operating point at tt
+xccpp1 xp gpp cap_cmim w=103u l=103u
+xccpp2 xp gpp cap_cmim w=103u l=103u
+xccpp3 xp gpp cap_cmim w=103u l=103u
+xccnp1 xp gnp cap_cmim w=103u l=103u
+xccpn1 xn gpn cap_cmim w=103u l=103u
+xccpn2 xn gpn cap_cmim w=103u l=103u
+xccpn3 xn gpn cap_cmim w=103u l=103u
+xccnn1 xn gnn cap_cmim w=103u l=103u
 
 * input and feedback capacitors, 1 pF units
 * units beyond 40 recover the loss from finite A0 and the input Cgd across Cf

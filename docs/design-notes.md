@@ -43,7 +43,7 @@ sources.
 
 ## LNA
 
-**Gate tunnelling into the summing nodes.** The thin-oxide input gates leak into the TOhm
+**Gate tunnelling into the summing nodes (first cut, replaced by the split gate below).** The thin-oxide input gates leak into the TOhm
 summing nodes, where the pseudo-resistor carries only femtoamps. The PMOS gate current flows
 into x and the NMOS gate current flows out of it, so the input NMOS area is sized to cancel the
 PMOS at tt, and a 1 um square NMOS (gate on x, drain, source and body on vss) trims the rest.
@@ -108,19 +108,32 @@ node leaked 0.14 pA into the substrate, and x sat 101 mV below its output. The s
 with its well on the output, whose junctions see no bias; with its gate at vdd the gate tunnelled
 0.6 pA into x at ff_hot, so its inverter swings only up to the PMOS tail node.
 
-**Open at ff_hot: noise and the lower band edge.** The lna bench at ff_hot prints 180 pA of gross
-gate current a side (3.8 times tt), gate shot noise of 9.5 uVrms and f_low_hz of 25 Hz, while each
-summing node sits within 3 mV of its output and carries 0.25 pA from the follower gate and the
-reset switch. The likely cause of the raised edge, not yet shown by a kept run, is the PMOS-gate
-element: at 180 pA its conductance puts the gate's own corner near 16 Hz, below which the gate sees
-x only through the follower, whose body effect gives it a gain well under one. The fix under way
-is a lower gate current (shorter input PMOS width at the same area) and a follower without body
-effect.
+**Lower band edge set by the PMOS gate path, not by the stack.** The lna bench prints f_low_hz
+of 1.09 Hz at tt, 0.71 Hz at ss_cold and 22 Hz at ff_hot, while the replica sets the stacks to
+about 0.23 Hz at tt. A block run at tt (not kept) showed why: below about 10 Hz the PMOS gate
+receives the summing-node signal only through the follower (gain about 0.7, body effect) and the
+divider of its bias element against its own tunnelling conductance (about 0.6), -7.8 dB at 1 Hz,
+and with A0 beta near 20 the closed-loop gain follows. At ff_hot the gate current is 3.8 times
+larger and the corner moves up with it. Not fixed yet: the fix needs a follower without body
+effect and a larger A0 beta (NMOS gm/gds is only about 35 in this kit, so the NMOS side sets the
+output resistance). Neutralising with cmim in place of the dummy transistors raised the edge to
+4.6 Hz at ss_cold and 119 Hz at ff_hot in the lna bench, so the dummies stay.
 
-**Newton operating point lost at tt in the noise bench.** With the coupling units at 48 and 16,
-the lna bench finds a Newton operating point at every corner but the noise bench, whose deck
-differs only in going straight to .noise, falls back to the transient operating point at tt.
+**Open at ff_hot: noise.** The lna bench at ff_hot prints 177 pA of gross gate current a side
+(3.9 times tt) and gate shot noise of 8.2 uVrms, against 2.96 uVrms at tt; each summing node sits
+within 5 mV of its output and carries 0.37 pA from the follower gate and the reset switch. The
+source-overlap current scales with the input PMOS width at a given Vsg, and forward body bias
+(0.25 V, a block run not kept) cut it only to 0.63 times for 3 nA of well current, so the fix
+left is a PMOS that carries less of the current than the NMOS, or larger coupling capacitors.
 
+**Newton operating point depends on the netlist order.** The whole channel finds a Newton
+operating point at all three corners in the lna bench, but moving two lines of lna_core.spice,
+or replacing the neutralising dummies by cmim, lost it at one corner or another, and the decks
+with method=gear reltol=1e-4 (ac, thd, tone, power) lose it at tt and ss_cold. Block runs (not
+kept) found that the LNA converges with ideal pr_bias outputs, and that pr_bias and the bias
+converge without the LNA; 64 small coupling units a gate also lost it, 4 large ones a side did
+not. The cause inside the LNA is not found yet; the high-impedance gate and summing nodes
+(1e-12 to 1e-11 S at ss_cold) are the suspects.
 **Start-up transient stops at the release.** The startup bench at tt stops with 'timestep too
 small' at 1.03 ms, the release of the hold, in the well diode of the positive summing node's
 stack. Not fixed yet; the step limit and the release edge are the first things to try.

@@ -46,6 +46,14 @@ let i_stack_n_pa = 1e12*@n.xdut.xopen.xlna.xrn.xa1.nsg13_lv_pmos[ids]
 let dx_n_mv = 1000*(v(xdut.xopen.xlna.xn) - v(xdut.lout_p))
 print ig_gross_n_pa ig_net_n_pa ix_n_pa i_stack_n_pa dx_n_mv
 
+* headroom at the operating point: Vds above the model's Vdsat, mV (sign of vds as the model prints it)
+let vdsat_margin_in_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[vdss])
+let vdsat_margin_in_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vdss])
+let vdsat_margin_casc_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vdss])
+let vdsat_margin_tail_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vdss])
+let vdsat_margin_tail_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vdss])
+print vdsat_margin_in_p_mv vdsat_margin_in_n_mv vdsat_margin_casc_n_mv vdsat_margin_tail_n_mv vdsat_margin_tail_p_mv
+
 ac dec 20 1m 1meg
 let gain = db(v(xdut.lout_p)-v(xdut.lout_n))
 meas ac gain_db find gain at=1k

@@ -2,7 +2,7 @@ vierec startup: 10 us supply ramp from 0 V, then a 1 kHz tone through the starte
 .include ../ip/lna.spice
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
-.option gmin=1e-15 method=gear reltol=1e-4 itl1=2000 abstol=1e-15 chgtol=1e-17
+.option gmin=1e-15 method=gear itl1=2000
 
 * ground held below node 0 for the operating point only (as in datum.inc); the transient's
 * ramp starts from 0 V everywhere with the ground back on node 0
@@ -40,7 +40,9 @@ set appendwrite
 save v(vss) i(vdd) i(vlna) v(outp) v(outn) v(sp) v(sn) v(xdut.lout_p) v(xdut.lout_n)
 + v(xdut.xopen.xlna.xp) v(xdut.xopen.xlna.xn) v(xdut.xopen.xpga.xp) v(xdut.xopen.xpga.xn)
 + v(xdut.xopen.vg_lna) v(xdut.xopen.vg_pga)
-* a 5 us step limit carries the transient through the release of the hold
+* the operating point takes the default tolerances; the transient needs tighter ones to pass the
+* well diodes of the summing nodes at the release of the hold, with a 5 us step limit
+option reltol=1e-4 abstol=1e-15 chgtol=1e-17
 tran 2u 18m 0 5u uic
 let supply = i(vdd) + i(vlna)
 let out_cm = (v(outp) + v(outn))/2 - v(vss)

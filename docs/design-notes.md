@@ -134,9 +134,20 @@ kept) found that the LNA converges with ideal pr_bias outputs, and that pr_bias 
 converge without the LNA; 64 small coupling units a gate also lost it, 4 large ones a side did
 not. The cause inside the LNA is not found yet; the high-impedance gate and summing nodes
 (1e-12 to 1e-11 S at ss_cold) are the suspects.
-**Start-up transient stops at the release.** The startup bench at tt stops with 'timestep too
-small' at 1.03 ms, the release of the hold, in the well diode of the positive summing node's
-stack. Not fixed yet; the step limit and the release edge are the first things to try.
+**Start-up bench without a result.** With method=gear reltol=1e-4 and abstol=1e-15 on the whole
+deck, the startup bench at tt found no Newton operating point for its reference. With the default
+tolerances for the operating point and the tight ones set only before the transient, the
+reference is found, but the transient stops at 0.16 ms ('timestep too small' on the datum
+source); with the tight tolerances throughout, an earlier netlist stopped at 1.03 ms, the release
+of the hold, in the well diode of a summing node. Not fixed yet.
+
+**Headroom of the input NMOS and the NMOS tail.** The lna bench prints Vds above the model's
+Vdsat at the operating point: the input NMOS has 11 mV at tt and -26 mV at ff_hot (the input PMOS
+28 mV there), and the NMOS tail -10 mV at ss_cold,
+against 50 mV wanted with the output swing on top. The NMOS gate reference puts the tail near
+0.18 V at every corner while the cascode reference tracks a different device, so the input NMOS
+gets what is left at tt. Not fixed yet: the cascode reference should sit on a copy of the tail
+node rather than on its own diode.
 
 ## PGA
 

@@ -21,7 +21,7 @@ xngr gnr gnr tr vss sg13_lv_nmos w=10u l=0.5u                 ; input nmos at 1/
 xntr tr tr vss vss sg13_lv_nmos w=1u l=2u                     ; tail stand-in: puts tn near 0.2 V
 xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the cascode bias
 xnbc vbn vbn kb vss sg13_lv_nmos w=2u l=1u                    ; cascode at 1/20 of its width
-xnbk kb kb vss vss sg13_lv_nmos w=1u l=10u                     ; input nmos drain about 0.18 V above its tail
+xnbk kb kb vss vss sg13_lv_nmos w=1u l=10u                     ; sets the input nmos drain level (0.29 V at tt)
 
 * followers: each pmos gate bias tracks its summing node at dc
 xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 0.5 nA at about zero Vgs: gate leak in femtoamperes

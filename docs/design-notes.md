@@ -30,9 +30,20 @@ would need gigaohms of rppd (millions of squares). The hold is released when a c
 a sub-nanoampere copy of the bias current crosses the threshold of a long-channel inverter
 chain.
 
+**Replica current floored at ff_hot.** A 54 pA copy made by 0.15 um devices of unequal width came
+out at 0.94 nA at ff_hot: a long NMOS at tens of picoamperes conducts more at zero Vgs than the copy
+asks for when hot. The copy is now built from equal 0.2 um fingers with the last pair 40 um long,
+into a replica of 500 stack devices at 133 pA (tt). At ff_hot it still reads high (the lna bench
+prints i_replica_pa).
+
+**CM reference spread of 0.3 V.** A ground-referenced diode stack of narrow NMOS gave vcm_lna 0.67 V
+at ss_cold and 0.38 V at ff_hot, which left the PMOS tail at 30 mV of margin cold and the inputs in
+triode hot. vcm_lna is now half the supply from two equal PMOS diodes with their wells on their
+sources.
+
 ## LNA
 
-**Gate tunnelling into the summing nodes.** The thin-oxide input gates leak into the TOhm
+**Gate tunnelling into the summing nodes (first cut, replaced by the split gate below).** The thin-oxide input gates leak into the TOhm
 summing nodes, where the pseudo-resistor carries only femtoamps. The PMOS gate current flows
 into x and the NMOS gate current flows out of it, so the input NMOS area is sized to cancel the
 PMOS at tt, and a 1 um square NMOS (gate on x, drain, source and body on vss) trims the rest.
@@ -69,6 +80,74 @@ only 1.7 times the 1.9 MHz common-mode crossover. Halving L of the diodes and th
 tail (4 to 2 um) cut the node to about 80 fF and moved the pole to about 4.5 times the
 crossover: 67.7 deg at ff_hot, 72.9 deg at tt. L = 1 um gave 75.7 deg but more mismatch, and a
 smaller controlled share of the tail halved the correction range, so both were left.
+
+**Gate current of the input PMOS is source overlap, not channel.** With the inputs split from the
+summing node, the lna bench at tt prints about 47 pA of gross gate current a side, almost all of
+it the input PMOS's gate-source overlap component (400 um at Vsg 0.25 V, about 0.11 pA per um of
+width); the channel part is under 3 pA. The current leaves through the PMOS gate's own bias
+element, so the summing node carries only the follower gate and the reset switch (about 15 fA).
+Its shot noise is referred through the coupling capacitor, so the PMOS gates have 48 units of
+1 pF and the NMOS gates 16.
+
+**Coupling divider lost to Miller capacitance.** On the first split-gate cut the PMOS input drains
+straight into the output, and a block run at tt (not kept) showed the PMOS gate receiving only
+-17.5 dB of the summing-node signal at 1 kHz: its overlap Cgd, multiplied by the stage gain, loads
+the coupling capacitor. A dummy PMOS per gate, its source and drain on the opposite output, cancels
+about 90 % of it; the NMOS gates see their cascode sources, which follow the outputs at about
+1/35 (NMOS gm/gds near 35 in this kit), and get dummies on the opposite cascode source.
+
+**Element noise above the gate's own shot noise.** The lna bench at tt showed the PMOS gate bias
+element (1 um2 anti-parallel pair) contributing twice the gate current's shot noise, and the
+NMOS-gate element, which carries under 1 pA in its linear region, five times the NMOS gate's shot
+noise. The PMOS-gate pair is now 16 um2 and the coupling units were raised; the LNA noise fell
+from 4.52 to 3.87 uVrms at tt. A narrower NMOS-gate pair (0.3/4 um) lost the Newton operating
+point at tt and was put back.
+
+**Summing-node leakage of an NMOS reset switch.** At ff_hot an NMOS reset switch on each summing
+node leaked 0.14 pA into the substrate, and x sat 101 mV below its output. The switch is a PMOS
+with its well on the output, whose junctions see no bias; with its gate at vdd the gate tunnelled
+0.6 pA into x at ff_hot, so its inverter swings only up to the PMOS tail node.
+
+**Lower band edge set by the PMOS gate path, not by the stack.** The lna bench prints f_low_hz
+of 1.09 Hz at tt, 0.71 Hz at ss_cold and 22 Hz at ff_hot, while the replica sets the stacks to
+about 0.23 Hz at tt. A block run at tt (not kept) showed why: below about 10 Hz the PMOS gate
+receives the summing-node signal only through the follower (gain about 0.7, body effect) and the
+divider of its bias element against its own tunnelling conductance (about 0.6), -7.8 dB at 1 Hz,
+and with A0 beta near 20 the closed-loop gain follows. At ff_hot the gate current is 3.8 times
+larger and the corner moves up with it. Not fixed yet: the fix needs a follower without body
+effect and a larger A0 beta (NMOS gm/gds is only about 35 in this kit, so the NMOS side sets the
+output resistance). Neutralising with cmim in place of the dummy transistors raised the edge to
+4.6 Hz at ss_cold and 119 Hz at ff_hot in the lna bench, so the dummies stay.
+
+**Open at ff_hot: noise.** The lna bench at ff_hot prints 177 pA of gross gate current a side
+(3.9 times tt) and gate shot noise of 8.2 uVrms, against 2.96 uVrms at tt; each summing node sits
+within 5 mV of its output and carries 0.37 pA from the follower gate and the reset switch. The
+source-overlap current scales with the input PMOS width at a given Vsg, and forward body bias
+(0.25 V, a block run not kept) cut it only to 0.63 times for 3 nA of well current, so the fix
+left is a PMOS that carries less of the current than the NMOS, or larger coupling capacitors.
+
+**Newton operating point depends on the netlist order.** The whole channel finds a Newton
+operating point at all three corners in the lna bench, but moving two lines of lna_core.spice,
+or replacing the neutralising dummies by cmim, lost it at one corner or another, and the decks
+with method=gear reltol=1e-4 (ac, thd, tone, power) lose it at tt and ss_cold. Block runs (not
+kept) found that the LNA converges with ideal pr_bias outputs, and that pr_bias and the bias
+converge without the LNA; 64 small coupling units a gate also lost it, 4 large ones a side did
+not. The cause inside the LNA is not found yet; the high-impedance gate and summing nodes
+(1e-12 to 1e-11 S at ss_cold) are the suspects.
+**Start-up bench without a result.** With method=gear reltol=1e-4 and abstol=1e-15 on the whole
+deck, the startup bench at tt found no Newton operating point for its reference. With the default
+tolerances for the operating point and the tight ones set only before the transient, the
+reference is found, but the transient stops at 0.16 ms ('timestep too small' on the datum
+source); with the tight tolerances throughout, an earlier netlist stopped at 1.03 ms, the release
+of the hold, in the well diode of a summing node. Not fixed yet.
+
+**Headroom of the input NMOS and the NMOS tail.** The lna bench prints Vds above the model's
+Vdsat at the operating point: the input NMOS has 11 mV at tt and -26 mV at ff_hot (the input PMOS
+28 mV there), and the NMOS tail -10 mV at ss_cold,
+against 50 mV wanted with the output swing on top. The NMOS gate reference puts the tail near
+0.18 V at every corner while the cascode reference tracks a different device, so the input NMOS
+gets what is left at tt. Not fixed yet: the cascode reference should sit on a copy of the tail
+node rather than on its own diode.
 
 ## PGA
 

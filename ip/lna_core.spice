@@ -80,108 +80,111 @@ xcd2 s2 s2 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; falls as the out
 xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlled share of the pmos tail
 
 * coupling capacitors, 16 pF units
+* every cmim unit on a summing node has its bottom plate (MINUS) there: the kit puts 55 mOhm in
+* series with the top plate, and 48 such 18 S branches on one TOhm node cost the channel its
+* Newton operating point (ac, LFP range at tt); with the bottom plates there it converges
 * the pmos gates tunnel about 45 pA each through their source overlap, so they get 48 pF; the
 * units are few and large because every cmim unit on a node adds to the solver's rounding
 * conductance there, and 64 small units a gate cost the Newton operating point at tt
-xccpp1 xp gpp cap_cmim w=103u l=103u
-xccpp2 xp gpp cap_cmim w=103u l=103u
-xccpp3 xp gpp cap_cmim w=103u l=103u
-xccnp1 xp gnp cap_cmim w=103u l=103u
-xccpn1 xn gpn cap_cmim w=103u l=103u
-xccpn2 xn gpn cap_cmim w=103u l=103u
-xccpn3 xn gpn cap_cmim w=103u l=103u
-xccnn1 xn gnn cap_cmim w=103u l=103u
+xccpp1 gpp xp cap_cmim w=103u l=103u
+xccpp2 gpp xp cap_cmim w=103u l=103u
+xccpp3 gpp xp cap_cmim w=103u l=103u
+xccnp1 gnp xp cap_cmim w=103u l=103u
+xccpn1 gpn xn cap_cmim w=103u l=103u
+xccpn2 gpn xn cap_cmim w=103u l=103u
+xccpn3 gpn xn cap_cmim w=103u l=103u
+xccnn1 gnn xn cap_cmim w=103u l=103u
 
 * input and feedback capacitors, 1 pF units
 * units beyond 40 recover the loss from finite A0 and the input Cgd across Cf
-xcinp1 xp inp cap_cmim w=25.8u l=25.8u
-xcinp2 xp inp cap_cmim w=25.8u l=25.8u
-xcinp3 xp inp cap_cmim w=25.8u l=25.8u
-xcinp4 xp inp cap_cmim w=25.8u l=25.8u
-xcinp5 xp inp cap_cmim w=25.8u l=25.8u
-xcinp6 xp inp cap_cmim w=25.8u l=25.8u
-xcinp7 xp inp cap_cmim w=25.8u l=25.8u
-xcinp8 xp inp cap_cmim w=25.8u l=25.8u
-xcinp9 xp inp cap_cmim w=25.8u l=25.8u
-xcinp10 xp inp cap_cmim w=25.8u l=25.8u
-xcinp11 xp inp cap_cmim w=25.8u l=25.8u
-xcinp12 xp inp cap_cmim w=25.8u l=25.8u
-xcinp13 xp inp cap_cmim w=25.8u l=25.8u
-xcinp14 xp inp cap_cmim w=25.8u l=25.8u
-xcinp15 xp inp cap_cmim w=25.8u l=25.8u
-xcinp16 xp inp cap_cmim w=25.8u l=25.8u
-xcinp17 xp inp cap_cmim w=25.8u l=25.8u
-xcinp18 xp inp cap_cmim w=25.8u l=25.8u
-xcinp19 xp inp cap_cmim w=25.8u l=25.8u
-xcinp20 xp inp cap_cmim w=25.8u l=25.8u
-xcinp21 xp inp cap_cmim w=25.8u l=25.8u
-xcinp22 xp inp cap_cmim w=25.8u l=25.8u
-xcinp23 xp inp cap_cmim w=25.8u l=25.8u
-xcinp24 xp inp cap_cmim w=25.8u l=25.8u
-xcinp25 xp inp cap_cmim w=25.8u l=25.8u
-xcinp26 xp inp cap_cmim w=25.8u l=25.8u
-xcinp27 xp inp cap_cmim w=25.8u l=25.8u
-xcinp28 xp inp cap_cmim w=25.8u l=25.8u
-xcinp29 xp inp cap_cmim w=25.8u l=25.8u
-xcinp30 xp inp cap_cmim w=25.8u l=25.8u
-xcinp31 xp inp cap_cmim w=25.8u l=25.8u
-xcinp32 xp inp cap_cmim w=25.8u l=25.8u
-xcinp33 xp inp cap_cmim w=25.8u l=25.8u
-xcinp34 xp inp cap_cmim w=25.8u l=25.8u
-xcinp35 xp inp cap_cmim w=25.8u l=25.8u
-xcinp36 xp inp cap_cmim w=25.8u l=25.8u
-xcinp37 xp inp cap_cmim w=25.8u l=25.8u
-xcinp38 xp inp cap_cmim w=25.8u l=25.8u
-xcinp39 xp inp cap_cmim w=25.8u l=25.8u
-xcinp40 xp inp cap_cmim w=25.8u l=25.8u
-xcinp41 xp inp cap_cmim w=25.8u l=25.8u
-xcinp42 xp inp cap_cmim w=25.8u l=25.8u
-xcinn1 xn inn cap_cmim w=25.8u l=25.8u
-xcinn2 xn inn cap_cmim w=25.8u l=25.8u
-xcinn3 xn inn cap_cmim w=25.8u l=25.8u
-xcinn4 xn inn cap_cmim w=25.8u l=25.8u
-xcinn5 xn inn cap_cmim w=25.8u l=25.8u
-xcinn6 xn inn cap_cmim w=25.8u l=25.8u
-xcinn7 xn inn cap_cmim w=25.8u l=25.8u
-xcinn8 xn inn cap_cmim w=25.8u l=25.8u
-xcinn9 xn inn cap_cmim w=25.8u l=25.8u
-xcinn10 xn inn cap_cmim w=25.8u l=25.8u
-xcinn11 xn inn cap_cmim w=25.8u l=25.8u
-xcinn12 xn inn cap_cmim w=25.8u l=25.8u
-xcinn13 xn inn cap_cmim w=25.8u l=25.8u
-xcinn14 xn inn cap_cmim w=25.8u l=25.8u
-xcinn15 xn inn cap_cmim w=25.8u l=25.8u
-xcinn16 xn inn cap_cmim w=25.8u l=25.8u
-xcinn17 xn inn cap_cmim w=25.8u l=25.8u
-xcinn18 xn inn cap_cmim w=25.8u l=25.8u
-xcinn19 xn inn cap_cmim w=25.8u l=25.8u
-xcinn20 xn inn cap_cmim w=25.8u l=25.8u
-xcinn21 xn inn cap_cmim w=25.8u l=25.8u
-xcinn22 xn inn cap_cmim w=25.8u l=25.8u
-xcinn23 xn inn cap_cmim w=25.8u l=25.8u
-xcinn24 xn inn cap_cmim w=25.8u l=25.8u
-xcinn25 xn inn cap_cmim w=25.8u l=25.8u
-xcinn26 xn inn cap_cmim w=25.8u l=25.8u
-xcinn27 xn inn cap_cmim w=25.8u l=25.8u
-xcinn28 xn inn cap_cmim w=25.8u l=25.8u
-xcinn29 xn inn cap_cmim w=25.8u l=25.8u
-xcinn30 xn inn cap_cmim w=25.8u l=25.8u
-xcinn31 xn inn cap_cmim w=25.8u l=25.8u
-xcinn32 xn inn cap_cmim w=25.8u l=25.8u
-xcinn33 xn inn cap_cmim w=25.8u l=25.8u
-xcinn34 xn inn cap_cmim w=25.8u l=25.8u
-xcinn35 xn inn cap_cmim w=25.8u l=25.8u
-xcinn36 xn inn cap_cmim w=25.8u l=25.8u
-xcinn37 xn inn cap_cmim w=25.8u l=25.8u
-xcinn38 xn inn cap_cmim w=25.8u l=25.8u
-xcinn39 xn inn cap_cmim w=25.8u l=25.8u
-xcinn40 xn inn cap_cmim w=25.8u l=25.8u
-xcinn41 xn inn cap_cmim w=25.8u l=25.8u
-xcinn42 xn inn cap_cmim w=25.8u l=25.8u
-xcfp1 xp outn cap_cmim w=25.8u l=25.8u
-xcfp2 xp outn cap_cmim w=25.8u l=25.8u
-xcfn1 xn outp cap_cmim w=25.8u l=25.8u
-xcfn2 xn outp cap_cmim w=25.8u l=25.8u
+xcinp1 inp xp cap_cmim w=25.8u l=25.8u
+xcinp2 inp xp cap_cmim w=25.8u l=25.8u
+xcinp3 inp xp cap_cmim w=25.8u l=25.8u
+xcinp4 inp xp cap_cmim w=25.8u l=25.8u
+xcinp5 inp xp cap_cmim w=25.8u l=25.8u
+xcinp6 inp xp cap_cmim w=25.8u l=25.8u
+xcinp7 inp xp cap_cmim w=25.8u l=25.8u
+xcinp8 inp xp cap_cmim w=25.8u l=25.8u
+xcinp9 inp xp cap_cmim w=25.8u l=25.8u
+xcinp10 inp xp cap_cmim w=25.8u l=25.8u
+xcinp11 inp xp cap_cmim w=25.8u l=25.8u
+xcinp12 inp xp cap_cmim w=25.8u l=25.8u
+xcinp13 inp xp cap_cmim w=25.8u l=25.8u
+xcinp14 inp xp cap_cmim w=25.8u l=25.8u
+xcinp15 inp xp cap_cmim w=25.8u l=25.8u
+xcinp16 inp xp cap_cmim w=25.8u l=25.8u
+xcinp17 inp xp cap_cmim w=25.8u l=25.8u
+xcinp18 inp xp cap_cmim w=25.8u l=25.8u
+xcinp19 inp xp cap_cmim w=25.8u l=25.8u
+xcinp20 inp xp cap_cmim w=25.8u l=25.8u
+xcinp21 inp xp cap_cmim w=25.8u l=25.8u
+xcinp22 inp xp cap_cmim w=25.8u l=25.8u
+xcinp23 inp xp cap_cmim w=25.8u l=25.8u
+xcinp24 inp xp cap_cmim w=25.8u l=25.8u
+xcinp25 inp xp cap_cmim w=25.8u l=25.8u
+xcinp26 inp xp cap_cmim w=25.8u l=25.8u
+xcinp27 inp xp cap_cmim w=25.8u l=25.8u
+xcinp28 inp xp cap_cmim w=25.8u l=25.8u
+xcinp29 inp xp cap_cmim w=25.8u l=25.8u
+xcinp30 inp xp cap_cmim w=25.8u l=25.8u
+xcinp31 inp xp cap_cmim w=25.8u l=25.8u
+xcinp32 inp xp cap_cmim w=25.8u l=25.8u
+xcinp33 inp xp cap_cmim w=25.8u l=25.8u
+xcinp34 inp xp cap_cmim w=25.8u l=25.8u
+xcinp35 inp xp cap_cmim w=25.8u l=25.8u
+xcinp36 inp xp cap_cmim w=25.8u l=25.8u
+xcinp37 inp xp cap_cmim w=25.8u l=25.8u
+xcinp38 inp xp cap_cmim w=25.8u l=25.8u
+xcinp39 inp xp cap_cmim w=25.8u l=25.8u
+xcinp40 inp xp cap_cmim w=25.8u l=25.8u
+xcinp41 inp xp cap_cmim w=25.8u l=25.8u
+xcinp42 inp xp cap_cmim w=25.8u l=25.8u
+xcinn1 inn xn cap_cmim w=25.8u l=25.8u
+xcinn2 inn xn cap_cmim w=25.8u l=25.8u
+xcinn3 inn xn cap_cmim w=25.8u l=25.8u
+xcinn4 inn xn cap_cmim w=25.8u l=25.8u
+xcinn5 inn xn cap_cmim w=25.8u l=25.8u
+xcinn6 inn xn cap_cmim w=25.8u l=25.8u
+xcinn7 inn xn cap_cmim w=25.8u l=25.8u
+xcinn8 inn xn cap_cmim w=25.8u l=25.8u
+xcinn9 inn xn cap_cmim w=25.8u l=25.8u
+xcinn10 inn xn cap_cmim w=25.8u l=25.8u
+xcinn11 inn xn cap_cmim w=25.8u l=25.8u
+xcinn12 inn xn cap_cmim w=25.8u l=25.8u
+xcinn13 inn xn cap_cmim w=25.8u l=25.8u
+xcinn14 inn xn cap_cmim w=25.8u l=25.8u
+xcinn15 inn xn cap_cmim w=25.8u l=25.8u
+xcinn16 inn xn cap_cmim w=25.8u l=25.8u
+xcinn17 inn xn cap_cmim w=25.8u l=25.8u
+xcinn18 inn xn cap_cmim w=25.8u l=25.8u
+xcinn19 inn xn cap_cmim w=25.8u l=25.8u
+xcinn20 inn xn cap_cmim w=25.8u l=25.8u
+xcinn21 inn xn cap_cmim w=25.8u l=25.8u
+xcinn22 inn xn cap_cmim w=25.8u l=25.8u
+xcinn23 inn xn cap_cmim w=25.8u l=25.8u
+xcinn24 inn xn cap_cmim w=25.8u l=25.8u
+xcinn25 inn xn cap_cmim w=25.8u l=25.8u
+xcinn26 inn xn cap_cmim w=25.8u l=25.8u
+xcinn27 inn xn cap_cmim w=25.8u l=25.8u
+xcinn28 inn xn cap_cmim w=25.8u l=25.8u
+xcinn29 inn xn cap_cmim w=25.8u l=25.8u
+xcinn30 inn xn cap_cmim w=25.8u l=25.8u
+xcinn31 inn xn cap_cmim w=25.8u l=25.8u
+xcinn32 inn xn cap_cmim w=25.8u l=25.8u
+xcinn33 inn xn cap_cmim w=25.8u l=25.8u
+xcinn34 inn xn cap_cmim w=25.8u l=25.8u
+xcinn35 inn xn cap_cmim w=25.8u l=25.8u
+xcinn36 inn xn cap_cmim w=25.8u l=25.8u
+xcinn37 inn xn cap_cmim w=25.8u l=25.8u
+xcinn38 inn xn cap_cmim w=25.8u l=25.8u
+xcinn39 inn xn cap_cmim w=25.8u l=25.8u
+xcinn40 inn xn cap_cmim w=25.8u l=25.8u
+xcinn41 inn xn cap_cmim w=25.8u l=25.8u
+xcinn42 inn xn cap_cmim w=25.8u l=25.8u
+xcfp1 outn xp cap_cmim w=25.8u l=25.8u
+xcfp2 outn xp cap_cmim w=25.8u l=25.8u
+xcfn1 outp xn cap_cmim w=25.8u l=25.8u
+xcfn2 outp xn cap_cmim w=25.8u l=25.8u
 
 * wire loads
 xwxp xp vss cparasitic c=10f

@@ -57,64 +57,65 @@ xsln fbn range_b outp vss sg13_lv_nmos w=1u l=0.5u
 xsan fbn range vcm vss sg13_lv_nmos w=1u l=0.5u
 
 * input capacitors, 50 fF units
-xcip1 xp inp cap_cmim w=5.72u l=5.72u   ; 50 fF: 5.72 um square, top plate on x
-xcip2 xp inp cap_cmim w=5.72u l=5.72u
-xcip3 xp inp cap_cmim w=5.72u l=5.72u
-xcip4 xp inp cap_cmim w=5.72u l=5.72u
-xcip5 xp inp cap_cmim w=5.72u l=5.72u
-xcip6 xp inp cap_cmim w=5.72u l=5.72u
-xcip7 xp inp cap_cmim w=5.72u l=5.72u
-xcip8 xp inp cap_cmim w=5.72u l=5.72u
-xcip9 xp inp cap_cmim w=5.72u l=5.72u
-xcip10 xp inp cap_cmim w=5.72u l=5.72u
-xcip11 xp inp cap_cmim w=5.72u l=5.72u
-xcip12 xp inp cap_cmim w=5.72u l=5.72u
-xcip13 xp inp cap_cmim w=5.72u l=5.72u
-xcip14 xp inp cap_cmim w=5.72u l=5.72u
-xcip15 xp inp cap_cmim w=5.72u l=5.72u
-xcip16 xp inp cap_cmim w=5.72u l=5.72u
-xcip17 xp inp cap_cmim w=5.72u l=5.72u
-xcip18 xp inp cap_cmim w=5.72u l=5.72u
-xcip19 xp inp cap_cmim w=5.72u l=5.72u
-xcip20 xp inp cap_cmim w=5.72u l=5.72u
-xcin1 xn inn cap_cmim w=5.72u l=5.72u
-xcin2 xn inn cap_cmim w=5.72u l=5.72u
-xcin3 xn inn cap_cmim w=5.72u l=5.72u
-xcin4 xn inn cap_cmim w=5.72u l=5.72u
-xcin5 xn inn cap_cmim w=5.72u l=5.72u
-xcin6 xn inn cap_cmim w=5.72u l=5.72u
-xcin7 xn inn cap_cmim w=5.72u l=5.72u
-xcin8 xn inn cap_cmim w=5.72u l=5.72u
-xcin9 xn inn cap_cmim w=5.72u l=5.72u
-xcin10 xn inn cap_cmim w=5.72u l=5.72u
-xcin11 xn inn cap_cmim w=5.72u l=5.72u
-xcin12 xn inn cap_cmim w=5.72u l=5.72u
-xcin13 xn inn cap_cmim w=5.72u l=5.72u
-xcin14 xn inn cap_cmim w=5.72u l=5.72u
-xcin15 xn inn cap_cmim w=5.72u l=5.72u
-xcin16 xn inn cap_cmim w=5.72u l=5.72u
-xcin17 xn inn cap_cmim w=5.72u l=5.72u
-xcin18 xn inn cap_cmim w=5.72u l=5.72u
-xcin19 xn inn cap_cmim w=5.72u l=5.72u
-xcin20 xn inn cap_cmim w=5.72u l=5.72u
+* bottom plates (MINUS) on the summing nodes, as in the lna core: no 55 mOhm branch on a TOhm node
+xcip1 inp xp cap_cmim w=5.72u l=5.72u ; 50 fF: 5.72 um square, top plate on x
+xcip2 inp xp cap_cmim w=5.72u l=5.72u
+xcip3 inp xp cap_cmim w=5.72u l=5.72u
+xcip4 inp xp cap_cmim w=5.72u l=5.72u
+xcip5 inp xp cap_cmim w=5.72u l=5.72u
+xcip6 inp xp cap_cmim w=5.72u l=5.72u
+xcip7 inp xp cap_cmim w=5.72u l=5.72u
+xcip8 inp xp cap_cmim w=5.72u l=5.72u
+xcip9 inp xp cap_cmim w=5.72u l=5.72u
+xcip10 inp xp cap_cmim w=5.72u l=5.72u
+xcip11 inp xp cap_cmim w=5.72u l=5.72u
+xcip12 inp xp cap_cmim w=5.72u l=5.72u
+xcip13 inp xp cap_cmim w=5.72u l=5.72u
+xcip14 inp xp cap_cmim w=5.72u l=5.72u
+xcip15 inp xp cap_cmim w=5.72u l=5.72u
+xcip16 inp xp cap_cmim w=5.72u l=5.72u
+xcip17 inp xp cap_cmim w=5.72u l=5.72u
+xcip18 inp xp cap_cmim w=5.72u l=5.72u
+xcip19 inp xp cap_cmim w=5.72u l=5.72u
+xcip20 inp xp cap_cmim w=5.72u l=5.72u
+xcin1 inn xn cap_cmim w=5.72u l=5.72u
+xcin2 inn xn cap_cmim w=5.72u l=5.72u
+xcin3 inn xn cap_cmim w=5.72u l=5.72u
+xcin4 inn xn cap_cmim w=5.72u l=5.72u
+xcin5 inn xn cap_cmim w=5.72u l=5.72u
+xcin6 inn xn cap_cmim w=5.72u l=5.72u
+xcin7 inn xn cap_cmim w=5.72u l=5.72u
+xcin8 inn xn cap_cmim w=5.72u l=5.72u
+xcin9 inn xn cap_cmim w=5.72u l=5.72u
+xcin10 inn xn cap_cmim w=5.72u l=5.72u
+xcin11 inn xn cap_cmim w=5.72u l=5.72u
+xcin12 inn xn cap_cmim w=5.72u l=5.72u
+xcin13 inn xn cap_cmim w=5.72u l=5.72u
+xcin14 inn xn cap_cmim w=5.72u l=5.72u
+xcin15 inn xn cap_cmim w=5.72u l=5.72u
+xcin16 inn xn cap_cmim w=5.72u l=5.72u
+xcin17 inn xn cap_cmim w=5.72u l=5.72u
+xcin18 inn xn cap_cmim w=5.72u l=5.72u
+xcin19 inn xn cap_cmim w=5.72u l=5.72u
+xcin20 inn xn cap_cmim w=5.72u l=5.72u
 
 * feedback capacitors: one fixed unit, seven more in lfp
-xcfp xp outn cap_cmim w=5.72u l=5.72u
-xcfn xn outp cap_cmim w=5.72u l=5.72u
-xcsp1 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp2 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp3 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp4 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp5 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp6 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp7 xp fbp cap_cmim w=5.72u l=5.72u
-xcsn1 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn2 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn3 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn4 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn5 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn6 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn7 xn fbn cap_cmim w=5.72u l=5.72u
+xcfp outn xp cap_cmim w=5.72u l=5.72u
+xcfn outp xn cap_cmim w=5.72u l=5.72u
+xcsp1 fbp xp cap_cmim w=5.72u l=5.72u
+xcsp2 fbp xp cap_cmim w=5.72u l=5.72u
+xcsp3 fbp xp cap_cmim w=5.72u l=5.72u
+xcsp4 fbp xp cap_cmim w=5.72u l=5.72u
+xcsp5 fbp xp cap_cmim w=5.72u l=5.72u
+xcsp6 fbp xp cap_cmim w=5.72u l=5.72u
+xcsp7 fbp xp cap_cmim w=5.72u l=5.72u
+xcsn1 fbn xn cap_cmim w=5.72u l=5.72u
+xcsn2 fbn xn cap_cmim w=5.72u l=5.72u
+xcsn3 fbn xn cap_cmim w=5.72u l=5.72u
+xcsn4 fbn xn cap_cmim w=5.72u l=5.72u
+xcsn5 fbn xn cap_cmim w=5.72u l=5.72u
+xcsn6 fbn xn cap_cmim w=5.72u l=5.72u
+xcsn7 fbn xn cap_cmim w=5.72u l=5.72u
 
 * load capacitors: ap upper edge near 10 kHz with the 2 pF outside
 xclp1 outp vss cap_cmim w=5.72u l=5.72u

@@ -23,7 +23,7 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 let dx_lna_p_mv = 1000*abs(v(xdut.xopen.xlna.xp) - v(xdut.lout_n))
 let dx_lna_n_mv = 1000*abs(v(xdut.xopen.xlna.xn) - v(xdut.lout_p))

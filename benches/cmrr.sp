@@ -23,7 +23,7 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 let lna_offset_mv = 1000*abs(v(xdut.lout_p) - v(xdut.lout_n))
 let dx_lna_mv = 1000*max(abs(v(xdut.xopen.xlna.xp) - v(xdut.lout_n)), abs(v(xdut.xopen.xlna.xn) - v(xdut.lout_p)))

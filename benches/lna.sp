@@ -23,7 +23,7 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 let lna_current = -i(vlna)
 write lna.raw lna_current

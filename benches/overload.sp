@@ -26,7 +26,7 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 save v(outp) v(outn) v(sp) v(sn) v(vss)
 * 20 ms to settle, then a 20 ms window of 2 lfp and 25 spike periods

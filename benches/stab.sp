@@ -36,7 +36,7 @@ ipn vss outn dc 0 ac 0
 * (i run), the pair driven in opposite phase (dm) or in phase (cm); with A the probe current
 * and D the out voltage, T = -1 / (1 - 1 / (2 (Av Di - Dv Ai) + Dv + Ai))
 op
-let hold_pct = 100*(v(xdut.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 
 * lna dm

@@ -23,7 +23,7 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 save v(outp) v(outn) v(xdut.lout_p) v(xdut.lout_n) v(sp) v(sn)
 tran 20u 300m 0 50u

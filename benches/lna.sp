@@ -54,6 +54,10 @@ let vdsat_margin_in_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vds
 let vdsat_margin_casc_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vdss])
+let v_epp_mv = 1000*(v(xdut.xopen.xlna.xcore.gpp) - v(xdut.xopen.xlna.xcore.fop))
+let v_enp_mv = 1000*(v(xdut.xopen.xlna.xcore.gnp) - v(xdut.xopen.xlna.xcore.gnr))
+let ig_n_p_pa = 1e12*@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige]
+print v_epp_mv v_enp_mv ig_n_p_pa
 print vdsat_margin_in_p_mv vdsat_margin_in_n_mv vdsat_margin_casc_n_mv vdsat_margin_tail_n_mv vdsat_margin_tail_p_mv
 
 ac dec 20 1m 1meg
@@ -63,21 +67,24 @@ let edge = gain_db - 3
 meas ac f_low_hz when gain=$&edge rise=1
 meas ac f_high_hz when gain=$&edge fall=last
 
-* noise split over 300 Hz to 5 kHz, referred to the input
+* noise split over 300 Hz to 5 kHz, referred to the input: input flicker, the inputs' gate-current
+* shot noise, the split gates' bias elements, the nmos cascodes and the rest
 noise v(xdut.lout_p,xdut.lout_n) vin dec 20 300 5000 1
 setplot noise1
 let g2 = (onoise_spectrum/inoise_spectrum)^2
 let total = integ(inoise_spectrum^2)
 let flicker = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_flicker^2)/g2)
-let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xepp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2)/g2)
+let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2)/g2)
+let elements = integ((onoise_n.xdut.xopen.xlna.xcore.xepp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2)/g2)
 let cascodes = integ((onoise_n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xcnn.nsg13_lv_nmos^2)/g2)
 let n_last = length(total) - 1
 let noise_total_uvrms = 1e6*sqrt(total[n_last])
 let noise_flicker_uvrms = 1e6*sqrt(flicker[n_last])
 let noise_shot_uvrms = 1e6*sqrt(shot[n_last])
 let noise_cascode_uvrms = 1e6*sqrt(cascodes[n_last])
-let noise_rest_uvrms = 1e6*sqrt(total[n_last] - flicker[n_last] - shot[n_last] - cascodes[n_last])
-print noise_total_uvrms noise_flicker_uvrms noise_shot_uvrms noise_cascode_uvrms noise_rest_uvrms
+let noise_elements_uvrms = 1e6*sqrt(elements[n_last])
+let noise_rest_uvrms = 1e6*sqrt(total[n_last] - flicker[n_last] - shot[n_last] - elements[n_last] - cascodes[n_last])
+print noise_total_uvrms noise_flicker_uvrms noise_shot_uvrms noise_elements_uvrms noise_cascode_uvrms noise_rest_uvrms
 
 noise v(xdut.lout_p,xdut.lout_n) vin dec 20 100 10k
 setplot noise3

@@ -119,21 +119,27 @@ effect and a larger A0 beta (NMOS gm/gds is only about 35 in this kit, so the NM
 output resistance). Neutralising with cmim in place of the dummy transistors raised the edge to
 4.6 Hz at ss_cold and 119 Hz at ff_hot in the lna bench, so the dummies stay.
 
-**Open at ff_hot: noise.** The lna bench at ff_hot prints 177 pA of gross gate current a side
+**Open at ff_hot: noise (first split-gate cut).** The lna bench at ff_hot printed 177 pA of gross gate current a side
 (3.9 times tt) and gate shot noise of 8.2 uVrms, against 2.96 uVrms at tt; each summing node sits
 within 5 mV of its output and carries 0.37 pA from the follower gate and the reset switch. The
 source-overlap current scales with the input PMOS width at a given Vsg, and forward body bias
 (0.25 V, a block run not kept) cut it only to 0.63 times for 3 nA of well current, so the fix
 left is a PMOS that carries less of the current than the NMOS, or larger coupling capacitors.
 
-**Newton operating point depends on the netlist order.** The whole channel finds a Newton
-operating point at all three corners in the lna bench, but moving two lines of lna_core.spice,
-or replacing the neutralising dummies by cmim, lost it at one corner or another, and the decks
-with method=gear reltol=1e-4 (ac, thd, tone, power) lose it at tt and ss_cold. Block runs (not
-kept) found that the LNA converges with ideal pr_bias outputs, and that pr_bias and the bias
-converge without the LNA; 64 small coupling units a gate also lost it, 4 large ones a side did
-not. The cause inside the LNA is not found yet; the high-impedance gate and summing nodes
-(1e-12 to 1e-11 S at ss_cold) are the suspects.
+**Newton operating point depends on the netlist order (found: cmim series resistor).** The
+whole channel found a Newton operating point in one deck and lost it in a near-equal one (the ac
+bench's LFP range at tt and every corner of ac, 2026-12-23). Operating-point-only copies of that
+deck (not kept) converged at all three corners and in both ranges when the kit's cap_cmim series
+resistor (55 mOhm on its top plate) was raised to 10 Ohm or 1 kOhm in a local copy of the model,
+and failed with the kit's own. Each top plate on a summing node puts an 18 S branch on a node
+whose only DC path is TOhm; 48 of them sum to about 870 S, and the solver's rounding when it
+eliminates them is of the order of the stacks' own conductance. Every cmim unit on a summing node
+now has its bottom plate (MINUS) there, so the 18 S branches sit on the driven side. With that
+and the bench ground at mid-supply (Simulation, below) the ac bench converges at all three corners
+(ac, 2026-12-23). With the bench ground at node 0 instead, three of the six operating points
+(ac, both ranges, three corners) still failed, so a second cause remains on other TOhm nodes
+(the split gates and the stacks' inner nodes are the guess; no kept run shows it).
+
 **Start-up bench without a result.** With method=gear reltol=1e-4 and abstol=1e-15 on the whole
 deck, the startup bench at tt found no Newton operating point for its reference. With the default
 tolerances for the operating point and the tight ones set only before the transient, the
@@ -141,13 +147,42 @@ reference is found, but the transient stops at 0.16 ms ('timestep too small' on 
 source); with the tight tolerances throughout, an earlier netlist stopped at 1.03 ms, the release
 of the hold, in the well diode of a summing node. Not fixed yet.
 
-**Headroom of the input NMOS and the NMOS tail.** The lna bench prints Vds above the model's
-Vdsat at the operating point: the input NMOS has 11 mV at tt and -26 mV at ff_hot (the input PMOS
-28 mV there), and the NMOS tail -10 mV at ss_cold,
-against 50 mV wanted with the output swing on top. The NMOS gate reference puts the tail near
-0.18 V at every corner while the cascode reference tracks a different device, so the input NMOS
-gets what is left at tt. Not fixed yet: the cascode reference should sit on a copy of the tail
-node rather than on its own diode.
+**Headroom of the input NMOS and the NMOS tail.** The lna bench printed Vds above the model's
+Vdsat at the operating point: the input NMOS had 11 mV at tt and -26 mV at ff_hot (the input PMOS
+28 mV there), and the NMOS tail -10 mV at ss_cold, against 50 mV wanted with the output swing on
+top. The NMOS gate reference put the tail near 0.18 V at every corner while the cascode reference
+(a 1u/10u diode) tracked another device. The cascode reference now stands on a copy of the tail
+(a stand-in diode like the gate reference's) with a cascode replica at about 60 times its current
+density on it: input NMOS 67 / 166 / 13 mV and NMOS tail 64 / 29 / 50 mV at tt / ss_cold / ff_hot,
+cascodes 145 / 64 / 222 mV (lna, 2026-12-23). Still short of 50 mV: the input NMOS and the input
+PMOS (30 mV) at ff_hot, the NMOS tail at ss_cold; not yet with the output swing on top.
+
+**Redesigned LNA at ff_hot: three attempts on noise and the lower band edge.** Per-device .noise
+contributions (an lna deck with each source integrated over 300 Hz to 5 kHz at ff_hot, not kept;
+the lna bench now prints the same split with the bias elements apart) gave 84.5 uV2 in all: the
+PMOS-gate bias elements 30, the NMOS-gate elements 23, the input PMOS gate-current shot noise 14,
+flicker 4.4. The NMOS-gate reset switches (0.15/0.5 um, off) showed 213 pS each at ff_hot against
+49 pS for the element. Attempts, each run with the lna bench at tt, ss_cold and ff_hot
+(2026-12-23; LNA noise over 300 Hz to 5 kHz, uVrms, and the LNA's f_low_hz):
+
+| attempt | change | noise tt / ss_cold / ff_hot | f_low tt / ss_cold / ff_hot |
+|---|---|---|---|
+| 0 | split-gate first cut | 3.7 (about) / 2.65 / 9.14 | 0.99 / 0.70 / 22.1 |
+| 1 | both gate elements weaker (PMOS 0.5/20, NMOS 0.15/20 um) | 3.57 / 2.63 / 6.68 | 3.43 / 1.07 / 20.3 |
+| 2 | NMOS-gate reset switches 0.15/5 um only | 3.77 / 2.65 / 9.14 | 0.99 / 0.70 / 22.1 |
+| 3 | as 2, NMOS-gate elements an anti-parallel pair of 0.15/20 um, PMOS-gate element kept | 3.74 / 2.66 / 7.89 | 1.16 / 0.64 / 20.3 |
+
+Attempt 3 is kept (with the cascode reference above): the weak PMOS-gate element of attempt 1
+raised the edge at tt fourfold. The lower edge at ff_hot is the PMOS gate path: below about 10 Hz
+the gate follows the summing node only through the follower and its element, whose conductance
+is the gate current over n UT whatever its size (about 3 nS at 110 pA), against the gate's own
+tunnelling conductance to the tail node; an ac run of the lna deck at ff_hot (not kept) put the
+PMOS gate at -16.5 dB and the NMOS gate at -14 dB of the summing node at 1 Hz. The element's noise
+is the gate current's shot noise a second time (at tt its reverse current is about 1/40 of the
+forward one), so what is left is less PMOS gate current, which scales with the PMOS width at a
+given Vsg, or larger coupling capacitors. Channel figures of attempt 3: ap_noise 4.16 / 3.15 /
+8.27 uVrms, band_lfp_low 0.85 / 0.52 / 8.66 Hz, gain_lfp 33.97 / 34.14 / 31.38 dB (noise and ac
+benches, 2026-12-23).
 
 ## PGA
 
@@ -169,17 +204,17 @@ device is sized from each device's gate current at its own operating point.
 
 ## Simulation
 
-**No Newton operating point for the whole channel.** Direct Newton, gmin stepping and source
-stepping all failed on the whole channel, although each stage converged alone, and even when
-every node was preset to the exact solution. The kit's cap_cmim carries a fixed 55 mOhm in
-series with each unit, and 22 (LNA) or 28 (PGA) units sit on each summing node whose only DC
-path is a TOhm pseudo-resistor. Eliminating the 18 S branches leaves a rounding error of up to
-about 1e-13 S from each summing node to node 0, which at 0.4 V carries tens of femtoamps, as
-much as the pseudo-resistor. The benches hold their ground `vss` below node 0 by about the
-summing-node voltage (`benches/datum.inc`), so the error carries almost no current; the offset
-follows the corners' supply, because the summing nodes sit near 0.50 V at ss_cold and 0.34 V at
-ff_hot. Copies of the channel with 10 ohm or 1 kohm in place of 55 mOhm converged at tt, which
-confirmed the cause; the netlists keep the kit's cap.
+**No Newton operating point for the whole channel.** On the first channel the ac, tone and
+startup benches found no Newton operating point at ss_cold with `.option method=gear
+reltol=1e-4`; with `itl1=2000` the ac bench converged at every corner (ac, 2026-12-23: 52.05 dB AP
+and 34.16 dB LFP at ss_cold). The benches hold their ground `vss` below node 0
+(`benches/datum.inc`): without that offset the first channel's ac bench found no Newton operating
+point at tt, ss_cold or ff_hot, also with itl1=2000 and pivtol=1e-20, gminsteps=0, srcsteps=0,
+noopiter or itl1=10000. On the redesigned channel the cmim plates were found to be one cause
+(LNA, 'Newton operating point depends on the netlist order'): with bottom plates on the summing
+nodes and node 0 at mid-supply, where both stages' summing nodes sit, all six operating points of
+the ac bench converge; with node 0 at vss three of six still fail, so the offset stays. The first
+review's 10 Ohm check that failed was made on the first channel with its plates the other way.
 
 **Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
 fell back to a transient operating point of 10 us, which left the summing nodes hundreds of

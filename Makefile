@@ -31,11 +31,12 @@ main:
 
 # least Vds - Vdsat of each device group at the three corners
 headroom:
+	@test -f benches/headroom.sp || { echo "make headroom: benches/headroom.sp is not written yet (signoff/pending: headroom_bench)"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot -j 3 --out build/headroom
 
 # records too long for CI, failures too: crossings, mismatch spreads, the 10 s drift
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_low,ff_passive_high
-CROSSING_BENCHES := ac lna headroom startup
+CROSSING_BENCHES := ac lna startup
 
 crossings:
 	@status=0; for b in $(CROSSING_BENCHES); do \

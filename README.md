@@ -42,49 +42,76 @@ output (out) so that the stability bench can open every loop; `vierec` joins the
 
 ## Results
 
-Every row of the specification, on the schematic (nothing is extracted yet), from
-`signoff run signoff/vierec.toml` on 2026-12-23 (`build/signoff/vierec/spec/*/*/run.log`).
-"none" means the corner gave no figure: at ss_cold most benches find no Newton operating point
-for the channel, and every bench fails rather than go on from ngspice's transient fallback.
+Every row, on the schematic (nothing is extracted yet), from `signoff run signoff/vierec.toml`
+on 2026-12-23 at 09:24 UTC, printed by `make results` from that run's `spec/values.csv` and
+`report.json`. Each cell is the least-margin figure at that corner; a number in brackets counts
+the sweep points or samples behind it. An empty cell is a corner that the row does not run or
+that gave no figure: 3 of the 20 CMRR mismatch samples find no Newton operating point, which
+fails every row on that bench. The status is signoff's; "pending" rows stand in `signoff/pending`
+with their reasons.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| ap_noise (uVrms, 300 Hz-5 kHz) | <= 5 | 12.2 | 11.2 | 16.1 | not met, pending |
-| lfp_thd (dB, 8 mVpp 100 Hz) | <= -55 | -56.2 | -72.8 | -44.3 | missed at ff_hot, pending |
-| gain_ap (dB) | 51-53 | 51.78 | none | 49.86 | met at tt only, pending |
-| gain_lfp (dB) | 33-35 | 33.88 | none | 31.89 | met at tt only, pending |
-| band_ap_low (Hz) | <= 300 | 0.61 | none | 17.2 | no figure at ss_cold, pending |
-| band_ap_high (Hz) | >= 5000 | 8382 | none | 9442 | no figure at ss_cold, pending |
-| band_lfp_low (Hz) | <= 5 | 0.42 | none | 7.40 | met at tt only, pending |
-| band_lfp_high (Hz) | >= 200 | 53470 | none | 64150 | no figure at ss_cold, pending |
-| mains_cmrr (dB, worst of 20 samples at tt) | >= 55 | 29.9 (17 samples) | | | not met, pending; 3 samples find no operating point |
-| power (uW, tt) | <= 15 | 7.76 | | | met |
-| pm_lna_dm (deg, AP / LFP) | >= 55 | 102.6 / 101.3 | 106.1 / 104.5 | 104.6 / 103.4 | met |
-| pm_lna_cm (deg, AP / LFP) | >= 55 | 77.3 / 72.9 | 82.3 / 77.1 | 69.8 / 67.7 | met |
-| pm_pga_dm (deg, AP / LFP) | >= 55 | 90.9 / 92.9 | 90.9 / 93.2 | 92.5 / 92.7 | met |
-| pm_pga_cm (deg, AP / LFP) | >= 55 | 84.4 / 85.8 | 83.5 / 85.1 | 85.7 / 86.9 | met |
-| function_tt (dB, tone at tt) | 51-53 | 51.81 | | | met |
-| function (dB, tone) | 51-53 | 51.81 | none | 49.84 | met at tt only, pending |
-| startup (ms) | <= 2 | 1.11 | none | 0.68 | no figure at ss_cold, pending |
-| model_gain_ap, model_gain_lfp (dB) | <= 0.25 | | | | model not built, pending |
-| nef (stretch) | <= 3 | 15.1 | | | not met |
-| lfp_dynamic_range (stretch, dB) | >= 66 | | | | model not built |
-| lna_core_area (stretch, um2) | | | | | not drawn |
-
-The project adds rows for the design review: `gmin_shift` (0.06 % at tt), `summing_node_*`
-(LNA 30.5 mV and PGA 1.0 mV at tt), and `startup_gain` (51.94 dB at tt, for a tone applied
-after power-up). The channel draws 1.48 uA from vdd and 4.98 uA from vdd_lna at tt. In the AP
-range the spike gain holds within 1 dB under up to 1 mVpp of 100 Hz LFP (`make overload` at
-tt); it falls 1.5 dB at 2 mVpp and 7.5 dB at 8 mVpp.
+| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|
+| ap_noise | <= 5 | uVrms | 12.19 | 11.19 | 16.11 | schematic | missed, pending |
+| lfp_thd | <= -55 | dB | -56.21 | -72.81 | -44.33 | schematic | missed, pending |
+| gain_ap | 51 to 53 | dB | 51.78 | 52.05 | 49.86 | schematic | missed, pending |
+| gain_lfp | 33 to 35 | dB | 33.88 | 34.16 | 31.89 | schematic | missed, pending |
+| band_ap_low | <= 300 | Hz | 0.6083 | 0.09708 | 17.22 | schematic | met |
+| band_ap_high | >= 5000 | Hz | 8382 | 7675 | 9442 | schematic | met |
+| band_lfp_low | <= 5 | Hz | 0.4158 | 0.05498 | 7.396 | schematic | missed, pending |
+| band_lfp_high | >= 200 | Hz | 5.347e+04 | 4.804e+04 | 6.415e+04 | schematic | met |
+| mains_cmrr | >= 55 | dB |  |  |  |  | error, pending |
+| power | <= 15 | uW | 7.76 |  |  | schematic | met |
+| pm_lna_dm | >= 55 | deg | 101.3 (2) | 104.5 (2) | 103.4 (2) | schematic | met |
+| pm_lna_cm | >= 55 | deg | 72.88 (2) | 77.09 (2) | 67.66 (2) | schematic | met |
+| pm_pga_dm | >= 55 | deg | 90.92 (2) | 90.86 (2) | 92.52 (2) | schematic | met |
+| pm_pga_cm | >= 55 | deg | 84.39 (2) | 83.51 (2) | 85.67 (2) | schematic | met |
+| function_tt | 51 to 53 | dB | 51.81 |  |  | schematic | met |
+| function | 51 to 53 | dB | 51.81 | 52.09 | 49.84 | schematic | missed, pending |
+| startup | <= 2 | ms | 1.107 | 1.942 | 0.6794 | schematic | met |
+| model_gain_ap | <= 0.25 | dB |  |  |  |  | missed, pending |
+| model_gain_lfp | <= 0.25 | dB |  |  |  |  | missed, pending |
+| nef | <= 3 |  | 15.12 |  |  | schematic | missed, stretch |
+| lfp_dynamic_range | >= 66 | dB |  |  |  |  | not measured, stretch |
+| lna_core_area | reported | um2 |  |  |  |  | not measured, stretch |
+| gmin_shift | <= 5 | % | 0.05924 | 0.05962 | 0.002758 | schematic | met |
+| summing_node_lna_p | <= 50 | mV | 30.45 | 12.79 | 6.963 | schematic | met |
+| summing_node_lna_n | <= 50 | mV | 30.45 | 12.8 | 6.964 | schematic | met |
+| summing_node_pga_p | <= 50 | mV | 1.02 | 8.841 | 26.98 | schematic | met |
+| summing_node_pga_n | <= 50 | mV | 1.02 | 8.832 | 26.94 | schematic | met |
+| startup_gain | 51 to 53 | dB | 51.94 | 52.08 | 49.95 | schematic | missed, pending |
+| lna_output_offset | <= 20 | mV |  |  |  |  | error |
+| summing_node_lna_samples | <= 50 | mV |  |  |  |  | error |
+| summing_node_pga_samples | <= 50 | mV |  |  |  |  | error |
+| lna_f_low | 0.1 to 0.5 | Hz | 0.4096 | 0.05347 | 7.31 | schematic | missed |
+| lna_thd | <= -65 | dB | -57.23 | -72.8 | -47.29 | schematic | missed |
+| lfp_dynamic_range_transistors | >= 66 | dB | 37.78 | 42.62 | 31.22 | schematic | missed, stretch |
+| released_ac | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| released_noise | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| released_lna | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| released_thd | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| released_cmrr | <= 10 | % |  |  |  |  | error |
+| released_power | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| released_stab | <= 10 | % | 0.001859 (2) | 0.0002508 (2) | 0.01447 (2) | schematic | met |
+| released_tone | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| released_overload | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
+| spike_gain_under_lfp | 51 to 53 | dB | 44.25 (5) | 46.07 (5) | 41.78 (5) | schematic | missed |
 
 ## Set-up
 
+Prerequisites: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, the `signoff` command on the
+PATH, GNU make, and Python 3.11 with numpy and pytest (`.ci/run` installs the last two from PyPI).
+`make main` exits 1 when a bench fails or a row is unmet at tt, and says so on its last line; its
+tables above that line show which row.
+
+
     make main     # the channel's main benches (ac, noise, tone, power) at tt, then their tables
-    make test     # the tests of the product code, then the whole sign-off
+    make test     # the tests of the product code, then the whole sign-off of every configuration
+    make results  # the results table of the last whole sign-off run of the channel
 
 `.ci/run` installs what it needs (numpy and pytest from PyPI) and runs `make test`. Each
-bench alone runs at tt with `make ac`, `make noise` and so on; `make headroom` prints the Vds
-of every OTA device against 5 UT at tt, ss_cold and ff_hot; `make overload` sweeps a 100 Hz LFP
+bench alone runs at tt with `make ac`, `make noise` and so on; `make headroom` waits for its
+bench deck (listed as pending); `make overload` sweeps a 100 Hz LFP
 under a 1.25 kHz spike tone in the AP range at tt and prints the spike gain.
 
 ## Sign-off
@@ -98,4 +125,4 @@ on the pending list, `signoff/pending`, with its reason and best figure.
 
 The design notes (`docs/design-notes.md`) keep each design failure with its cause and fix; the
 review table (`docs/review.md`) lists each review finding with the test that covers it; the
-design review record is `doc/design_review.rst`.
+design review record is `docs/design_review.rst`.

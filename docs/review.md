@@ -22,3 +22,30 @@ figure, the status says so. Nothing here is drawn or extracted yet.
 | R2-1 well-to-substrate junctions of the stacks | a kit well diode per stack well in `lna.spice` and `pga.spice`, in every bench | fixed: simulated in every bench |
 | R2-2 start-up passes with the gates still held | `startup` requires both gate biases at their operating-point values and then passes a tone, row `startup_gain` | fixed: 51.94 dB after start-up at tt |
 | R2-3 LFP saturates the PGA in the AP range | `make overload`: a 1.25 kHz spike tone on a 100 Hz LFP in the AP range | open, on the pending list (`ap_lfp_overload`): the spike gain holds within 1 dB up to 1 mVpp of LFP at tt |
+
+## Review of the first channel and of the revised plan
+
+Findings FC-1 to FC-12 and RP-1 to RP-5 (in "vierec design review of the plan", sections "Review
+of the first channel" and "Review of the revised plan"). Figures are from `signoff run
+signoff/vierec.toml` of 2026-12-23, 09:24 UTC, on the schematic of the first channel, which is
+still the channel on main.
+
+| finding | covered by | status today |
+|---|---|---|
+| FC-1 AP noise is input-PMOS flicker | `noise` (in_ap_uvrms), `lna` (in_ap_uvrms, nef) | open: 12.2 / 11.2 / 16.1 uVrms (tt / ss_cold / ff_hot); the split-gate input is a first cut kept off main (pending `lna_split_gate`) |
+| FC-2 CMRR lost to leakage mismatch | `cmrr` prints lna_offset_mv and dx per sample; rows lna_output_offset, summing_node_*_samples | open: 3 of 20 samples find no Newton operating point |
+| FC-3 LNA input pair leaves saturation at ff_hot | gain rows; headroom deck | open: gain_ap 49.86 dB at ff_hot; the headroom deck is not written (pending `headroom_bench`) |
+| FC-4 stack bias does not track the corners | row lna_f_low (0.1 to 0.5 Hz) | open: 0.41 / 0.053 / 7.31 Hz |
+| FC-5 LNA THD | row lna_thd (-65 dB) | open: -57.2 / -72.8 / -47.3 dB |
+| FC-6 ss_cold solver options | itl1=2000 in every deck; oplog check in every bench | fixed for the nominal benches: every bench gives a figure at ss_cold |
+| FC-7 second DC state with the hold asserted | rows released_* on every bench that starts from an operating point | met wherever the bench gives a figure (hold under 0.02 % of the supply) |
+| FC-8 shunt lifts the LFP edge at ff_hot | band_lfp_low, lna_f_low | open: not found yet |
+| FC-9 PGA noise share | noise bench share (first cut off main) | open |
+| FC-10 NEF untested | tests/test_cli.py: NEF against a hand figure, band in both orders | fixed: a 4x bandwidth and a doubled current both fail the test |
+| FC-11 documents | one docs/ folder; design notes name their runs | doc/ merged; the first cut's three-attempts table still names block runs that are not kept |
+| FC-12 first command ends in an error | README prerequisites; `make main` last line | fixed |
+| RP-1 stacks cannot carry the net gate current | rows summing_node_*, summing_node_*_samples, lna_output_offset | open on main; split gates in the first cuts keep x within 5.4 mV (lna bench, first cut) |
+| RP-2 stack does not fit 1.08 V | headroom deck | open (pending `headroom_bench`) |
+| RP-3 hold cannot settle 43 pF nodes | startup | open: not on main |
+| RP-4 a stalled sample fails the mains row | a sample without a Newton point gives no value, which fails the row | met: mains_cmrr fails on 3 such samples |
+| RP-5 noise shape, DR and NEF | stretch rows nef and lfp_dynamic_range_transistors | printed: NEF 15.1, DR 37.8 / 42.6 / 31.2 dB |

@@ -28,14 +28,16 @@ xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 0.5 nA at about 
 xfn tp xn fon vss sg13_lv_nmos w=1u l=0.5u
 xpfr nfr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the follower sink reference
 xnfr nfr nfr vss vss sg13_lv_nmos w=15u l=4u ng=15
-xnfp fop nfr vss vss sg13_lv_nmos w=0.15u l=4u                ; about 0.5 nA follower sink
-xnfn fon nfr vss vss sg13_lv_nmos w=0.15u l=4u
+xnfp fop nfr vss vss sg13_lv_nmos w=6u l=4u ng=6              ; 20 nA follower sink: its Vgs takes up the elements' drop
+xnfn fon nfr vss vss sg13_lv_nmos w=6u l=4u ng=6
 
 * gate bias elements: one pmos each, diode-connected toward the bias node, so its current is
 * exponential in one direction and limited to its zero-Vsg current in the other; an anti-parallel
 * pair lost the Newton operating point of the ac bench at tt
-xepp gpp fop fop gpp sg13_lv_pmos w=2u l=8u                   ; about 45 pA at tt; 16 um2 keeps its flicker under its shot noise
-xepn gpn fon fon gpn sg13_lv_pmos w=2u l=8u
+xepp gpp mpp mpp gpp sg13_lv_pmos w=1u l=16u                  ; two in series: each carries the gate current, so their noise and
+xepq mpp fop fop mpp sg13_lv_pmos w=1u l=16u                  ; conductance are half of one; narrow, so their reverse current stays small at ff_hot
+xepn gpn mpn mpn gpn sg13_lv_pmos w=1u l=16u
+xepr mpn fon fon mpn sg13_lv_pmos w=1u l=16u
 xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u                ; one each way: the nmos gate current changes sign over the corners
 xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that their noise stays near 2qI (about 2 pA at ff_hot)
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u

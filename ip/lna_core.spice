@@ -4,9 +4,9 @@
 .subckt lna_core inp inn xp xn odp odn outp outn vcm ib ibcm hold vdd_lna vss
 
 * bias mirrors
-xpb ib ib vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u              ; 200 nA reference, long L for tail accuracy
-xptf tp ib vdd_lna vdd_lna sg13_lv_pmos w=12u l=4u ng=12      ; 2.4 uA fixed share of the pmos tail
-xpnr nr ib vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u             ; 200 nA into the nmos tail reference
+xpb ib ib vdd_lna vdd_lna sg13_lv_pmos w=3u l=4u              ; 200 nA reference, long L for tail accuracy, wide for a low Vdsat in the tail
+xptf tp ib vdd_lna vdd_lna sg13_lv_pmos w=36u l=4u ng=12      ; 2.4 uA fixed share of the pmos tail
+xpnr nr ib vdd_lna vdd_lna sg13_lv_pmos w=3u l=4u             ; 200 nA into the nmos tail reference
 xnr nr nr vss vss sg13_lv_nmos w=2u l=2u                      ; tail reference unit
 xnt tn nr vss vss sg13_lv_nmos w=40u l=2u ng=20               ; 4.0 uA nmos tail, twenty units
 xpc ibcm ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA cmfb reference
@@ -24,7 +24,7 @@ xnbc vbn vbn kb vss sg13_lv_nmos w=0.3u l=12u                  ; cascode replica
 xnbk kb kb vss vss sg13_lv_nmos w=2u l=2u                      ; tail stand-in as xntr at twice the current: kb follows tn over the corners
 
 * followers: each pmos gate bias tracks its summing node at dc
-xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 0.5 nA at about zero Vgs: gate leak in femtoamperes
+xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 20 nA at about 0.1 V Vgs: gate leak in femtoamperes
 xfn tp xn fon vss sg13_lv_nmos w=1u l=0.5u
 xpfr nfr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the follower sink reference
 xnfr nfr nfr vss vss sg13_lv_nmos w=15u l=4u ng=15
@@ -34,10 +34,10 @@ xnfn fon nfr vss vss sg13_lv_nmos w=6u l=4u ng=6
 * gate bias elements: one pmos each, diode-connected toward the bias node, so its current is
 * exponential in one direction and limited to its zero-Vsg current in the other; an anti-parallel
 * pair lost the Newton operating point of the ac bench at tt
-xepp gpp mpp mpp gpp sg13_lv_pmos w=1u l=16u                  ; two in series: each carries the gate current, so their noise and
-xepq mpp fop fop mpp sg13_lv_pmos w=1u l=16u                  ; conductance are half of one; narrow, so their reverse current stays small at ff_hot
-xepn gpn mpn mpn gpn sg13_lv_pmos w=1u l=16u
-xepr mpn fon fon mpn sg13_lv_pmos w=1u l=16u
+xepp gpp mpp mpp gpp sg13_lv_pmos w=2u l=8u                  ; two in series: each carries the gate current, so their noise and
+xepq mpp fop fop mpp sg13_lv_pmos w=2u l=8u                  ; conductance are half of one; narrow, so their reverse current stays small at ff_hot
+xepn gpn mpn mpn gpn sg13_lv_pmos w=2u l=8u
+xepr mpn fon fon mpn sg13_lv_pmos w=2u l=8u
 xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u                ; one each way: the nmos gate current changes sign over the corners
 xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that their noise stays near 2qI (about 2 pA at ff_hot)
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
@@ -48,8 +48,12 @@ xenr gnr gnn gnn gnr sg13_lv_pmos w=0.15u l=20u
 * their gate swings only up to tp, since at vdd it tunnels half a picoampere into x at ff_hot
 xhi holdb hold tp tp sg13_lv_pmos w=0.3u l=0.5u
 xhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.5u
-xrxp xp holdb outn outn sg13_lv_pmos w=0.3u l=0.5u             ; about 1 MOhm at ss_cold
-xrxn xn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
+xrxp xp holdb mxp mxp sg13_lv_pmos w=0.3u l=0.5u                ; a T-switch: two in series, about 2 MOhm at ss_cold, and when open
+xrxq mxp holdb outn outn sg13_lv_pmos w=0.3u l=0.5u             ; the middle node is held at vcm, so their leakage goes to an ac ground
+xrxm mxp hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u                ; (harmless at the virtual ground) instead of across Cf, where it set f_L at ff_hot
+xrxn xn holdb mxn mxn sg13_lv_pmos w=0.3u l=0.5u
+xrxr mxn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
+xrxo mxn hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u
 xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=0.5u
 xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=0.5u
 xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u

@@ -91,17 +91,25 @@ xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlle
 * every cmim unit on a summing node has its bottom plate (MINUS) there: the kit puts 55 mOhm in
 * series with the top plate, and 48 such 18 S branches on one TOhm node cost the channel its
 * Newton operating point (ac, LFP range at tt); with the bottom plates there it converges
-* the pmos gates tunnel about 45 pA each through their source overlap, so they get 48 pF; the
-* units are few and large because every cmim unit on a node adds to the solver's rounding
-* conductance there, and 64 small units a gate cost the Newton operating point at tt
 xccpp1 gpp xp cap_cmim w=103u l=103u
 xccpp2 gpp xp cap_cmim w=103u l=103u
 xccpp3 gpp xp cap_cmim w=103u l=103u
+xccpp4 gpp xp cap_cmim w=103u l=103u
+xccpp5 gpp xp cap_cmim w=103u l=103u
+xccpp6 gpp xp cap_cmim w=103u l=103u
 xccnp1 gnp xp cap_cmim w=103u l=103u
+xccnp2 gnp xp cap_cmim w=103u l=103u
 xccpn1 gpn xn cap_cmim w=103u l=103u
 xccpn2 gpn xn cap_cmim w=103u l=103u
 xccpn3 gpn xn cap_cmim w=103u l=103u
+xccpn4 gpn xn cap_cmim w=103u l=103u
+xccpn5 gpn xn cap_cmim w=103u l=103u
+xccpn6 gpn xn cap_cmim w=103u l=103u
 xccnn1 gnn xn cap_cmim w=103u l=103u
+xccnn2 gnn xn cap_cmim w=103u l=103u
+* the pmos gates tunnel about 45 pA each through their source overlap, so they get 48 pF; the
+* units are few and large because every cmim unit on a node adds to the solver's rounding
+* conductance there, and 64 small units a gate cost the Newton operating point at tt
 
 * input and feedback capacitors, 1 pF units
 * units beyond 40 recover the loss from finite A0 and the input Cgd across Cf

@@ -71,8 +71,8 @@ xmpn odp gpn tp tp sg13_lv_pmos w=200u l=2u ng=20
 * the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs at 1/35.
 * dummy transistors rather than cmim: their gate tunnelling also cancels that of the input's
 * drain overlap, and with cmim in their place the lower band edge rose fourfold
-xzp odp gpp odp odp sg13_lv_pmos w=90u l=0.13u ng=9
-xzn odn gpn odn odn sg13_lv_pmos w=90u l=0.13u ng=9
+xzp odp gpp odp odp sg13_lv_pmos w=95u l=0.13u ng=19
+xzn odn gpn odn odn sg13_lv_pmos w=95u l=0.13u ng=19
 xzq dnp gnp dnp vss sg13_lv_nmos w=200u l=0.13u ng=20
 xzr dnn gnn dnn vss sg13_lv_nmos w=200u l=0.13u ng=20
 xcnn odp vbn dnp vss sg13_lv_nmos w=40u l=1u ng=4

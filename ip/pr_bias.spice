@@ -21,10 +21,10 @@ xcl2 vcm_lna vss vss vcm_lna sg13_lv_pmos w=0.15u l=20u
 * every ratio is built from equal 0.2 um fingers, since narrow devices do not scale with W;
 * the last pair is 40 um long so that its zero-Vgs current stays below the copy at ff_hot
 xnl1 pl1 sink vss vss sg13_lv_nmos w=0.2u l=10u              ; 2 nA, one finger of the sink reference
-xpl1 pl1 pl1 vdd vdd sg13_lv_pmos w=3u l=10u ng=15
-xpl2 nl2 pl1 vdd vdd sg13_lv_pmos w=0.2u l=10u               ; 133 pA
+xpl1 pl1 pl1 vdd vdd sg13_lv_pmos w=5u l=10u ng=25
+xpl2 nl2 pl1 vdd vdd sg13_lv_pmos w=0.2u l=10u               ; 80 pA
 xnl2 nl2 nl2 vss vss sg13_lv_nmos w=0.2u l=40u
-xnl3 ql nl2 vss vss sg13_lv_nmos w=0.2u l=40u                ; 133 pA: 0.27 pA a stack device, f_L near 0.2 Hz
+xnl3 ql nl2 vss vss sg13_lv_nmos w=0.2u l=40u                ; 80 pA: 0.16 pA a stack device, f_L near 0.15 Hz at tt
 xrl ql vg_lna vcm_lna vcm_lna sg13_lv_pmos w=150u l=10u ng=500 ; 0.3 um fingers as in the stack
 xfl vss ql vg_lna vg_lna sg13_lv_pmos w=1u l=2u                ; follower closes the loop: ql high lifts vg_lna
 xpfl vg_lna ib vdd vdd sg13_lv_pmos w=1u l=40u               ; 10 nA follower current

@@ -87,7 +87,8 @@ xcd1 s1 s1 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; dumps the output
 xcd2 s2 s2 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; falls as the output cm rises
 xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlled share of the pmos tail
 
-* coupling capacitors, 16 pF units
+* coupling capacitors, 16 pF units: 144 pF on each PMOS gate, whose gate current's shot noise (and its
+* bias elements') is referred to the input through 1/Cin + 1/Cc; 32 pF on each NMOS gate, whose gate current is small
 * every cmim unit on a summing node has its bottom plate (MINUS) there: the kit puts 55 mOhm in
 * series with the top plate, and 48 such 18 S branches on one TOhm node cost the channel its
 * Newton operating point (ac, LFP range at tt); with the bottom plates there it converges
@@ -97,6 +98,9 @@ xccpp3 gpp xp cap_cmim w=103u l=103u
 xccpp4 gpp xp cap_cmim w=103u l=103u
 xccpp5 gpp xp cap_cmim w=103u l=103u
 xccpp6 gpp xp cap_cmim w=103u l=103u
+xccpp7 gpp xp cap_cmim w=103u l=103u
+xccpp8 gpp xp cap_cmim w=103u l=103u
+xccpp9 gpp xp cap_cmim w=103u l=103u
 xccnp1 gnp xp cap_cmim w=103u l=103u
 xccnp2 gnp xp cap_cmim w=103u l=103u
 xccpn1 gpn xn cap_cmim w=103u l=103u
@@ -105,6 +109,9 @@ xccpn3 gpn xn cap_cmim w=103u l=103u
 xccpn4 gpn xn cap_cmim w=103u l=103u
 xccpn5 gpn xn cap_cmim w=103u l=103u
 xccpn6 gpn xn cap_cmim w=103u l=103u
+xccpn7 gpn xn cap_cmim w=103u l=103u
+xccpn8 gpn xn cap_cmim w=103u l=103u
+xccpn9 gpn xn cap_cmim w=103u l=103u
 xccnn1 gnn xn cap_cmim w=103u l=103u
 xccnn2 gnn xn cap_cmim w=103u l=103u
 * the pmos gates tunnel about 45 pA each through their source overlap, so they get 48 pF; the

@@ -60,10 +60,10 @@ xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u
 xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
 
 * current-reuse inverters, nmos side cascoded
-xmpp odn gpp tp tp sg13_lv_pmos w=200u l=2u ng=20             ; 400 um2 on flicker; its gate current goes with W (overlap): half that of 400u/1u at ff_hot
+xmpp odn gpp tp tp sg13_lv_pmos w=150u l=2u ng=15             ; 300 um2 on flicker; its gate current goes with W (overlap), so W is traded against flicker at ff_hot
 xcnp odn vbn dnn vss sg13_lv_nmos w=40u l=1u ng=4
 xmnp dnn gnp tn vss sg13_lv_nmos w=400u l=0.5u ng=40          ; 200 um2: nmos flickers a third as much per um2
-xmpn odp gpn tp tp sg13_lv_pmos w=200u l=2u ng=20
+xmpn odp gpn tp tp sg13_lv_pmos w=150u l=2u ng=15
 
 * neutralisation: each pmos gate sees the opposite output through a dummy's two overlaps,
 * so the Cgd of the uncascoded input carries almost no Miller multiple of the differential swing;
@@ -71,8 +71,8 @@ xmpn odp gpn tp tp sg13_lv_pmos w=200u l=2u ng=20
 * the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs at 1/35.
 * dummy transistors rather than cmim: their gate tunnelling also cancels that of the input's
 * drain overlap, and with cmim in their place the lower band edge rose fourfold
-xzp odp gpp odp odp sg13_lv_pmos w=95u l=0.13u ng=19
-xzn odn gpn odn odn sg13_lv_pmos w=95u l=0.13u ng=19
+xzp odp gpp odp odp sg13_lv_pmos w=70u l=0.13u ng=14
+xzn odn gpn odn odn sg13_lv_pmos w=70u l=0.13u ng=14
 xzq dnp gnp dnp vss sg13_lv_nmos w=200u l=0.13u ng=20
 xzr dnn gnn dnn vss sg13_lv_nmos w=200u l=0.13u ng=20
 xcnn odp vbn dnp vss sg13_lv_nmos w=40u l=1u ng=4

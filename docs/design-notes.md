@@ -184,6 +184,53 @@ given Vsg, or larger coupling capacitors. Channel figures of attempt 3: ap_noise
 8.27 uVrms, band_lfp_low 0.85 / 0.52 / 8.66 Hz, gain_lfp 33.97 / 34.14 / 31.38 dB (noise and ac
 benches, 2026-12-23).
 
+**Redesigned LNA at ff_hot: attempts 4 to 8.** Each run with the lna bench at tt, ss_cold and
+ff_hot (2026-12-23); channel figures of the kept netlist from the ac, noise and stab benches.
+
+*Gate current is overlap current.* A sweep of single input PMOS at the LNA's operating point (a
+device deck, not kept) gave a gross gate current (|igs| + |igd|) at 2.6 uA and ff_hot of 220 pA for
+400u/1u, 220 pA for 400u/0.5u and 400u/0.25u, 108 pA for 200u/1u, 111 pA for 200u/2u and 54 pA
+for 100u/1u: it goes with the width and hardly with Vsg or L. At tt, 48 pA (400u/1u) and 40 pA
+(200u/2u). Attempt 4, input PMOS 200u/2u (same area): LNA noise 3.47 / 2.57 / 7.20 uVrms, f_low
+0.51 / 0.39 / 7.35 Hz.
+
+*Elements in series.* The PMOS-gate bias element's noise was 2.3 times the gate's own shot noise
+at ff_hot, where its reverse current is no longer small. Two elements in series each carry the
+gate current, so their noise and conductance are half of one. Attempt 5, two 2u/8u in series:
+3.13 / 2.46 / 6.09 uVrms, f_low 1.42 / 0.38 / 7.31 Hz; their larger drop lifts the PMOS tail node,
+whose margin fell to -29 mV at ss_cold; a wider PMOS tail (3u/4u fingers) brought it to -7 mV.
+
+*What set the lower edge.* The stack devices conduct 15 pS each at tt and 28 to 35 pS at ff_hot
+(operating-point print, not kept): the stacks alone put the edge near 0.3 Hz (tt) and 0.64 Hz
+(ff_hot). An ac deck of the lna bench (not kept) showed the loop gain at 1 Hz falling to 43 dB
+(tt) and 33 dB (ff_hot) from 55 and 51 dB at 100 Hz. Taking the PMOS neutralising dummies out
+dropped it to 26 dB at tt: the input PMOS's gate-drain overlap tunnels to its own drain, the
+output, and that conductance is negative feedback around the gate at low frequency; the dummies'
+overlaps, on the opposite output, cancel it as far as their width matches. With dummies of 95,
+100 and 105 % of the input's drain overlap the loop gain at 1 Hz was 47, 53 and 59 dB at tt (the
+last above its midband value, a positive feedback), 36, 42 and 56 dB at ff_hot. 95 % is kept:
+at 100 % a mismatch or corner shift could turn the gate loop regenerative. A T-switch for the
+summing-node resets (its middle node held at vcm when open) moved the ff_hot edge from 9.55 to
+8.99 Hz only; raising the NMOS-gate coupling to 48 pF moved the 1 Hz gain 1.4 dB. Attempt 6,
+dummies at 95 %, the T-switch, the stack replica current at 0.6 times, 96 pF on each PMOS gate
+and 32 pF on each NMOS gate: LNA noise 2.87 / 2.36 / 5.13 uVrms, f_low 0.72 / 0.25 / 3.97 Hz;
+channel band_lfp_low 0.74 / 0.25 / 4.77 Hz and gain_lfp 34.09 / 34.17 / 33.62 dB (met).
+
+*Coupling against Cin.* With the gate current referred through 1/Cin + 1/Cc, 144 pF on each PMOS
+gate (attempt 7) gave 2.80 / 2.33 / 4.93 uVrms: the Cin term now dominates. Attempt 8, input
+PMOS 150u/2u (300 um2, less gate current, more flicker): 2.84 / 2.44 / 4.81 uVrms, f_low 0.81 /
+0.27 / 4.18 Hz. Kept. Channel (ac, noise, stab, 2026-12-23): ap_noise 3.39 / 3.00 / 5.32 uVrms,
+with the first-cut PGA's share about 1.9 (tt) and 2.3 uVrms (ff_hot); gain_ap 51.95 / 52.02 /
+51.49 dB, gain_lfp 34.06 / 34.14 / 33.64 dB, band_lfp_low 0.82 / 0.27 / 4.82 Hz, every phase
+margin at or above 78 deg. The cost is area: 22 coupling units of 16 pF and 88 units of 1 pF,
+about 0.29 mm2 of cmim plate in the LNA core against the plan's 0.12 mm2.
+
+*Open.* The lna_f_low row (0.1 to 0.5 Hz) misses at tt (0.81 Hz) and ff_hot (4.18 Hz): the gate
+paths, not the stacks. At the operating point the input NMOS has 13 mV above Vdsat at ff_hot and
+the PMOS tail -10 mV at ss_cold: the PMOS gate bias follows the summing node (vdd/2) while the
+PMOS tail needs a level from vdd, and a cascode reference on long devices (80u/4u cascodes,
+tried) did not move the input NMOS margin at ff_hot.
+
 ## PGA
 
 **Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at

@@ -14,8 +14,8 @@ xnrp qp sink vss vss sg13_lv_nmos w=0.2u l=10u               ; 2 nA replica curr
 xnbp vg_pga sink vss vss sg13_lv_nmos w=0.2u l=10u           ; 2 nA level-shift current, pga
 
 * lna cm reference: half the supply, centred between the tail limits of the core
-xcl1 vdd vcm_lna vcm_lna vdd sg13_lv_pmos w=0.15u l=20u       ; two equal pmos, each well on its own source: vcm at vdd/2
-xcl2 vcm_lna vss vss vcm_lna sg13_lv_pmos w=0.15u l=20u
+xcl1 vdd vcm_lna vcm_lna vdd sg13_lv_pmos w=1u l=5u          ; two equal diode pmos, each well on its own source: vcm at vdd/2;
+xcl2 vcm_lna vss vss vcm_lna sg13_lv_pmos w=1u l=5u          ; 0.6 uA at tt: with 0.15u/20u a mismatch sample held vcm at 0.34 V and the stack gates at vss
 
 * lna stack current: a ptat fraction of ib forced through a replica of 500 stack devices
 * every ratio is built from equal 0.2 um fingers, since narrow devices do not scale with W;

@@ -231,6 +231,26 @@ the PMOS tail -10 mV at ss_cold: the PMOS gate bias follows the summing node (vd
 PMOS tail needs a level from vdd, and a cascode reference on long devices (80u/4u cascodes,
 tried) did not move the input NMOS margin at ff_hot.
 
+**A mismatch sample latched the LNA's stack bias.** The cmrr bench at tt (20 samples,
+2026-12-23) gave 82 to 92 dB in most samples, but sample 8 gave 28 dB with the LNA summing nodes
+362 mV from their outputs: its operating point (a deck of that sample, not kept) had vcm_lna at
+0.34 V instead of 0.60 V and vg_lna at vss. The cm reference was two 0.15u/20u diode PMOS, tens
+of nanoamperes, and the replica of 500 stack devices, whose source is vcm_lna, pulled it down
+once its gate sat at vss. With 1u/5u diodes (0.63 uA at tt, 1.28 uA at ff_hot, measured at the
+operating point) sample 8 finds the released state; 0.5u/10u (0.17 uA) gave no Newton operating
+point in that sample. Samples 3, 5, 11 and 17 still find no Newton operating point (first-cut PGA,
+whose summing nodes sit up to 226 mV from their outputs in the other samples).
+
+**A cascode reference on 1 um devices lost the ss_cold operating point.** Eight or twelve 0.3u/1u
+in series in place of the 0.3u/12u cascode replica, so that its threshold follows the 1 um
+cascodes, raised the input NMOS margin at ff_hot from 13 to 19 or 40 mV (lna, 2026-12-23), but
+the lna bench then found no Newton operating point at ss_cold; put back.
+
+**LNA distortion at ff_hot.** The thd bench with the default reltol (2026-12-23) gave lna_thd
+-85.9 / -82.3 / -58.1 dB and lfp_thd -72.3 / -80.0 / -47.7 dB at tt / ss_cold / ff_hot: at ff_hot
+the input NMOS has 13 mV above Vdsat at rest, so the +-40 mV of signal per side takes it into
+triode. The channel figure at ff_hot also carries the first-cut PGA.
+
 ## PGA
 
 **Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at

@@ -207,6 +207,18 @@ benches measure a vector made with `let gain = db(v(outp)-v(outn))`.
 **Vectors renamed by `write`.** A vector made by `let name = v(node)` is written to the raw
 file as `v(name)`, and one made from a current as `i(name)`; the post-processing names them so.
 
+**Transient benches without an operating point at ss_cold.** The thd, tone, power and overload
+decks set `reltol=1e-4` for the whole deck. With it the Newton operating point failed at ss_cold
+(thd) and at tt and ss_cold (tone, power: AP range), and ngspice fell back to its transient
+operating point. Setting 1e-4 with `option` only after the first `op` did not help: `tran`
+solves its own operating point with the tolerance in force, and thd at ss_cold stopped the same
+way ('Transient op failed'). The fix is the default reltol for the operating point and the
+transient alike (`gmin=1e-15 method=gear itl1=2000`, as in the ac bench); the figures agree with
+those of reltol 1e-4 wherever both ran (`signoff sim signoff/vierec.toml thd --corner
+tt,ss_cold,ff_hot`, likewise tone and power, 2026-12-23): thd_lfp_db -66.957 against -66.949 at
+tt and -41.291 against -41.301 at ff_hot, thd_lna_db -71.360 against -71.369 and -43.718 against
+-43.729, gain_ap_db 50.958 against 50.957 and p_uw 11.593 against 11.593 at ff_hot.
+
 ## Channel
 
 **Spike gain lost under a large LFP in the AP range.** With a 100 Hz LFP under a 1.25 kHz spike

@@ -229,6 +229,28 @@ output common mode is 0.40 V, only 0.21 V above its fold nodes, so a downward sw
 more than one stage on 1.2 V can deliver, so the AP range must attenuate the LFP, for example
 with the PGA's high-pass near the 300 Hz band edge. Not fixed yet.
 
+**Headroom short in six device groups.** The headroom bench (`make headroom`, 2026-12-23) takes
+the least Vds - Vdsat of each group over the operating point, an AP tone sized for 200 mV per side
+at the PGA output and an LFP tone sized for 60 mV per side at the LNA output (half the
+differential excursion; the PGA compresses there, so the tone is rescaled until the swing is
+reached). Six groups miss 50 mV (worst of the three analyses; at rest in brackets):
+
+| group | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LNA input PMOS | 82.5 (148.5) | 150.9 (227.3) | -34.0 (28.0) |
+| LNA input NMOS | 9.0 (11.2) | 136.4 (139.1) | -28.5 (-25.9) |
+| LNA NMOS tail | 52.9 (52.9) | -9.6 (-9.6) | 15.4 (15.4) |
+| PGA fold sinks | -34.3 (27.5) | 22.3 (32.1) | -85.8 (28.9) |
+| PGA NMOS cascodes | -139.3 (79.8) | -55.2 (161.2) | -200.9 (-17.9) |
+| PGA CMFB | 105.3 (325.5) | 34.7 (127.9) | 44.8 (247.2) |
+
+The LNA misses are set at rest (the entry 'Headroom of the input NMOS and the NMOS tail' above
+gives the cause); the PGA misses come with the swing: its output CM sits at 0.40 V at tt (see the
+entry on the spike gain above), and 200 mV down puts the NMOS cascodes into triode, the fold nodes
+fall with them, and the CMFB tail sources and sense devices lose 90 to 220 mV of Vds. Not fixed
+yet: the PGA needs its output CM higher in its window or its fold nodes lower, and the LNA a
+cascode reference that copies the tail node.
+
 ## Signoff
 
 **Kit diode refused in a leaf cell.** The sign-off tool's schematic check refused the kit's

@@ -309,6 +309,18 @@ benches measure a vector made with `let gain = db(v(outp)-v(outn))`.
 **Vectors renamed by `write`.** A vector made by `let name = v(node)` is written to the raw
 file as `v(name)`, and one made from a current as `i(name)`; the post-processing names them so.
 
+**Transient benches without an operating point at ss_cold.** The thd, tone, power and overload
+decks set `reltol=1e-4` for the whole deck. With it the Newton operating point failed at ss_cold
+(thd) and at tt and ss_cold (tone, power: AP range), and ngspice fell back to its transient
+operating point. Setting 1e-4 with `option` only after the first `op` did not help: `tran`
+solves its own operating point with the tolerance in force, and thd at ss_cold stopped the same
+way ('Transient op failed'). The fix is the default reltol for the operating point and the
+transient alike (`gmin=1e-15 method=gear itl1=2000`, as in the ac bench); the figures agree with
+those of reltol 1e-4 wherever both ran (`signoff sim signoff/vierec.toml thd --corner
+tt,ss_cold,ff_hot`, likewise tone and power, 2026-12-23): thd_lfp_db -66.957 against -66.949 at
+tt and -41.291 against -41.301 at ff_hot, thd_lna_db -71.360 against -71.369 and -43.718 against
+-43.729, gain_ap_db 50.958 against 50.957 and p_uw 11.593 against 11.593 at ff_hot.
+
 ## Channel
 
 **Spike gain lost under a large LFP in the AP range.** With a 100 Hz LFP under a 1.25 kHz spike
@@ -318,6 +330,28 @@ output common mode is 0.40 V, only 0.21 V above its fold nodes, so a downward sw
 0.2 V puts its NMOS cascodes into triode. 8 mVpp at a gain of 400 is 3.2 Vpp differential,
 more than one stage on 1.2 V can deliver, so the AP range must attenuate the LFP, for example
 with the PGA's high-pass near the 300 Hz band edge. Not fixed yet.
+
+**Headroom short in six device groups.** The headroom bench (`make headroom`, 2026-12-23) takes
+the least Vds - Vdsat of each group over the operating point, an AP tone sized for 200 mV per side
+at the PGA output and an LFP tone sized for 60 mV per side at the LNA output (half the
+differential excursion; the PGA compresses there, so the tone is rescaled until the swing is
+reached). Six groups miss 50 mV (worst of the three analyses; at rest in brackets):
+
+| group | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LNA input PMOS | 82.5 (148.5) | 150.9 (227.3) | -34.0 (28.0) |
+| LNA input NMOS | 9.0 (11.2) | 136.4 (139.1) | -28.5 (-25.9) |
+| LNA NMOS tail | 52.9 (52.9) | -9.6 (-9.6) | 15.4 (15.4) |
+| PGA fold sinks | -34.3 (27.5) | 22.3 (32.1) | -85.8 (28.9) |
+| PGA NMOS cascodes | -139.3 (79.8) | -55.2 (161.2) | -200.9 (-17.9) |
+| PGA CMFB | 105.3 (325.5) | 34.7 (127.9) | 44.8 (247.2) |
+
+The LNA misses are set at rest (the entry 'Headroom of the input NMOS and the NMOS tail' above
+gives the cause); the PGA misses come with the swing: its output CM sits at 0.40 V at tt (see the
+entry on the spike gain above), and 200 mV down puts the NMOS cascodes into triode, the fold nodes
+fall with them, and the CMFB tail sources and sense devices lose 90 to 220 mV of Vds. Not fixed
+yet: the PGA needs its output CM higher in its window or its fold nodes lower, and the LNA a
+cascode reference that copies the tail node.
 
 ## Signoff
 

@@ -25,11 +25,12 @@ cloadn outn vss 2p
 op
 let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
-noise v(outp,outn) vin dec 20 1 10k
+* ap range with each device's output noise in the first plot, for the pga's share
+noise v(outp,outn) vin dec 20 1 10k 1
 alter vrange dc=0
 noise v(outp,outn) vin dec 20 1 10k
 setplot noise1
-write noise.raw inoise_spectrum
+write noise.raw all
 set appendwrite
 setplot noise3
 write noise.raw inoise_spectrum

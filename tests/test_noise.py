@@ -66,3 +66,53 @@ def test_nef_and_dr():
                 lambda: figures.nef(1e-6, 1e-6, -300), lambda: figures.dr_db(0.0)]:
         with pytest.raises(ValueError):
             bad()
+
+
+def _summary(f, gain):
+    from vierec.rawfile import Plot
+    first, second, other = 1e-8 * np.ones(len(f)), 2e-8 / np.sqrt(f), 3e-8 * np.ones(len(f))
+    out = np.sqrt(first ** 2 + second ** 2 + other ** 2)
+    vectors = {
+        "frequency": f,
+        "inoise_spectrum": out / gain,
+        "onoise_spectrum": out,
+        "onoise_n.xdut.xpga.xmp.nsg13_lv_pmos": first,
+        "onoise_n.xdut.xpga.xmp.nsg13_lv_pmos_flicker": first,
+        "onoise_n.xdut.xpga.xmp.nsg13_lv_pmos_idid": first / 2,
+        "onoise_r.xdut.xpga.xcf.r1": second,
+        "onoise_r.xdut.xpga.xcf.r1_thermal": second,
+        "onoise_n.xdut.xlna.xmp.nsg13_lv_pmos": other,
+    }
+    data = np.column_stack(list(vectors.values()))
+    return Plot("t", "Noise Spectral Density Curves", "real", list(vectors), ["x"] * len(vectors), data)
+
+
+def test_share_counts_each_device_once_and_refers_it_to_the_input():
+    from vierec.noise import device_totals, share
+    f = np.logspace(2, 4, 41)
+    gain = 400 * np.ones(len(f))
+    plot = _summary(f, gain)
+    assert device_totals(plot.names) == ["onoise_n.xdut.xpga.xmp.nsg13_lv_pmos", "onoise_r.xdut.xpga.xcf.r1",
+                                         "onoise_n.xdut.xlna.xmp.nsg13_lv_pmos"]
+    exact = np.sqrt(1e-16 * 4700 + 4e-16 * np.log(5000 / 300)) / 400
+    assert integrate(f, share(plot, r"\.xpga\."), 300, 5000) == pytest.approx(exact, rel=1e-3)
+    assert integrate(f, share(plot, r"\.xlna\."), 300, 5000) == pytest.approx(3e-8 * np.sqrt(4700) / 400, rel=1e-6)
+
+
+def test_share_follows_a_gain_that_changes_with_frequency():
+    from vierec.noise import share
+    f = np.logspace(2, 4, 41)
+    plot = _summary(f, 100 * f / 1e3)
+    lna = share(plot, r"\.xlna\.")
+    assert lna == pytest.approx(3e-8 / (100 * f / 1e3), rel=1e-9)
+
+
+def test_share_rejects_no_match_and_bad_gain():
+    from vierec.noise import share
+    f = np.logspace(2, 4, 41)
+    with pytest.raises(ValueError):
+        share(_summary(f, 400 * np.ones(len(f))), r"\.xbias\.")
+    plot = _summary(f, 400 * np.ones(len(f)))
+    plot.data[3, 2] = 0
+    with pytest.raises(ValueError):
+        share(plot, r"\.xpga\.")

@@ -1,4 +1,5 @@
 import argparse
+import re
 
 import numpy as np
 
@@ -58,6 +59,29 @@ def integrate(f, density, f1, f2):
     return float(np.sqrt(np.sum(_segments(fk[:-1], fk[1:], sk[:-1], sk[1:]))))
 
 
+def device_totals(names):
+    """Per-device output noise vectors of an ngspice noise summary: every onoise_ vector that is not
+    a component of another (a component is a device's vector name followed by _ and the source)."""
+    names = [n for n in names if n.lower().startswith("onoise_") and n.lower() != "onoise_spectrum"]
+    known = set(names)
+    return [n for n in dict.fromkeys(names)
+            if not any(n[i] == "_" and n[:i] in known for i in range(len("onoise_"), len(n)))]
+
+
+def share(plot, pattern):
+    """Input-referred density (V/sqrt(Hz)) of the devices whose output noise vectors match PATTERN:
+    their output noise powers summed and divided by the squared gain onoise/inoise at each frequency."""
+    chosen = [n for n in device_totals(plot.names) if re.search(pattern, n, re.I)]
+    if not chosen:
+        raise ValueError(f"no device noise vector matches {pattern!r} in plot {plot.plotname!r}")
+    out = np.abs(np.asarray(plot["onoise_spectrum"]))
+    inp = np.abs(np.asarray(plot["inoise_spectrum"]))
+    if np.any(out <= 0) or np.any(inp <= 0) or not (np.all(np.isfinite(out)) and np.all(np.isfinite(inp))):
+        raise ValueError("onoise_spectrum or inoise_spectrum holds a zero, nan or inf value")
+    power = sum(np.abs(np.asarray(plot[n])) ** 2 for n in chosen)
+    return np.sqrt(power) * inp / out
+
+
 def main(argv):
     p = argparse.ArgumentParser(
         prog="python3 -m vierec.noise",
@@ -74,9 +98,11 @@ def main(argv):
                    help="LNA supply current for --nef as |EXPR| of the one single-point plot (an operating point) that holds it")
     p.add_argument("--temp-c", type=float, help="temperature for --nef, Celsius")
     p.add_argument("--dr", metavar="NAME", help="print NAME = 20 log10(2.828 mVrms / Vrms), dB")
+    p.add_argument("--share", nargs=2, action="append", default=[], metavar=("NAME", "PATTERN"),
+                   help="print NAME = input-referred Vrms * scale of the devices matching PATTERN (a noise summary)")
     a = p.parse_args(argv)
-    if not (a.name or a.nef or a.dr):
-        p.error("nothing to print: give --name, --nef or --dr")
+    if not (a.name or a.nef or a.dr or a.share):
+        p.error("nothing to print: give --name, --nef, --dr or --share")
     if a.nef and ((a.current_a is None) == (a.current_from is None) or a.temp_c is None):
         p.error("--nef needs --temp-c and one of --current-a and --current-from")
     plots = rawfile.read(a.rawfile)
@@ -93,6 +119,8 @@ def main(argv):
         out.append(line(a.nef, figures.nef(vrms, a.current_a, a.temp_c, abs(a.band[1] - a.band[0]))))
     if a.dr:
         out.append(line(a.dr, figures.dr_db(vrms)))
+    for name, pattern in a.share:
+        out.append(line(name, integrate(plot.scale, share(plot, pattern), *a.band) * a.scale))
     print("\n".join(out))
     return 0
 

@@ -1,7 +1,7 @@
 * pga: core with its two feedback pseudo-resistors
 
-.subckt pga inp inn odp odn outp outn range vg vcm ib ibcm vdd vss
-xcore inp inn xp xn odp odn outp outn vcm range ib ibcm vdd vss pga_core
+.subckt pga inp inn odp odn outp outn range vg vcm hold ib ibcm vdd vss
+xcore inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss pga_core
 xrp xp outn vg pseudores
 xrn xn outp vg pseudores
 

@@ -1,137 +1,191 @@
-* pga core, op at tt: folded cascode with 0.3 uA tail and 2 x 50 nA folds, 0.1 uA cascode bias, 0.3 uA cmfb, 1.0 uA from vdd with both references
-* outputs at vcm within 5 mV (about 0.40 V), summing nodes 4 mV above them, fold nodes 0.19 V, A0 71 dB
+* pga core: nmos-input folded cascode on split input gates, passive cm sense
+* op at tt (pga bench): 400 nA tail, 2 x 250 nA fold sources, 2 x 50 nA output branches, 200 nA cmfb
 
-.subckt pga_core inp inn xp xn odp odn outp outn vcm range ib ibcm vdd vss
+.subckt pga_core inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss
 
-* bias mirrors
-xpb ib ib vdd vdd sg13_lv_pmos w=2u l=4u ng=2                 ; 100 nA reference, 50 nA a finger
-xpt tail ib vdd vdd sg13_lv_pmos w=6u l=4u ng=6               ; 300 nA tail
-xplp lp ib vdd vdd sg13_lv_pmos w=1u l=4u                     ; 50 nA fold current: low gm, little noise
-xpln ln ib vdd vdd sg13_lv_pmos w=1u l=4u
-xpbn vbn ib vdd vdd sg13_lv_pmos w=1u l=4u                    ; 50 nA into the cascode bias
-xpc ibcm ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4             ; 100 nA cmfb reference, 25 nA a finger
+* bias mirrors: every pmos copy from 2u/16u fingers at 50 nA, the reference twice that
+xpb ib ib vdd vdd sg13_lv_pmos w=4u l=16u ng=2                ; 100 nA reference
+xsrp fp ib vdd vdd sg13_lv_pmos w=10u l=16u ng=5              ; 250 nA fold source: 160 um2 against flicker, vdss near 0.11 V
+xsrn fn ib vdd vdd sg13_lv_pmos w=10u l=16u ng=5
+xptr ntr ib vdd vdd sg13_lv_pmos w=4u l=16u ng=2              ; 100 nA into the tail reference
+* tail mirror of self-cascode units: the 12.5u/1u top device runs at 50 times the W/L of the 2u/8u one
+* below it, so the lower device keeps about 0.1 V and the tail current does not follow the tail node
+xntr nr1 ntr vss vss sg13_lv_nmos w=2u l=8u                   ; tail reference unit
+xntq ntr ntr nr1 vss sg13_lv_nmos w=12.5u l=1u
+xnt nt1 ntr vss vss sg13_lv_nmos w=8u l=8u ng=4               ; 400 nA tail, four units: the tail node sits near 0.55 V
+xntc tail ntr nt1 vss sg13_lv_nmos w=50u l=1u ng=4
+xpbn vbn ib vdd vdd sg13_lv_pmos w=2u l=16u                   ; 50 nA into the nmos cascode bias
+xpc ibcm ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4             ; 100 nA cmfb reference
 
 * cascode bias
-xbn vbn vbn nb vss sg13_lv_nmos w=0.15u l=8u                  ; half a cascode finger: fold nodes about 30 mV above nb
-xbt nb vbn vss vss sg13_lv_nmos w=0.15u l=40u                 ; triode under xbn: nb about 0.18 V at every corner
-xbs vbs vbn bs vss sg13_lv_nmos w=0.15u l=8u                  ; copy of the xbn stack: 50 nA out of the pmos diode
-xbu bs vbn vss vss sg13_lv_nmos w=0.15u l=40u
-xbp vbs vbs vdd vdd sg13_lv_pmos w=0.15u l=10u                ; weak diode: about 0.2 V across the fold sources
+xbn vbn vbn nb vss sg13_lv_nmos w=1u l=4u                     ; same device and current as an nmos cascode: sinks' drains sit at nb
+xbt nb vbn vss vss sg13_lv_nmos w=0.15u l=36u                 ; triode under xbn sets nb
+xbs vbs vbn bs vss sg13_lv_nmos w=1u l=4u                     ; copy of the nmos stack: 50 nA out of the pmos stack
+xbu bs vbn vss vss sg13_lv_nmos w=0.15u l=36u
+xbpt pb vbs vdd vdd sg13_lv_pmos w=0.15u l=6.8u               ; triode from vdd sets the fold nodes at pb
+xbpc vbs vbs pb vdd sg13_lv_pmos w=2u l=2u                    ; same device and current as a pmos cascode
 
-* input pair
-xmp fn xp tail tail sg13_lv_pmos w=4u l=2u      ; 8 um2: flicker noise against gate current into xp
-xmn fp xn tail tail sg13_lv_pmos w=4u l=2u
-xlp vss xp vss vss sg13_lv_nmos w=1u l=0.52u    ; 0.52 um2: its gate current cancels the tunnelling current of xmp
-xln vss xn vss vss sg13_lv_nmos w=1u l=0.52u
+* input pair on split gates: nmos, as it tunnels about a fifth of the pmos gate current and
+* flickers about 2.5 times less per um2; the gate sits near the fold node, so little drain-overlap current
+xmp fn gp tail vss sg13_lv_nmos w=8u l=4u ng=2               ; 32 um2, narrow: the overlap current grows with width
+xmn fp gn tail vss sg13_lv_nmos w=8u l=4u ng=2
+
+* gate bias: each gate follows its summing node at dc through a pmos follower (well on its source:
+* no body effect) and an anti-parallel pair of diode-connected pmos that carries the gate current
+xfp tail xp fwp fwp sg13_lv_pmos w=0.3u l=2u                  ; drain on the tail, about 0.1 V from its gate: femtoamperes into x
+xfn tail xn fwn fwn sg13_lv_pmos w=0.3u l=2u
+xfsp fwp ib vdd vdd sg13_lv_pmos w=0.15u l=40u                ; about 1 nA follower current
+xfsn fwn ib vdd vdd sg13_lv_pmos w=0.15u l=40u
+xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=10u                 ; forward when the gate draws current, under 0.1 V at a few pA
+xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=10u                ; forward when the gate sources current
+xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=10u
+xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=10u
+
+* power-up reset of the split gates to their bias while the hold lasts
+xhi holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.5u
+xrgp gp holdb fwp fwp sg13_lv_pmos w=0.15u l=0.5u
+xrgn gn holdb fwn fwn sg13_lv_pmos w=0.15u l=0.5u
 
 * folded cascode
-xsp fn s2 vss vss sg13_lv_nmos w=1.2u l=16u ng=4 ; 200 nA sink, four fingers of the cmfb diode; narrow and long for ro, low gm and flicker
-xsn fp s2 vss vss sg13_lv_nmos w=1.2u l=16u ng=4
-xcnn odn vbn fn vss sg13_lv_nmos w=0.3u l=8u      ; 50 nA cascode, narrow and long: gm/gds near 50
-xcnp odp vbn fp vss sg13_lv_nmos w=0.3u l=8u
-xcpn odn vbs ln vdd sg13_lv_pmos w=1u l=1u
-xcpp odp vbs lp vdd sg13_lv_pmos w=1u l=1u
+xcpn odn vbs fn vdd sg13_lv_pmos w=2u l=2u                    ; 50 nA pmos cascode
+xcpp odp vbs fp vdd sg13_lv_pmos w=2u l=2u
+xcnn odn vbn kn vss sg13_lv_nmos w=1u l=4u                    ; 50 nA nmos cascode
+xcnp odp vbn kp vss sg13_lv_nmos w=1u l=4u
+xkn kn s2 vss vss sg13_lv_nmos w=2u l=16u ng=2                ; 50 nA sink, half the cmfb diode: the cm loop sets it
+xkp kp s2 vss vss sg13_lv_nmos w=2u l=16u ng=2
 
-* cmfb: each output against vcm in a degenerated pair, so dm cancels
-xcta sa ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3   ; 75 nA per sense device
-xctb sb ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3
-xctc sc ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3
-xctd sd ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3
-xcsa s1 outp sa sa sg13_lv_pmos w=2u l=2u          ; weak inversion: vsg fits under 1.08 V
-xcsb s2 vcm sb sb sg13_lv_pmos w=2u l=2u
-xcsc s1 outn sc sc sg13_lv_pmos w=2u l=2u
-xcsd s2 vcm sd sd sg13_lv_pmos w=2u l=2u
-xcrp sa vss sb vdd sg13_lv_pmos w=0.15u l=12u      ; about 2 MOhm: sense linear over +-100 mV
-xcrn sc vss sd vdd sg13_lv_pmos w=0.15u l=12u
-xcd1 s1 s1 vss vss sg13_lv_nmos w=0.9u l=16u ng=3     ; dumps the output-side current
-xcd2 s2 s2 vss vss sg13_lv_nmos w=0.9u l=16u ng=3     ; 150 nA, rises with the output cm
+* cm sense: diode-connected pmos pairs from each output meet at the dc mean of the outputs and
+* capacitors carry it above a few hertz; the reference gate gets the same pairs and capacitors from
+* vcm, so the gate currents and the capacitive division of both cmfb inputs match
+xsap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                ; tens of gigaohms at 0 V; wells on the outputs
+xsbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
+xsan cm cm outn outn sg13_lv_pmos w=0.15u l=8u
+xsbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
+xsar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
+xsbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+xsrr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u            ; second pair: cmref sees what cm sees from both outputs
+xsqr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+
+* cmfb: sensed output cm against vcm; the vcm side's diode sets the sinks
+xct ct ibcm vdd vdd sg13_lv_pmos w=8u l=2u ng=8               ; 200 nA tail, l=2u: vdss under the 0.2 V left at ss_cold
+xca s1 cm ct ct sg13_lv_pmos w=8u l=1u ng=4                   ; weak inversion: vsg small at 1.08 V; 8 um2 at W/L 8
+xcb s2 cmref ct ct sg13_lv_pmos w=8u l=1u ng=4
+xcd1 s1 s1 vss vss sg13_lv_nmos w=4u l=16u ng=4               ; dumps the output-side current
+xcd2 s2 s2 vss vss sg13_lv_nmos w=4u l=16u ng=4               ; 100 nA, rises with the output cm
 
 * range inverter
-xrip range_b range vdd vdd sg13_lv_pmos w=0.3u l=0.5u   ; static: small and slow
+xrip range_b range vdd vdd sg13_lv_pmos w=0.3u l=0.5u         ; static: small and slow
 xrin range_b range vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * range switches on the free plates of the lfp feedback units
-xslp fbp range_b outn vss sg13_lv_nmos w=1u l=0.5u   ; lfp: units join cf, about 10 kOhm on
-xsap fbp range vcm vss sg13_lv_nmos w=1u l=0.5u      ; ap: units to ac ground
+xslp fbp range_b outn vss sg13_lv_nmos w=1u l=0.5u            ; lfp: units join cf through a transmission gate, as the output swings near vdd/2
+xtlp fbp range outn vdd sg13_lv_pmos w=1u l=0.5u
+xsap fbp range vcm vss sg13_lv_nmos w=1u l=0.5u               ; ap: units to ac ground
 xsln fbn range_b outp vss sg13_lv_nmos w=1u l=0.5u
+xtln fbn range outp vdd sg13_lv_pmos w=1u l=0.5u
 xsan fbn range vcm vss sg13_lv_nmos w=1u l=0.5u
 
-* input capacitors, 50 fF units
-* bottom plates (MINUS) on the summing nodes, as in the lna core: no 55 mOhm branch on a TOhm node
-xcip1 inp xp cap_cmim w=5.72u l=5.72u ; 50 fF: 5.72 um square, top plate on x
-xcip2 inp xp cap_cmim w=5.72u l=5.72u
-xcip3 inp xp cap_cmim w=5.72u l=5.72u
-xcip4 inp xp cap_cmim w=5.72u l=5.72u
-xcip5 inp xp cap_cmim w=5.72u l=5.72u
-xcip6 inp xp cap_cmim w=5.72u l=5.72u
-xcip7 inp xp cap_cmim w=5.72u l=5.72u
-xcip8 inp xp cap_cmim w=5.72u l=5.72u
-xcip9 inp xp cap_cmim w=5.72u l=5.72u
-xcip10 inp xp cap_cmim w=5.72u l=5.72u
-xcip11 inp xp cap_cmim w=5.72u l=5.72u
-xcip12 inp xp cap_cmim w=5.72u l=5.72u
-xcip13 inp xp cap_cmim w=5.72u l=5.72u
-xcip14 inp xp cap_cmim w=5.72u l=5.72u
-xcip15 inp xp cap_cmim w=5.72u l=5.72u
-xcip16 inp xp cap_cmim w=5.72u l=5.72u
-xcip17 inp xp cap_cmim w=5.72u l=5.72u
-xcip18 inp xp cap_cmim w=5.72u l=5.72u
-xcip19 inp xp cap_cmim w=5.72u l=5.72u
-xcip20 inp xp cap_cmim w=5.72u l=5.72u
-xcin1 inn xn cap_cmim w=5.72u l=5.72u
-xcin2 inn xn cap_cmim w=5.72u l=5.72u
-xcin3 inn xn cap_cmim w=5.72u l=5.72u
-xcin4 inn xn cap_cmim w=5.72u l=5.72u
-xcin5 inn xn cap_cmim w=5.72u l=5.72u
-xcin6 inn xn cap_cmim w=5.72u l=5.72u
-xcin7 inn xn cap_cmim w=5.72u l=5.72u
-xcin8 inn xn cap_cmim w=5.72u l=5.72u
-xcin9 inn xn cap_cmim w=5.72u l=5.72u
-xcin10 inn xn cap_cmim w=5.72u l=5.72u
-xcin11 inn xn cap_cmim w=5.72u l=5.72u
-xcin12 inn xn cap_cmim w=5.72u l=5.72u
-xcin13 inn xn cap_cmim w=5.72u l=5.72u
-xcin14 inn xn cap_cmim w=5.72u l=5.72u
-xcin15 inn xn cap_cmim w=5.72u l=5.72u
-xcin16 inn xn cap_cmim w=5.72u l=5.72u
-xcin17 inn xn cap_cmim w=5.72u l=5.72u
-xcin18 inn xn cap_cmim w=5.72u l=5.72u
-xcin19 inn xn cap_cmim w=5.72u l=5.72u
-xcin20 inn xn cap_cmim w=5.72u l=5.72u
+* input capacitors, 150 fF units (10 um square); every unit on a summing node has its bottom plate (MINUS) there
+xcip1 inp xp cap_cmim w=10u l=10u
+xcip2 inp xp cap_cmim w=10u l=10u
+xcip3 inp xp cap_cmim w=10u l=10u
+xcip4 inp xp cap_cmim w=10u l=10u
+xcip5 inp xp cap_cmim w=10u l=10u
+xcip6 inp xp cap_cmim w=10u l=10u
+xcip7 inp xp cap_cmim w=10u l=10u
+xcip8 inp xp cap_cmim w=10u l=10u
+xcip9 inp xp cap_cmim w=10u l=10u
+xcip10 inp xp cap_cmim w=10u l=10u
+xcip11 inp xp cap_cmim w=10u l=10u
+xcip12 inp xp cap_cmim w=10u l=10u
+xcip13 inp xp cap_cmim w=10u l=10u
+xcip14 inp xp cap_cmim w=10u l=10u
+xcip15 inp xp cap_cmim w=10u l=10u
+xcip16 inp xp cap_cmim w=10u l=10u
+xcip17 inp xp cap_cmim w=10u l=10u
+xcip18 inp xp cap_cmim w=10u l=10u
+xcip19 inp xp cap_cmim w=10u l=10u
+xcip20 inp xp cap_cmim w=10u l=10u
+xcin1 inn xn cap_cmim w=10u l=10u
+xcin2 inn xn cap_cmim w=10u l=10u
+xcin3 inn xn cap_cmim w=10u l=10u
+xcin4 inn xn cap_cmim w=10u l=10u
+xcin5 inn xn cap_cmim w=10u l=10u
+xcin6 inn xn cap_cmim w=10u l=10u
+xcin7 inn xn cap_cmim w=10u l=10u
+xcin8 inn xn cap_cmim w=10u l=10u
+xcin9 inn xn cap_cmim w=10u l=10u
+xcin10 inn xn cap_cmim w=10u l=10u
+xcin11 inn xn cap_cmim w=10u l=10u
+xcin12 inn xn cap_cmim w=10u l=10u
+xcin13 inn xn cap_cmim w=10u l=10u
+xcin14 inn xn cap_cmim w=10u l=10u
+xcin15 inn xn cap_cmim w=10u l=10u
+xcin16 inn xn cap_cmim w=10u l=10u
+xcin17 inn xn cap_cmim w=10u l=10u
+xcin18 inn xn cap_cmim w=10u l=10u
+xcin19 inn xn cap_cmim w=10u l=10u
+xcin20 inn xn cap_cmim w=10u l=10u
+
+* gate coupling capacitors, 2 pF units: the gate current's shot noise is referred through (Cin + Cf + Cc) / Cc
+xccp1 gp xp cap_cmim w=36.5u l=36.5u
+xccp2 gp xp cap_cmim w=36.5u l=36.5u
+xccp3 gp xp cap_cmim w=36.5u l=36.5u
+xccn1 gn xn cap_cmim w=36.5u l=36.5u
+xccn2 gn xn cap_cmim w=36.5u l=36.5u
+xccn3 gn xn cap_cmim w=36.5u l=36.5u
 
 * feedback capacitors: one fixed unit, seven more in lfp
-xcfp outn xp cap_cmim w=5.72u l=5.72u
-xcfn outp xn cap_cmim w=5.72u l=5.72u
-xcsp1 fbp xp cap_cmim w=5.72u l=5.72u
-xcsp2 fbp xp cap_cmim w=5.72u l=5.72u
-xcsp3 fbp xp cap_cmim w=5.72u l=5.72u
-xcsp4 fbp xp cap_cmim w=5.72u l=5.72u
-xcsp5 fbp xp cap_cmim w=5.72u l=5.72u
-xcsp6 fbp xp cap_cmim w=5.72u l=5.72u
-xcsp7 fbp xp cap_cmim w=5.72u l=5.72u
-xcsn1 fbn xn cap_cmim w=5.72u l=5.72u
-xcsn2 fbn xn cap_cmim w=5.72u l=5.72u
-xcsn3 fbn xn cap_cmim w=5.72u l=5.72u
-xcsn4 fbn xn cap_cmim w=5.72u l=5.72u
-xcsn5 fbn xn cap_cmim w=5.72u l=5.72u
-xcsn6 fbn xn cap_cmim w=5.72u l=5.72u
-xcsn7 fbn xn cap_cmim w=5.72u l=5.72u
+xcfp outn xp cap_cmim w=10u l=10u
+xcfn outp xn cap_cmim w=10u l=10u
+xcsp1 fbp xp cap_cmim w=10u l=10u
+xcsp2 fbp xp cap_cmim w=10u l=10u
+xcsp3 fbp xp cap_cmim w=10u l=10u
+xcsp4 fbp xp cap_cmim w=10u l=10u
+xcsp5 fbp xp cap_cmim w=10u l=10u
+xcsp6 fbp xp cap_cmim w=10u l=10u
+xcsp7 fbp xp cap_cmim w=10u l=10u
+xcsn1 fbn xn cap_cmim w=10u l=10u
+xcsn2 fbn xn cap_cmim w=10u l=10u
+xcsn3 fbn xn cap_cmim w=10u l=10u
+xcsn4 fbn xn cap_cmim w=10u l=10u
+xcsn5 fbn xn cap_cmim w=10u l=10u
+xcsn6 fbn xn cap_cmim w=10u l=10u
+xcsn7 fbn xn cap_cmim w=10u l=10u
 
-* load capacitors: ap upper edge near 10 kHz with the 2 pF outside
-xclp1 outp vss cap_cmim w=5.72u l=5.72u
-xclp2 outp vss cap_cmim w=5.72u l=5.72u
-xclp3 outp vss cap_cmim w=5.72u l=5.72u
-xclp4 outp vss cap_cmim w=5.72u l=5.72u
-xclp5 outp vss cap_cmim w=5.72u l=5.72u
-xcln1 outn vss cap_cmim w=5.72u l=5.72u
-xcln2 outn vss cap_cmim w=5.72u l=5.72u
-xcln3 outn vss cap_cmim w=5.72u l=5.72u
-xcln4 outn vss cap_cmim w=5.72u l=5.72u
-xcln5 outn vss cap_cmim w=5.72u l=5.72u
+* cm sense capacitors, 100 fF units, bottom plates on the sense nodes
+xcmp1 outp cm cap_cmim w=8.16u l=8.16u
+xcmp2 outp cm cap_cmim w=8.16u l=8.16u
+xcmp3 outp cm cap_cmim w=8.16u l=8.16u
+xcmn1 outn cm cap_cmim w=8.16u l=8.16u
+xcmn2 outn cm cap_cmim w=8.16u l=8.16u
+xcmn3 outn cm cap_cmim w=8.16u l=8.16u
+xcmr1 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr2 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr3 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr4 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr5 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr6 vcm cmref cap_cmim w=8.16u l=8.16u
+* to ground: halve the cm loop gain above a few hertz, for cm loop margin
+xcmg1 vss cm cap_cmim w=8.16u l=8.16u
+xcmg2 vss cm cap_cmim w=8.16u l=8.16u
+xcmg3 vss cm cap_cmim w=8.16u l=8.16u
+xcmg4 vss cm cap_cmim w=8.16u l=8.16u
+xcmg5 vss cm cap_cmim w=8.16u l=8.16u
+xcmg6 vss cm cap_cmim w=8.16u l=8.16u
+xcrg1 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg2 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg3 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg4 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg5 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg6 vss cmref cap_cmim w=8.16u l=8.16u
 
 * wire loads
 xwxp xp vss cparasitic c=5f
 xwxn xn vss cparasitic c=5f
+xwgp gp vss cparasitic c=5f
+xwgn gn vss cparasitic c=5f
 xwop outp vss cparasitic c=10f
 xwon outn vss cparasitic c=10f
 .ends pga_core

@@ -1,17 +1,13 @@
 * pseudo-resistor gate bias and common-mode references
-* op at tt: 100 nA in; the lna stacks carry a replica's current, the pga half copies a voltage;
+* op at tt: 100 nA in; each stage's stacks carry a replica's current at that stage's cm reference;
 * the hold joins the lna summing nodes to their outputs and holds the stack gates at vss for about 1 ms
 
 .subckt pr_bias ib vg_lna vg_pga vcm_lna vcm_pga hold vdd vss
 
 * current mirrors
 xpi ib ib vdd vdd sg13_lv_pmos w=1u l=4u                     ; 100 nA reference
-xpcp vcm_pga ib vdd vdd sg13_lv_pmos w=0.5u l=4u             ; 50 nA into the pga cm reference
-xpap pp ib vdd vdd sg13_lv_pmos w=1u l=20u                   ; about 20 nA follower current, pga
 xpsk sink ib vdd vdd sg13_lv_pmos w=1u l=20u                 ; about 20 nA into the sink reference
 xnsk sink sink vss vss sg13_lv_nmos w=2u l=10u ng=10         ; sink reference, ten fingers of 0.2 um
-xnrp qp sink vss vss sg13_lv_nmos w=0.2u l=10u               ; 2 nA replica current, pga
-xnbp vg_pga sink vss vss sg13_lv_nmos w=0.2u l=10u           ; 2 nA level-shift current, pga
 
 * lna cm reference: half the supply, centred between the tail limits of the core
 xcl1 vdd vcm_lna vcm_lna vdd sg13_lv_pmos w=0.15u l=20u       ; two equal pmos, each well on its own source: vcm at vdd/2
@@ -30,14 +26,20 @@ xfl vss ql vg_lna vg_lna sg13_lv_pmos w=1u l=2u                ; follower closes
 xpfl vg_lna ib vdd vdd sg13_lv_pmos w=1u l=40u               ; 10 nA follower current
 xcql ql vss cap_cmim w=18.2u l=18.2u                         ; dominant pole of the replica loop
 
-* pga cm reference: a replica of the pga input nmos on a weak nmos that stands for its tail
-xcp1 vcm_pga vcm_pga cps vss sg13_lv_nmos w=0.15u l=4u       ; input-like Vgs, about 0.3 V
-xcp2 cps vcm_pga vss vss sg13_lv_nmos w=0.15u l=20u          ; weak: about 0.15 V of tail headroom under it
+* pga cm reference: half the supply, the middle of the folded cascode's output window
+xcp1 vdd vcm_pga vcm_pga vdd sg13_lv_pmos w=0.3u l=20u        ; two equal pmos diodes, each well on its own source
+xcp2 vcm_pga vss vss vcm_pga sg13_lv_pmos w=0.3u l=20u        ; a few nA: stiff against the 133 pA of the replica
 
-* pga gate bias: vg = vcm - Vsg(replica) + Vsg(follower) - Vsg(shift), all at L = 10 um like the stack
-xrp qp qp vcm_pga vcm_pga sg13_lv_pmos w=6u l=10u
-xfp vss qp pp pp sg13_lv_pmos w=0.15u l=10u
-xsp vg_pga vg_pga pp pp sg13_lv_pmos w=24u l=10u ng=4
+* pga stack current: the same ptat copy as the lna's, forced through its own replica at vcm_pga
+xnp1 pp1 sink vss vss sg13_lv_nmos w=0.2u l=10u              ; 2 nA, one finger of the sink reference
+xpp1 pp1 pp1 vdd vdd sg13_lv_pmos w=3u l=10u ng=15
+xpp2 np2 pp1 vdd vdd sg13_lv_pmos w=0.2u l=10u               ; 133 pA
+xnp2 np2 np2 vss vss sg13_lv_nmos w=0.2u l=40u
+xnp3 qp np2 vss vss sg13_lv_nmos w=0.2u l=40u                ; 133 pA: 0.13 pA a stack device, about 0.8 TOhm a stack
+xrp qp vg_pga vcm_pga vcm_pga sg13_lv_pmos w=300u l=10u ng=1000 ; 0.3 um fingers as in the stack; f_L 0.15 Hz (lfp) at tt
+xfp vss qp vg_pga vg_pga sg13_lv_pmos w=1u l=2u                ; follower closes the loop: qp high lifts vg_pga
+xpfp vg_pga ib vdd vdd sg13_lv_pmos w=1u l=40u               ; 10 nA follower current
+xcqp qp vss cap_cmim w=18.2u l=18.2u                         ; dominant pole of the replica loop
 
 * power-up hold: a cmim charged by a mirrored bias current times the release
 xpd1 dly ib pd1 vdd sg13_lv_pmos w=0.15u l=40u              ; two in series: about 0.8 nA

@@ -5,7 +5,7 @@
 xbias ib_lna ib_lcm ib_pga ib_pcm ib_pr vdd vss bias
 xprb ib_pr vg_lna vg_pga vcm_lna vcm_pga hold vdd vss pr_bias
 xlna inp inn lodp lodn loutp loutn vg_lna vcm_lna ib_lna ib_lcm hold vdd_lna vss lna
-xpga loutp loutn podp podn outp outn range vg_pga vcm_pga ib_pga ib_pcm vdd vss pga
+xpga loutp loutn podp podn outp outn range vg_pga vcm_pga hold ib_pga ib_pcm vdd vss pga
 
 * wire loads of the bias nets that cross the channel
 xwlna ib_lna vss cparasitic c=20f

@@ -1,19 +1,19 @@
 * pga core: nmos-input folded cascode on split input gates, passive cm sense
-* op at tt (pga bench): 400 nA tail, 2 x 250 nA fold sources, 2 x 50 nA output branches, 200 nA cmfb
+* op at tt (pga bench): 600 nA tail, 2 x 350 nA fold sources, 2 x 50 nA output branches, 100 nA cmfb
 
 .subckt pga_core inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss
 
 * bias mirrors: every pmos copy from 2u/16u fingers at 50 nA, the reference twice that
 xpb ib ib vdd vdd sg13_lv_pmos w=4u l=16u ng=2                ; 100 nA reference
-xsrp fp ib vdd vdd sg13_lv_pmos w=10u l=16u ng=5              ; 250 nA fold source: 160 um2 against flicker, vdss near 0.11 V
-xsrn fn ib vdd vdd sg13_lv_pmos w=10u l=16u ng=5
+xsrp fp ib vdd vdd sg13_lv_pmos w=14u l=16u ng=7              ; 350 nA fold source: 224 um2 against flicker, vdss near 0.11 V
+xsrn fn ib vdd vdd sg13_lv_pmos w=14u l=16u ng=7
 xptr ntr ib vdd vdd sg13_lv_pmos w=4u l=16u ng=2              ; 100 nA into the tail reference
 * tail mirror of self-cascode units: the 12.5u/1u top device runs at 50 times the W/L of the 2u/8u one
 * below it, so the lower device keeps about 0.1 V and the tail current does not follow the tail node
 xntr nr1 ntr vss vss sg13_lv_nmos w=2u l=8u                   ; tail reference unit
 xntq ntr ntr nr1 vss sg13_lv_nmos w=12.5u l=1u
-xnt nt1 ntr vss vss sg13_lv_nmos w=8u l=8u ng=4               ; 400 nA tail, four units: the tail node sits near 0.55 V
-xntc tail ntr nt1 vss sg13_lv_nmos w=50u l=1u ng=4
+xnt nt1 ntr vss vss sg13_lv_nmos w=12u l=8u ng=6              ; 600 nA tail, six units: input gm against the white noise of the fold sources
+xntc tail ntr nt1 vss sg13_lv_nmos w=75u l=1u ng=6
 xpbn vbn ib vdd vdd sg13_lv_pmos w=2u l=16u                   ; 50 nA into the nmos cascode bias
 xpc ibcm ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4             ; 100 nA cmfb reference
 
@@ -36,10 +36,10 @@ xfp tail xp fwp fwp sg13_lv_pmos w=0.3u l=2u                  ; drain on the tai
 xfn tail xn fwn fwn sg13_lv_pmos w=0.3u l=2u
 xfsp fwp ib vdd vdd sg13_lv_pmos w=0.15u l=40u                ; about 1 nA follower current
 xfsn fwn ib vdd vdd sg13_lv_pmos w=0.15u l=40u
-xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=10u                 ; forward when the gate draws current, under 0.1 V at a few pA
-xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=10u                ; forward when the gate sources current
-xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=10u
-xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=10u
+xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=80u                 ; forward when the gate draws current; 80 um long: its zero-bias conductance, and so its noise, stays under the gate current's at ff_hot
+xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=80u                ; forward when the gate sources current
+xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=80u
+xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=80u
 
 * power-up reset of the split gates to their bias while the hold lasts
 xhi holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u
@@ -52,27 +52,27 @@ xcpn odn vbs fn vdd sg13_lv_pmos w=2u l=2u                    ; 50 nA pmos casco
 xcpp odp vbs fp vdd sg13_lv_pmos w=2u l=2u
 xcnn odn vbn kn vss sg13_lv_nmos w=1u l=4u                    ; 50 nA nmos cascode
 xcnp odp vbn kp vss sg13_lv_nmos w=1u l=4u
-xkn kn s2 vss vss sg13_lv_nmos w=2u l=16u ng=2                ; 50 nA sink, half the cmfb diode: the cm loop sets it
+xkn kn s2 vss vss sg13_lv_nmos w=2u l=16u ng=2                ; 50 nA sink, a copy of the cmfb diode: the cm loop sets it
 xkp kp s2 vss vss sg13_lv_nmos w=2u l=16u ng=2
 
 * cm sense: diode-connected pmos pairs from each output meet at the dc mean of the outputs and
 * capacitors carry it above a few hertz; the reference gate gets the same pairs and capacitors from
 * vcm, so the gate currents and the capacitive division of both cmfb inputs match
-xsap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                ; tens of gigaohms at 0 V; wells on the outputs
-xsbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
-xsan cm cm outn outn sg13_lv_pmos w=0.15u l=8u
-xsbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
-xsar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
-xsbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
-xsrr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u            ; second pair: cmref sees what cm sees from both outputs
-xsqr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+xsap cm cm outp outp sg13_lv_pmos w=0.3u l=2u                 ; tens of gigaohms at 0 V, so the cmfb gate current offsets cm little; wells on the outputs
+xsbp outp outp cm outp sg13_lv_pmos w=0.3u l=2u
+xsan cm cm outn outn sg13_lv_pmos w=0.3u l=2u
+xsbn outn outn cm outn sg13_lv_pmos w=0.3u l=2u
+xsar cmref cmref vcm vcm sg13_lv_pmos w=0.3u l=2u
+xsbr vcm vcm cmref vcm sg13_lv_pmos w=0.3u l=2u
+xsrr cmref cmref vcm vcm sg13_lv_pmos w=0.3u l=2u             ; second pair: cmref sees what cm sees from both outputs
+xsqr vcm vcm cmref vcm sg13_lv_pmos w=0.3u l=2u
 
 * cmfb: sensed output cm against vcm; the vcm side's diode sets the sinks
-xct ct ibcm vdd vdd sg13_lv_pmos w=8u l=2u ng=8               ; 200 nA tail, l=2u: vdss under the 0.2 V left at ss_cold
-xca s1 cm ct ct sg13_lv_pmos w=8u l=1u ng=4                   ; weak inversion: vsg small at 1.08 V; 8 um2 at W/L 8
-xcb s2 cmref ct ct sg13_lv_pmos w=8u l=1u ng=4
-xcd1 s1 s1 vss vss sg13_lv_nmos w=4u l=16u ng=4               ; dumps the output-side current
-xcd2 s2 s2 vss vss sg13_lv_nmos w=4u l=16u ng=4               ; 100 nA, rises with the output cm
+xct ct ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4               ; 100 nA tail: 50 nA a side keeps vsg and the tail's vdss under the 0.54 V above cm at ss_cold
+xca s1 cm ct ct sg13_lv_pmos w=4u l=1u ng=2                   ; weak inversion; 4 um2, as its gate current crosses the sense pairs
+xcb s2 cmref ct ct sg13_lv_pmos w=4u l=1u ng=2
+xcd1 s1 s1 vss vss sg13_lv_nmos w=2u l=16u ng=2               ; dumps the output-side current
+xcd2 s2 s2 vss vss sg13_lv_nmos w=2u l=16u ng=2               ; 50 nA, rises with the output cm
 
 * range inverter
 xrip range_b range vdd vdd sg13_lv_pmos w=0.3u l=0.5u         ; static: small and slow
@@ -86,73 +86,75 @@ xsln fbn range_b outp vss sg13_lv_nmos w=1u l=0.5u
 xtln fbn range outp vdd sg13_lv_pmos w=1u l=0.5u
 xsan fbn range vcm vss sg13_lv_nmos w=1u l=0.5u
 
-* input capacitors, 150 fF units (10 um square); every unit on a summing node has its bottom plate (MINUS) there
-xcip1 inp xp cap_cmim w=10u l=10u
-xcip2 inp xp cap_cmim w=10u l=10u
-xcip3 inp xp cap_cmim w=10u l=10u
-xcip4 inp xp cap_cmim w=10u l=10u
-xcip5 inp xp cap_cmim w=10u l=10u
-xcip6 inp xp cap_cmim w=10u l=10u
-xcip7 inp xp cap_cmim w=10u l=10u
-xcip8 inp xp cap_cmim w=10u l=10u
-xcip9 inp xp cap_cmim w=10u l=10u
-xcip10 inp xp cap_cmim w=10u l=10u
-xcip11 inp xp cap_cmim w=10u l=10u
-xcip12 inp xp cap_cmim w=10u l=10u
-xcip13 inp xp cap_cmim w=10u l=10u
-xcip14 inp xp cap_cmim w=10u l=10u
-xcip15 inp xp cap_cmim w=10u l=10u
-xcip16 inp xp cap_cmim w=10u l=10u
-xcip17 inp xp cap_cmim w=10u l=10u
-xcip18 inp xp cap_cmim w=10u l=10u
-xcip19 inp xp cap_cmim w=10u l=10u
-xcip20 inp xp cap_cmim w=10u l=10u
-xcin1 inn xn cap_cmim w=10u l=10u
-xcin2 inn xn cap_cmim w=10u l=10u
-xcin3 inn xn cap_cmim w=10u l=10u
-xcin4 inn xn cap_cmim w=10u l=10u
-xcin5 inn xn cap_cmim w=10u l=10u
-xcin6 inn xn cap_cmim w=10u l=10u
-xcin7 inn xn cap_cmim w=10u l=10u
-xcin8 inn xn cap_cmim w=10u l=10u
-xcin9 inn xn cap_cmim w=10u l=10u
-xcin10 inn xn cap_cmim w=10u l=10u
-xcin11 inn xn cap_cmim w=10u l=10u
-xcin12 inn xn cap_cmim w=10u l=10u
-xcin13 inn xn cap_cmim w=10u l=10u
-xcin14 inn xn cap_cmim w=10u l=10u
-xcin15 inn xn cap_cmim w=10u l=10u
-xcin16 inn xn cap_cmim w=10u l=10u
-xcin17 inn xn cap_cmim w=10u l=10u
-xcin18 inn xn cap_cmim w=10u l=10u
-xcin19 inn xn cap_cmim w=10u l=10u
-xcin20 inn xn cap_cmim w=10u l=10u
+* input capacitors, 200 fF units (11.55 um square): the gate-current noise is referred through Cin; every unit on a summing node has its bottom plate (MINUS) there
+xcip1 inp xp cap_cmim w=11.55u l=11.55u
+xcip2 inp xp cap_cmim w=11.55u l=11.55u
+xcip3 inp xp cap_cmim w=11.55u l=11.55u
+xcip4 inp xp cap_cmim w=11.55u l=11.55u
+xcip5 inp xp cap_cmim w=11.55u l=11.55u
+xcip6 inp xp cap_cmim w=11.55u l=11.55u
+xcip7 inp xp cap_cmim w=11.55u l=11.55u
+xcip8 inp xp cap_cmim w=11.55u l=11.55u
+xcip9 inp xp cap_cmim w=11.55u l=11.55u
+xcip10 inp xp cap_cmim w=11.55u l=11.55u
+xcip11 inp xp cap_cmim w=11.55u l=11.55u
+xcip12 inp xp cap_cmim w=11.55u l=11.55u
+xcip13 inp xp cap_cmim w=11.55u l=11.55u
+xcip14 inp xp cap_cmim w=11.55u l=11.55u
+xcip15 inp xp cap_cmim w=11.55u l=11.55u
+xcip16 inp xp cap_cmim w=11.55u l=11.55u
+xcip17 inp xp cap_cmim w=11.55u l=11.55u
+xcip18 inp xp cap_cmim w=11.55u l=11.55u
+xcip19 inp xp cap_cmim w=11.55u l=11.55u
+xcip20 inp xp cap_cmim w=11.55u l=11.55u
+xcin1 inn xn cap_cmim w=11.55u l=11.55u
+xcin2 inn xn cap_cmim w=11.55u l=11.55u
+xcin3 inn xn cap_cmim w=11.55u l=11.55u
+xcin4 inn xn cap_cmim w=11.55u l=11.55u
+xcin5 inn xn cap_cmim w=11.55u l=11.55u
+xcin6 inn xn cap_cmim w=11.55u l=11.55u
+xcin7 inn xn cap_cmim w=11.55u l=11.55u
+xcin8 inn xn cap_cmim w=11.55u l=11.55u
+xcin9 inn xn cap_cmim w=11.55u l=11.55u
+xcin10 inn xn cap_cmim w=11.55u l=11.55u
+xcin11 inn xn cap_cmim w=11.55u l=11.55u
+xcin12 inn xn cap_cmim w=11.55u l=11.55u
+xcin13 inn xn cap_cmim w=11.55u l=11.55u
+xcin14 inn xn cap_cmim w=11.55u l=11.55u
+xcin15 inn xn cap_cmim w=11.55u l=11.55u
+xcin16 inn xn cap_cmim w=11.55u l=11.55u
+xcin17 inn xn cap_cmim w=11.55u l=11.55u
+xcin18 inn xn cap_cmim w=11.55u l=11.55u
+xcin19 inn xn cap_cmim w=11.55u l=11.55u
+xcin20 inn xn cap_cmim w=11.55u l=11.55u
 
 * gate coupling capacitors, 2 pF units: the gate current's shot noise is referred through (Cin + Cf + Cc) / Cc
 xccp1 gp xp cap_cmim w=36.5u l=36.5u
 xccp2 gp xp cap_cmim w=36.5u l=36.5u
 xccp3 gp xp cap_cmim w=36.5u l=36.5u
+xccp4 gp xp cap_cmim w=36.5u l=36.5u
 xccn1 gn xn cap_cmim w=36.5u l=36.5u
 xccn2 gn xn cap_cmim w=36.5u l=36.5u
 xccn3 gn xn cap_cmim w=36.5u l=36.5u
+xccn4 gn xn cap_cmim w=36.5u l=36.5u
 
 * feedback capacitors: one fixed unit, seven more in lfp
-xcfp outn xp cap_cmim w=10u l=10u
-xcfn outp xn cap_cmim w=10u l=10u
-xcsp1 fbp xp cap_cmim w=10u l=10u
-xcsp2 fbp xp cap_cmim w=10u l=10u
-xcsp3 fbp xp cap_cmim w=10u l=10u
-xcsp4 fbp xp cap_cmim w=10u l=10u
-xcsp5 fbp xp cap_cmim w=10u l=10u
-xcsp6 fbp xp cap_cmim w=10u l=10u
-xcsp7 fbp xp cap_cmim w=10u l=10u
-xcsn1 fbn xn cap_cmim w=10u l=10u
-xcsn2 fbn xn cap_cmim w=10u l=10u
-xcsn3 fbn xn cap_cmim w=10u l=10u
-xcsn4 fbn xn cap_cmim w=10u l=10u
-xcsn5 fbn xn cap_cmim w=10u l=10u
-xcsn6 fbn xn cap_cmim w=10u l=10u
-xcsn7 fbn xn cap_cmim w=10u l=10u
+xcfp outn xp cap_cmim w=11.55u l=11.55u
+xcfn outp xn cap_cmim w=11.55u l=11.55u
+xcsp1 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp2 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp3 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp4 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp5 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp6 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp7 fbp xp cap_cmim w=11.55u l=11.55u
+xcsn1 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn2 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn3 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn4 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn5 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn6 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn7 fbn xn cap_cmim w=11.55u l=11.55u
 
 * cm sense capacitors, 100 fF units, bottom plates on the sense nodes
 xcmp1 outp cm cap_cmim w=8.16u l=8.16u

@@ -128,15 +128,12 @@ xcin18 inn xn cap_cmim w=11.55u l=11.55u
 xcin19 inn xn cap_cmim w=11.55u l=11.55u
 xcin20 inn xn cap_cmim w=11.55u l=11.55u
 
-* gate coupling capacitors, 2 pF units: the gate current's shot noise is referred through (Cin + Cf + Cc) / Cc
-xccp1 gp xp cap_cmim w=36.5u l=36.5u
-xccp2 gp xp cap_cmim w=36.5u l=36.5u
-xccp3 gp xp cap_cmim w=36.5u l=36.5u
-xccp4 gp xp cap_cmim w=36.5u l=36.5u
-xccn1 gn xn cap_cmim w=36.5u l=36.5u
-xccn2 gn xn cap_cmim w=36.5u l=36.5u
-xccn3 gn xn cap_cmim w=36.5u l=36.5u
-xccn4 gn xn cap_cmim w=36.5u l=36.5u
+* gate coupling capacitors, 4 pF units: the gate current's shot noise is referred through (Cin + Cf + Cc) / Cc;
+* few and large, as four 2 pF units a gate lost the Newton operating point of the ac bench (ss_cold, gmin/10)
+xccp1 gp xp cap_cmim w=51.6u l=51.6u
+xccp2 gp xp cap_cmim w=51.6u l=51.6u
+xccn1 gn xn cap_cmim w=51.6u l=51.6u
+xccn2 gn xn cap_cmim w=51.6u l=51.6u
 
 * feedback capacitors: one fixed unit, seven more in lfp
 xcfp outn xp cap_cmim w=11.55u l=11.55u

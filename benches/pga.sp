@@ -10,8 +10,9 @@ vrange range_drive vss {vdd}
 rrange range_drive range 10k
 
 * drive at the lna output cm, through the lna's output resistance stand-in
-vdp sp vss dc {0.5*vdd} ac 0.5
-vdn sn vss dc {0.5*vdd} ac 0.5 180
+* ac, and a 1 kHz sine that swings each ap output by about 200 mV in the transient
+vdp sp vss dc {0.5*vdd} ac 0.5 sin({0.5*vdd} 10.05m 1k)
+vdn sn vss dc {0.5*vdd} ac 0.5 180 sin({0.5*vdd} -10.05m 1k)
 rdp sp inp 100k
 rdn sn inn 100k
 
@@ -51,17 +52,25 @@ let ix_fa = 1e15*(@n.xdut.xcore.xfp.nsg13_lv_pmos[igs] + @n.xdut.xcore.xfp.nsg13
 let i_stack_fa = 1e15*@n.xdut.xrp.xa1.nsg13_lv_pmos[ids]
 let i_replica_pa = 1e12*@n.xprb.xrp.nsg13_lv_pmos[ids]
 print ig_gross_pa ig_net_pa ix_fa i_stack_fa i_replica_pa
-* headroom at the operating point: vds above vdss, mV
-let m_in = 1000*(abs(@n.xdut.xcore.xmp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmp.nsg13_lv_nmos[vdss]))
-let m_tail = 1000*(abs(@n.xdut.xcore.xntc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xntc.nsg13_lv_nmos[vdss]))
-let m_src = 1000*(abs(@n.xdut.xcore.xsrn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrn.nsg13_lv_pmos[vdss]))
-let m_pcas = 1000*(abs(@n.xdut.xcore.xcpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcpn.nsg13_lv_pmos[vdss]))
-let m_ncas = 1000*(abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss]))
-let m_sink = 1000*(abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vdss]))
-let m_ctail = 1000*(abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vdss]))
-let m_cpair = 1000*(abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vdss]))
-let m_fol = 1000*(abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vdss]))
-print m_in m_tail m_src m_pcas m_ncas m_sink m_ctail m_cpair m_fol
+* headroom at the operating point and over the swing: vds above the model's vdss, V, by group
+let hr_pga_input__xmp = abs(@n.xdut.xcore.xmp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmp.nsg13_lv_nmos[vdss])
+let hr_pga_input__xmn = abs(@n.xdut.xcore.xmn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmn.nsg13_lv_nmos[vdss])
+let hr_pga_tail__xntc = abs(@n.xdut.xcore.xntc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xntc.nsg13_lv_nmos[vdss])
+let hr_pga_source__xsrp = abs(@n.xdut.xcore.xsrp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrp.nsg13_lv_pmos[vdss])
+let hr_pga_source__xsrn = abs(@n.xdut.xcore.xsrn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrn.nsg13_lv_pmos[vdss])
+let hr_pga_pcascode__xcpp = abs(@n.xdut.xcore.xcpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcpp.nsg13_lv_pmos[vdss])
+let hr_pga_pcascode__xcpn = abs(@n.xdut.xcore.xcpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcpn.nsg13_lv_pmos[vdss])
+let hr_pga_ncascode__xcnp = abs(@n.xdut.xcore.xcnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnp.nsg13_lv_nmos[vdss])
+let hr_pga_ncascode__xcnn = abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss])
+let hr_pga_sink__xkp = abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vdss])
+let hr_pga_sink__xkn = abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vdss])
+let hr_pga_cmfb__xct = abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vdss])
+let hr_pga_cmfb__xca = abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vdss])
+let hr_pga_cmfb__xcb = abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vdss])
+let hr_pga_follower__xfp = abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vdss])
+let hr_pga_follower__xfn = abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vdss])
+write pga.raw hr_pga_input__xmp hr_pga_input__xmn hr_pga_tail__xntc hr_pga_source__xsrp hr_pga_source__xsrn hr_pga_pcascode__xcpp hr_pga_pcascode__xcpn hr_pga_ncascode__xcnp hr_pga_ncascode__xcnn hr_pga_sink__xkp hr_pga_sink__xkn hr_pga_cmfb__xct hr_pga_cmfb__xca hr_pga_cmfb__xcb hr_pga_follower__xfp hr_pga_follower__xfn
+set appendwrite
 
 * ap range
 ac dec 20 1m 1meg
@@ -71,6 +80,48 @@ let edge = pga_gain_ap_db - 3
 meas ac pga_f_low_ap_hz when gain=$&edge rise=1
 meas ac pga_f_high_ap_hz when gain=$&edge fall=last
 
+* swing: about +-200 mV a side at the ap outputs, from the operating point
+save @n.xdut.xcore.xmp.nsg13_lv_nmos[vds] @n.xdut.xcore.xmp.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xmn.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xntc.nsg13_lv_nmos[vds] @n.xdut.xcore.xntc.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xsrp.nsg13_lv_pmos[vds] @n.xdut.xcore.xsrp.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xsrn.nsg13_lv_pmos[vds] @n.xdut.xcore.xsrn.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xcpp.nsg13_lv_pmos[vds] @n.xdut.xcore.xcpp.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xcpn.nsg13_lv_pmos[vds] @n.xdut.xcore.xcpn.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xcnp.nsg13_lv_nmos[vds] @n.xdut.xcore.xcnp.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xcnn.nsg13_lv_nmos[vds] @n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xkp.nsg13_lv_nmos[vds] @n.xdut.xcore.xkp.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xkn.nsg13_lv_nmos[vds] @n.xdut.xcore.xkn.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xct.nsg13_lv_pmos[vds] @n.xdut.xcore.xct.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xca.nsg13_lv_pmos[vds] @n.xdut.xcore.xca.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xcb.nsg13_lv_pmos[vds] @n.xdut.xcore.xcb.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xfp.nsg13_lv_pmos[vds] @n.xdut.xcore.xfp.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xfn.nsg13_lv_pmos[vds] @n.xdut.xcore.xfn.nsg13_lv_pmos[vdss]
+save v(outp) v(outn) v(vss)
+tran 5u 3m 0 5u
+let hr_pga_input__xmp = abs(@n.xdut.xcore.xmp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmp.nsg13_lv_nmos[vdss])
+let hr_pga_input__xmn = abs(@n.xdut.xcore.xmn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmn.nsg13_lv_nmos[vdss])
+let hr_pga_tail__xntc = abs(@n.xdut.xcore.xntc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xntc.nsg13_lv_nmos[vdss])
+let hr_pga_source__xsrp = abs(@n.xdut.xcore.xsrp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrp.nsg13_lv_pmos[vdss])
+let hr_pga_source__xsrn = abs(@n.xdut.xcore.xsrn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xsrn.nsg13_lv_pmos[vdss])
+let hr_pga_pcascode__xcpp = abs(@n.xdut.xcore.xcpp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcpp.nsg13_lv_pmos[vdss])
+let hr_pga_pcascode__xcpn = abs(@n.xdut.xcore.xcpn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcpn.nsg13_lv_pmos[vdss])
+let hr_pga_ncascode__xcnp = abs(@n.xdut.xcore.xcnp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnp.nsg13_lv_nmos[vdss])
+let hr_pga_ncascode__xcnn = abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss])
+let hr_pga_sink__xkp = abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vdss])
+let hr_pga_sink__xkn = abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vdss])
+let hr_pga_cmfb__xct = abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vdss])
+let hr_pga_cmfb__xca = abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vdss])
+let hr_pga_cmfb__xcb = abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vdss])
+let hr_pga_follower__xfp = abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vdss])
+let hr_pga_follower__xfn = abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vdss])
+let out_p = v(outp) - v(vss)
+meas tran out_p_max max out_p from=1m to=3m
+meas tran out_p_min min out_p from=1m to=3m
+let swing_mv = 500*(out_p_max - out_p_min)
+print swing_mv
+write pga.raw hr_pga_input__xmp hr_pga_input__xmn hr_pga_tail__xntc hr_pga_source__xsrp hr_pga_source__xsrn hr_pga_pcascode__xcpp hr_pga_pcascode__xcpn hr_pga_ncascode__xcnp hr_pga_ncascode__xcnn hr_pga_sink__xkp hr_pga_sink__xkn hr_pga_cmfb__xct hr_pga_cmfb__xca hr_pga_cmfb__xcb hr_pga_follower__xfp hr_pga_follower__xfn
+
 * lfp range
 alter vrange dc=0
 ac dec 20 1m 1meg
@@ -79,5 +130,6 @@ meas ac pga_gain_lfp_db find gain at=31.6
 let edge = pga_gain_lfp_db - 3
 meas ac pga_f_low_lfp_hz when gain=$&edge rise=1
 meas ac pga_f_high_lfp_hz when gain=$&edge fall=last
+
 .endc
 .end

@@ -36,10 +36,10 @@ xfp tail xp fwp fwp sg13_lv_pmos w=0.3u l=2u                  ; drain on the tai
 xfn tail xn fwn fwn sg13_lv_pmos w=0.3u l=2u
 xfsp fwp ib vdd vdd sg13_lv_pmos w=0.15u l=40u                ; about 1 nA follower current
 xfsn fwn ib vdd vdd sg13_lv_pmos w=0.15u l=40u
-xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=80u                 ; forward when the gate draws current; 80 um long: its zero-bias conductance, and so its noise, stays under the gate current's at ff_hot
-xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=80u                ; forward when the gate sources current
-xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=80u
-xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=80u
+xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=40u                 ; forward when the gate draws current; 40 um long: its zero-bias conductance, and so its noise, stays under the gate current's at ff_hot
+xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=40u                ; forward when the gate sources current
+xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=40u
+xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=40u
 
 * power-up reset of the split gates to their bias while the hold lasts
 xhi holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u

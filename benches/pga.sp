@@ -11,8 +11,8 @@ rrange range_drive range 10k
 
 * drive at the lna output cm, through the lna's output resistance stand-in
 * ac, and a 1 kHz sine that swings each ap output by about 200 mV in the transient
-vdp sp vss dc {0.5*vdd} ac 0.5 sin({0.5*vdd} 10.05m 1k)
-vdn sn vss dc {0.5*vdd} ac 0.5 180 sin({0.5*vdd} -10.05m 1k)
+vdp sp vss dc {0.5*vdd} ac 0.5 sin({0.5*vdd} 10.3m 1k)
+vdn sn vss dc {0.5*vdd} ac 0.5 180 sin({0.5*vdd} -10.3m 1k)
 rdp sp inp 100k
 rdn sn inn 100k
 
@@ -64,12 +64,11 @@ let hr_pga_ncascode__xcnp = abs(@n.xdut.xcore.xcnp.nsg13_lv_nmos[vds]) - abs(@n.
 let hr_pga_ncascode__xcnn = abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss])
 let hr_pga_sink__xkp = abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vdss])
 let hr_pga_sink__xkn = abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vdss])
-let hr_pga_cmfb__xct = abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vdss])
-let hr_pga_cmfb__xca = abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vdss])
-let hr_pga_cmfb__xcb = abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vdss])
+let hr_pga_cmfb__xca = abs(@n.xdut.xcore.xca.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_nmos[vdss])
+let hr_pga_cmfb__xcb = abs(@n.xdut.xcore.xcb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcb.nsg13_lv_nmos[vdss])
 let hr_pga_follower__xfp = abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vdss])
 let hr_pga_follower__xfn = abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vdss])
-write pga.raw hr_pga_input__xmp hr_pga_input__xmn hr_pga_tail__xntc hr_pga_source__xsrp hr_pga_source__xsrn hr_pga_pcascode__xcpp hr_pga_pcascode__xcpn hr_pga_ncascode__xcnp hr_pga_ncascode__xcnn hr_pga_sink__xkp hr_pga_sink__xkn hr_pga_cmfb__xct hr_pga_cmfb__xca hr_pga_cmfb__xcb hr_pga_follower__xfp hr_pga_follower__xfn
+write pga.raw hr_pga_input__xmp hr_pga_input__xmn hr_pga_tail__xntc hr_pga_source__xsrp hr_pga_source__xsrn hr_pga_pcascode__xcpp hr_pga_pcascode__xcpn hr_pga_ncascode__xcnp hr_pga_ncascode__xcnn hr_pga_sink__xkp hr_pga_sink__xkn hr_pga_cmfb__xca hr_pga_cmfb__xcb hr_pga_follower__xfp hr_pga_follower__xfn
 set appendwrite
 
 * ap range
@@ -92,9 +91,8 @@ save @n.xdut.xcore.xcnp.nsg13_lv_nmos[vds] @n.xdut.xcore.xcnp.nsg13_lv_nmos[vdss
 save @n.xdut.xcore.xcnn.nsg13_lv_nmos[vds] @n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xkp.nsg13_lv_nmos[vds] @n.xdut.xcore.xkp.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xkn.nsg13_lv_nmos[vds] @n.xdut.xcore.xkn.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xct.nsg13_lv_pmos[vds] @n.xdut.xcore.xct.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xca.nsg13_lv_pmos[vds] @n.xdut.xcore.xca.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xcb.nsg13_lv_pmos[vds] @n.xdut.xcore.xcb.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xca.nsg13_lv_nmos[vds] @n.xdut.xcore.xca.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xcb.nsg13_lv_nmos[vds] @n.xdut.xcore.xcb.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xfp.nsg13_lv_pmos[vds] @n.xdut.xcore.xfp.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xfn.nsg13_lv_pmos[vds] @n.xdut.xcore.xfn.nsg13_lv_pmos[vdss]
 save v(outp) v(outn) v(vss)
@@ -110,9 +108,8 @@ let hr_pga_ncascode__xcnp = abs(@n.xdut.xcore.xcnp.nsg13_lv_nmos[vds]) - abs(@n.
 let hr_pga_ncascode__xcnn = abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcnn.nsg13_lv_nmos[vdss])
 let hr_pga_sink__xkp = abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkp.nsg13_lv_nmos[vdss])
 let hr_pga_sink__xkn = abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xkn.nsg13_lv_nmos[vdss])
-let hr_pga_cmfb__xct = abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xct.nsg13_lv_pmos[vdss])
-let hr_pga_cmfb__xca = abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_pmos[vdss])
-let hr_pga_cmfb__xcb = abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcb.nsg13_lv_pmos[vdss])
+let hr_pga_cmfb__xca = abs(@n.xdut.xcore.xca.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xca.nsg13_lv_nmos[vdss])
+let hr_pga_cmfb__xcb = abs(@n.xdut.xcore.xcb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xcb.nsg13_lv_nmos[vdss])
 let hr_pga_follower__xfp = abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfp.nsg13_lv_pmos[vdss])
 let hr_pga_follower__xfn = abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xfn.nsg13_lv_pmos[vdss])
 let out_p = v(outp) - v(vss)
@@ -120,7 +117,7 @@ meas tran out_p_max max out_p from=1m to=3m
 meas tran out_p_min min out_p from=1m to=3m
 let swing_mv = 500*(out_p_max - out_p_min)
 print swing_mv
-write pga.raw hr_pga_input__xmp hr_pga_input__xmn hr_pga_tail__xntc hr_pga_source__xsrp hr_pga_source__xsrn hr_pga_pcascode__xcpp hr_pga_pcascode__xcpn hr_pga_ncascode__xcnp hr_pga_ncascode__xcnn hr_pga_sink__xkp hr_pga_sink__xkn hr_pga_cmfb__xct hr_pga_cmfb__xca hr_pga_cmfb__xcb hr_pga_follower__xfp hr_pga_follower__xfn
+write pga.raw hr_pga_input__xmp hr_pga_input__xmn hr_pga_tail__xntc hr_pga_source__xsrp hr_pga_source__xsrn hr_pga_pcascode__xcpp hr_pga_pcascode__xcpn hr_pga_ncascode__xcnp hr_pga_ncascode__xcnn hr_pga_sink__xkp hr_pga_sink__xkn hr_pga_cmfb__xca hr_pga_cmfb__xcb hr_pga_follower__xfp hr_pga_follower__xfn
 
 * lfp range
 alter vrange dc=0

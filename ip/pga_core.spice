@@ -1,28 +1,30 @@
 * pga core: nmos-input folded cascode on split input gates, passive cm sense
-* op at tt (pga bench): 600 nA tail, 2 x 350 nA fold sources, 2 x 50 nA output branches, 100 nA cmfb
+* op at tt (pga bench): 600 nA tail, 2 x 350 nA fold sources (300 fixed, 50 from the cmfb), 2 x 50 nA output branches, 100 nA cmfb
 
 .subckt pga_core inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss
 
-* bias mirrors: every pmos copy from 2u/16u fingers at 50 nA, the reference twice that
-xpb ib ib vdd vdd sg13_lv_pmos w=4u l=16u ng=2                ; 100 nA reference
-xsrp fp ib vdd vdd sg13_lv_pmos w=14u l=16u ng=7              ; 350 nA fold source: 224 um2 against flicker, vdss near 0.11 V
-xsrn fn ib vdd vdd sg13_lv_pmos w=14u l=16u ng=7
-xptr ntr ib vdd vdd sg13_lv_pmos w=4u l=16u ng=2              ; 100 nA into the tail reference
+* bias mirrors: every pmos copy from 4u/16u fingers at 50 nA, the reference two of them;
+* wide fingers for a low vdss in the fold sources, whose headroom is the tightest
+xpb ib ib vdd vdd sg13_lv_pmos w=8u l=16u ng=2                ; 100 nA reference
+xsrp fp ib vdd vdd sg13_lv_pmos w=24u l=16u ng=6              ; 300 nA fixed share of the fold source: 384 um2 against flicker
+xsrn fn ib vdd vdd sg13_lv_pmos w=24u l=16u ng=6
+xptr ntr ib vdd vdd sg13_lv_pmos w=8u l=16u ng=2              ; 100 nA into the tail reference
+xpkr nk ib vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA into the sink reference
+xnkr nk nk vss vss sg13_lv_nmos w=2u l=16u ng=2               ; sink reference: the sinks are its copies
 * tail mirror of self-cascode units: the 12.5u/1u top device runs at 50 times the W/L of the 2u/8u one
 * below it, so the lower device keeps about 0.1 V and the tail current does not follow the tail node
 xntr nr1 ntr vss vss sg13_lv_nmos w=2u l=8u                   ; tail reference unit
 xntq ntr ntr nr1 vss sg13_lv_nmos w=12.5u l=1u
 xnt nt1 ntr vss vss sg13_lv_nmos w=12u l=8u ng=6              ; 600 nA tail, six units: input gm against the white noise of the fold sources
 xntc tail ntr nt1 vss sg13_lv_nmos w=75u l=1u ng=6
-xpbn vbn ib vdd vdd sg13_lv_pmos w=2u l=16u                   ; 50 nA into the nmos cascode bias
-xpc ibcm ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4             ; 100 nA cmfb reference
+xpbn vbn ib vdd vdd sg13_lv_pmos w=4u l=16u                   ; 50 nA into the nmos cascode bias
 
 * cascode bias
 xbn vbn vbn nb vss sg13_lv_nmos w=1u l=4u                     ; same device and current as an nmos cascode: sinks' drains sit at nb
-xbt nb vbn vss vss sg13_lv_nmos w=0.15u l=36u                 ; triode under xbn sets nb
+xbt nb vbn vss vss sg13_lv_nmos w=0.15u l=24u                 ; triode under xbn sets nb: sinks about 60 mV above vdss at ss_cold
 xbs vbs vbn bs vss sg13_lv_nmos w=1u l=4u                     ; copy of the nmos stack: 50 nA out of the pmos stack
-xbu bs vbn vss vss sg13_lv_nmos w=0.15u l=36u
-xbpt pb vbs vdd vdd sg13_lv_pmos w=0.15u l=6.8u               ; triode from vdd sets the fold nodes at pb
+xbu bs vbn vss vss sg13_lv_nmos w=0.15u l=24u
+xbpt pb vbs vdd vdd sg13_lv_pmos w=0.15u l=5.9u               ; triode from vdd sets the fold nodes at pb
 xbpc vbs vbs pb vdd sg13_lv_pmos w=2u l=2u                    ; same device and current as a pmos cascode
 
 * input pair on split gates: nmos, as it tunnels about a fifth of the pmos gate current and
@@ -52,27 +54,30 @@ xcpn odn vbs fn vdd sg13_lv_pmos w=2u l=2u                    ; 50 nA pmos casco
 xcpp odp vbs fp vdd sg13_lv_pmos w=2u l=2u
 xcnn odn vbn kn vss sg13_lv_nmos w=1u l=4u                    ; 50 nA nmos cascode
 xcnp odp vbn kp vss sg13_lv_nmos w=1u l=4u
-xkn kn s2 vss vss sg13_lv_nmos w=2u l=16u ng=2                ; 50 nA sink, a copy of the cmfb diode: the cm loop sets it
-xkp kp s2 vss vss sg13_lv_nmos w=2u l=16u ng=2
+xkn kn nk vss vss sg13_lv_nmos w=2u l=16u ng=2                ; 50 nA sink
+xkp kp nk vss vss sg13_lv_nmos w=2u l=16u ng=2
+xqrn fn s2 vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA controlled share of the fold source: the cm loop sets it
+xqrp fp s2 vdd vdd sg13_lv_pmos w=4u l=16u
 
 * cm sense: diode-connected pmos pairs from each output meet at the dc mean of the outputs and
 * capacitors carry it above a few hertz; the reference gate gets the same pairs and capacitors from
 * vcm, so the gate currents and the capacitive division of both cmfb inputs match
-xsap cm cm outp outp sg13_lv_pmos w=0.3u l=2u                 ; tens of gigaohms at 0 V, so the cmfb gate current offsets cm little; wells on the outputs
-xsbp outp outp cm outp sg13_lv_pmos w=0.3u l=2u
-xsan cm cm outn outn sg13_lv_pmos w=0.3u l=2u
-xsbn outn outn cm outn sg13_lv_pmos w=0.3u l=2u
-xsar cmref cmref vcm vcm sg13_lv_pmos w=0.3u l=2u
-xsbr vcm vcm cmref vcm sg13_lv_pmos w=0.3u l=2u
-xsrr cmref cmref vcm vcm sg13_lv_pmos w=0.3u l=2u             ; second pair: cmref sees what cm sees from both outputs
-xsqr vcm vcm cmref vcm sg13_lv_pmos w=0.3u l=2u
+xsap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                 ; hundreds of gigaohms: little load on the swing; wells on the outputs
+xsbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
+xsan cm cm outn outn sg13_lv_pmos w=0.15u l=8u
+xsbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
+xsar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
+xsbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+xsrr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u             ; second pair: cmref sees what cm sees from both outputs
+xsqr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
 
-* cmfb: sensed output cm against vcm; the vcm side's diode sets the sinks
-xct ct ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4               ; 100 nA tail: 50 nA a side keeps vsg and the tail's vdss under the 0.54 V above cm at ss_cold
-xca s1 cm ct ct sg13_lv_pmos w=4u l=1u ng=2                   ; weak inversion; 4 um2, as its gate current crosses the sense pairs
-xcb s2 cmref ct ct sg13_lv_pmos w=4u l=1u ng=2
-xcd1 s1 s1 vss vss sg13_lv_nmos w=2u l=16u ng=2               ; dumps the output-side current
-xcd2 s2 s2 vss vss sg13_lv_nmos w=2u l=16u ng=2               ; 50 nA, rises with the output cm
+* cmfb: sensed output cm against vcm in an nmos pair, whose gate current is a few fA and so offsets
+* the sense pairs little; the vcm side's diode sets the controlled share of the fold sources
+* its tail is the bias block's 100 nA sink on ibcm (flat down to 0.21 V on the pin)
+xca s1 cm ibcm vss sg13_lv_nmos w=2u l=1u                     ; weak inversion, 2 um2
+xcb s2 cmref ibcm vss sg13_lv_nmos w=2u l=1u
+xcd1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=16u                    ; dumps the output-side current
+xcd2 s2 s2 vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA, falls as the output cm rises
 
 * range inverter
 xrip range_b range vdd vdd sg13_lv_pmos w=0.3u l=0.5u         ; static: small and slow

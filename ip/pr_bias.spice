@@ -27,7 +27,8 @@ xpfl vg_lna ib vdd vdd sg13_lv_pmos w=1u l=40u               ; 10 nA follower cu
 xcql ql vss cap_cmim w=18.2u l=18.2u                         ; dominant pole of the replica loop
 
 * pga cm reference: half the supply, the middle of the folded cascode's output window
-xcp1 vdd vcm_pga vcm_pga vdd sg13_lv_pmos w=0.3u l=20u        ; two equal pmos diodes, each well on its own source
+xcp1 vdd vcm_pga vcm_pga vdd sg13_lv_pmos w=0.3u l=22u        ; pmos diodes, each well on its own source; the longer one on top puts vcm a few mV under vdd/2,
+* where the pmos and nmos halves of the output stack keep equal margins at ss_cold
 xcp2 vcm_pga vss vss vcm_pga sg13_lv_pmos w=0.3u l=20u        ; a few nA: stiff against the 133 pA of the replica
 
 * pga stack current: the same ptat copy as the lna's, forced through its own replica at vcm_pga

@@ -167,6 +167,75 @@ folds give 36 uVrms, 1.8 uVrms referred to the channel input.
 1.85 pA/um2 in these models, far above what a 1 um device at low Vgs suggested, so the trim
 device is sized from each device's gate current at its own operating point.
 
+**Second cut: what follows.** The entries below come from the redesign of the PGA as an
+NMOS-input folded cascode on split gates. Channel figures name the bench and corner of
+`signoff sim signoff/vierec.toml BENCH --corner tt,ss_cold,ff_hot -j 3` of 2026-12-23; the PGA
+bench (`benches/pga.sp`) drives the PGA alone on the channel's bias. Single-device and
+substitution runs are copies of the netlists, not kept, and are named so.
+
+**Noise share 1.82 uVrms from the first cut's 8 um2 PMOS inputs.** The noise bench's per-device
+summary (AP band, referred to the channel input) gave the first-cut PGA 1.82 (tt), 1.70 (ss_cold)
+and 2.37 uVrms (ff_hot): each input PMOS 1.23 uV2 at tt, about 1.0 uV2 of it flicker, the fold
+sources 0.22 and the sinks 0.15 uV2 a side. Single-device runs (not kept) at 200 nA with the drain
+0.6 V above the source gave 0.26 pA gross gate current for an 8u/4u NMOS at tt and 2.5 pA at
+ff_hot, against 6 and 30 pA for a 24u/4u PMOS at the same current; the NMOS also flickers about
+2.5 times less per um2. Fix: 32 um2 NMOS inputs on split gates (8 pF coupling), 200 fF units, a
+600 nA tail. The noise bench now gives 0.63 (tt), 0.58 (ss_cold) and 0.94 uVrms (ff_hot).
+
+**Gate bias that drew current from the summing node.** An NMOS follower with its drain at vdd (the
+split-gate branch's) tunnelled 0.18 pA into x at ff_hot through its drain overlap in a
+single-device run (not kept), 180 mV across a 1 TOhm stack. Each gate now follows its x through a
+PMOS follower, well on its source, drain on the input tail about 0.1 V from its gate: the PGA bench
+prints 17 fA (tt) and 67 fA (ff_hot) into x, and the ac bench dx_pga 7.0, 6.8 and 6.0 mV. The
+follower also lifts the gates to within about 0.3 V of the fold nodes, so the inputs' drain-overlap
+current stays small.
+
+**Output cm 109 mV under vcm: tail 15 % high.** The first NMOS-input cut (PGA bench, tt) sat with
+its output cm at 0.49 V against vcm 0.60 V. Its 400 nA tail mirror gave 462 nA, its output at
+0.51 V against 0.21 V on its diode (NMOS Early voltage about 1.4 V in this kit), so the output
+branches got 19 of their 50 nA and the cmfb ran to one side. Fix: tail and reference from
+self-cascode units (406 nA).
+
+**Cm sense offset by the cmfb pair's gate current.** In the ac bench at tt the output cm sat 94 mV
+under vcm_pga and the stacks 80 mV off (dx_pga 80 mV): a PMOS cmfb pair of 8 um2 drew 0.66 pA net
+through the 0.15u/8u sense pairs, which put cm 56 mV above the outputs, while its twin on cmref,
+whose drain sat elsewhere, drew none. Sense pairs of 0.3u/2u cured the offset but loaded the swing:
+at ff_hot the PGA bench's outputs reached only 182 of 200 mV. Fix: an NMOS cmfb pair of 2 um2
+(femtoamperes of gate current) on the bias block's 100 nA sink, controlling a 50 nA share of each
+fold source, with 0.15u/8u sense pairs again: cm error -10, -11 and -17 mV (PGA bench).
+
+**Gate-bias elements noisy at ff_hot.** With 0.15u/10u anti-parallel diode pairs the noise bench at
+ff_hot gave a PGA share of 1.46 uVrms, 1.31 of its 2.13 uV2 from the four elements: at 70 C their
+zero-bias leakage exceeds the 2.3 pA gate current, the drop across them was 11 mV, and both halves
+conducted and added shot noise. Fix: 40 um elements (0.12 uV2 a pair at ff_hot), and the gate
+current's noise referred through a larger Cin Cc / (Cin + Cf + Cc) (200 fF units, 8 pF coupling).
+
+**Newton operating point lost on the gate nodes.** With 80 um elements the PGA bench at ss_cold and
+the thd bench at tt fell back to a transient operating point; in a copy of the PGA bench with
+10 GOhm in place of each element pair, or with 40 or 20 um elements, Newton converged. At ss_cold an
+80 um element carries 0.2 pA at 228 mV, about 7 pS. Four 2 pF coupling units a gate lost the ac
+bench's LFP point at gmin/10 at ss_cold; two 4 pF units keep it. Fix: 40 um elements, two 4 pF
+units a gate.
+
+**Output stack margins at ss_cold.** The PGA bench with a +-206 mV swing left the PMOS cascodes 25
+and the NMOS cascodes 48 mV over vdss at ss_cold, with the sinks 92 mV over. Fix: 4u/16u fold
+fingers, fold nodes a little higher, sink drains lower (triode 36 to 24 um), vcm_pga a few mV under
+vdd/2. Least margins over the swing (tt / ss_cold / ff_hot, mV): fold sources 56 / 62 / 50, PMOS
+cascodes 109 / 75 / 151, NMOS cascodes 104 / 51 / 125, sinks 52 / 57 / 57.
+
+**Open: PGA distortion at ff_hot from its stacks.** A copy of the PGA bench in LFP with +-100 mV a
+side at 100 Hz gives THD -68.1 (tt), -71.6 (ss_cold) and -63.8 dB (ff_hot), against the -68 dB
+budget; with linear 320 GOhm resistors in place of the two stacks it gives -83 dB at ff_hot. The
+stack gates sit at a fixed vg_pga, so the output swing moves the output-side devices' Vsg and their
+current rectifies. Twice the replica fingers (half the stack current) gave -76 dB (tt) and -72 dB
+(ff_hot) but lost the Newton operating point of the ac and noise benches at ss_cold; a cascoded
+replica copy did not move the ff_hot replica current (382 against 413 pA) and also lost ss_cold.
+Not fixed yet.
+
+**Channel misses at ff_hot that are not the PGA's.** The ac bench at ff_hot gives gain_lfp 31.27 dB
+and band_lfp_low 12.06 Hz; the lna bench prints the LNA's own lower edge at 22 Hz there, while the
+PGA bench gives the PGA 7.95 dB and an LFP edge of 0.31 Hz at ff_hot.
+
 ## Simulation
 
 **No Newton operating point for the whole channel.** Direct Newton, gmin stepping and source

@@ -232,6 +232,13 @@ current rectifies. Twice the replica fingers (half the stack current) gave -76 d
 replica copy did not move the ff_hot replica current (382 against 413 pA) and also lost ss_cold.
 Not fixed yet.
 
+**Open: start-up transient stops earlier.** The startup bench at tt, ss_cold and ff_hot stops with
+'timestep too small' at 4.1 to 6.8 us into the supply ramp with this PGA; with the first-cut PGA,
+pr_bias and levels it stopped at 0.19 ms (tt). Copies of the tt deck with the gate-bias elements
+as 10 GOhm resistors (5.6 us), without the gate reset switches (6.8 us), with the first-cut
+pr_bias (5.7 us), without the coupling or cm sense capacitors (5.7, 5.5 us), with the default
+reltol (7.2 us) or a 0.1 us step (6.2 us) all stopped too. The cause is not found yet.
+
 **Channel misses at ff_hot that are not the PGA's.** The ac bench at ff_hot gives gain_lfp 31.27 dB
 and band_lfp_low 12.06 Hz; the lna bench prints the LNA's own lower edge at 22 Hz there, while the
 PGA bench gives the PGA 7.95 dB and an LFP edge of 0.31 Hz at ff_hot.

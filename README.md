@@ -15,13 +15,13 @@ pending list below).
 ## Block diagram
 
 ```
-            100k   Cin 21 x 0.25 pF              Cin 20 x 50 fF
+            100k   Cin 21 x 0.25 pF              Cin 20 x 200 fF
  inp  o---/\/\/---||--+------------------+ lout_p --||--+-----------------+-----o outp
                       | xp  lna_core     |              | xp  pga_core    |
-                      +---- current-reuse|              +---- folded      |  2 pF
-                      | xn  inverter OTA,|              | xn  cascode,    |
+                      +---- current-reuse|              +---- nmos-input  |  2 pF
+                      | xn  inverter OTA,|              | xn  fold. casc.,|
  inn  o---/\/\/---||--+---- tail CMFB ---+ lout_n --||--+---- own CMFB ---+-----o outn
-                  Cf 0.25 pF || pseudores           Cf 1 (AP) or 8 (LFP) x 50 fF || pseudores
+                  Cf 0.25 pF || pseudores           Cf 1 (AP) or 8 (LFP) x 200 fF || pseudores
  range o-----------------------------------------------> range switches and inverter in pga_core
  bias:    beta multiplier (rppd) with start-up  ->  ib_lna, ib_lcm, ib_pga, ib_pcm, ib_pr (sinks)
  pr_bias: vcm_lna, vcm_pga, and vg_lna, vg_pga from replicas of the stacks; power-up hold
@@ -33,7 +33,7 @@ pending list below).
 | pr_bias | `ip/pr_bias.spice` | `ib vg_lna vg_pga vcm_lna vcm_pga vdd vss` |
 | pseudores | `ip/pseudores.spice` | `a b vg` |
 | lna_core | `ip/lna_core.spice` | `inp inn xp xn odp odn outp outn vcm ib ibcm vdd_lna vss` |
-| pga_core | `ip/pga_core.spice` | `inp inn xp xn odp odn outp outn vcm range ib ibcm vdd vss` |
+| pga_core | `ip/pga_core.spice` | `inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss` |
 | lna, pga | `ip/lna.spice`, `ip/pga.spice` | core, two pseudo-resistors and their well diodes |
 | vierec_open, vierec | `ip/vierec.spice` | `inp inn lodp lodn loutp loutn podp podn outp outn range vdd_lna vdd vss`; `inp inn outp outn range vdd_lna vdd vss` |
 

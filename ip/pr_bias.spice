@@ -36,8 +36,9 @@ xnp1 pp1 sink vss vss sg13_lv_nmos w=0.2u l=10u              ; 2 nA, one finger 
 xpp1 pp1 pp1 vdd vdd sg13_lv_pmos w=3u l=10u ng=15
 xpp2 np2 pp1 vdd vdd sg13_lv_pmos w=0.2u l=10u               ; 133 pA
 xnp2 np2 np2 vss vss sg13_lv_nmos w=0.2u l=40u
-xnp3 qp np2 vss vss sg13_lv_nmos w=0.2u l=40u                ; 133 pA: 0.13 pA a stack device, about 0.8 TOhm a stack
-xrp qp vg_pga vcm_pga vcm_pga sg13_lv_pmos w=300u l=10u ng=1000 ; 0.3 um fingers as in the stack; f_L 0.15 Hz (lfp) at tt
+xnp3 qp np2 vss vss sg13_lv_nmos w=0.2u l=40u                ; 133 pA: about 1.1 TOhm a stack
+xrp qp vg_pga vcm_pga vcm_pga sg13_lv_pmos w=420u l=10u ng=1400 ; 0.3 um fingers as in the stack: 0.1 pA a device at tt,
+* little stack current beside Cf's at 100 Hz, against the distortion of the stacks (see the design notes)
 xfp vss qp vg_pga vg_pga sg13_lv_pmos w=1u l=2u                ; follower closes the loop: qp high lifts vg_pga
 xpfp vg_pga ib vdd vdd sg13_lv_pmos w=1u l=40u               ; 10 nA follower current
 xcqp qp vss cap_cmim w=18.2u l=18.2u                         ; dominant pole of the replica loop

@@ -1,5 +1,6 @@
 * pga core: nmos-input folded cascode on split input gates, passive cm sense
-* op at tt (pga bench): 600 nA tail, 2 x 350 nA fold sources (300 fixed, 50 from the cmfb), 2 x 50 nA output branches, 100 nA cmfb
+* op at tt (pga bench): 600 nA tail, 2 x 350 nA fold sources (300 fixed, 50 from the cmfb), 2 x 50 nA output branches,
+* 100 nA cmfb; 1.16 uA from vdd with the references; outputs near vdd/2, summing nodes within 15 mV of them
 
 .subckt pga_core inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss
 
@@ -38,10 +39,10 @@ xfp tail xp fwp fwp sg13_lv_pmos w=0.3u l=2u                  ; drain on the tai
 xfn tail xn fwn fwn sg13_lv_pmos w=0.3u l=2u
 xfsp fwp ib vdd vdd sg13_lv_pmos w=0.15u l=40u                ; about 1 nA follower current
 xfsn fwn ib vdd vdd sg13_lv_pmos w=0.15u l=40u
-xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=40u                 ; forward when the gate draws current; 40 um long: its zero-bias conductance, and so its noise, stays under the gate current's at ff_hot
-xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=40u                ; forward when the gate sources current
-xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=40u
-xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=40u
+xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=30u                 ; forward when the gate draws current; 30 um long: its zero-bias noise stays near the gate current's at ff_hot, and the gate node keeps enough conductance at ss_cold for a Newton operating point
+xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=30u                ; forward when the gate sources current
+xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=30u
+xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=30u
 
 * power-up reset of the split gates to their bias while the hold lasts
 xhi holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u
@@ -62,14 +63,14 @@ xqrp fp s2 vdd vdd sg13_lv_pmos w=4u l=16u
 * cm sense: diode-connected pmos pairs from each output meet at the dc mean of the outputs and
 * capacitors carry it above a few hertz; the reference gate gets the same pairs and capacitors from
 * vcm, so the gate currents and the capacitive division of both cmfb inputs match
-xsap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                 ; hundreds of gigaohms: little load on the swing; wells on the outputs
-xsbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
-xsan cm cm outn outn sg13_lv_pmos w=0.15u l=8u
-xsbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
-xsar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
-xsbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
-xsrr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u             ; second pair: cmref sees what cm sees from both outputs
-xsqr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+xmap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                 ; tens of gigaohms and more near 0 V: little load on the swing; wells on the outputs
+xmbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
+xman cm cm outn outn sg13_lv_pmos w=0.15u l=8u
+xmbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
+xmar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
+xmbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+xmcr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u             ; second pair: cmref sees what cm sees from both outputs
+xmdr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
 
 * cmfb: sensed output cm against vcm in an nmos pair, whose gate current is a few fA and so offsets
 * the sense pairs little; the vcm side's diode sets the controlled share of the fold sources

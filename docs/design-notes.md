@@ -186,7 +186,7 @@ ff_hot, against 6 and 30 pA for a 24u/4u PMOS at the same current; the NMOS also
 split-gate branch's) tunnelled 0.18 pA into x at ff_hot through its drain overlap in a
 single-device run (not kept), 180 mV across a 1 TOhm stack. Each gate now follows its x through a
 PMOS follower, well on its source, drain on the input tail about 0.1 V from its gate: the PGA bench
-prints 17 fA (tt) and 67 fA (ff_hot) into x, and the ac bench dx_pga 7.0, 6.8 and 6.0 mV. The
+prints 17 fA (tt) and 66 fA (ff_hot) into x, and the ac bench dx_pga 13.1, 7.9 and 12.7 mV. The
 follower also lifts the gates to within about 0.3 V of the fold nodes, so the inputs' drain-overlap
 current stays small.
 
@@ -223,14 +223,16 @@ fingers, fold nodes a little higher, sink drains lower (triode 36 to 24 um), vcm
 vdd/2. Least margins over the swing (tt / ss_cold / ff_hot, mV): fold sources 56 / 62 / 50, PMOS
 cascodes 109 / 75 / 151, NMOS cascodes 104 / 51 / 125, sinks 52 / 57 / 57.
 
-**Open: PGA distortion at ff_hot from its stacks.** A copy of the PGA bench in LFP with +-100 mV a
-side at 100 Hz gives THD -68.1 (tt), -71.6 (ss_cold) and -63.8 dB (ff_hot), against the -68 dB
-budget; with linear 320 GOhm resistors in place of the two stacks it gives -83 dB at ff_hot. The
-stack gates sit at a fixed vg_pga, so the output swing moves the output-side devices' Vsg and their
-current rectifies. Twice the replica fingers (half the stack current) gave -76 dB (tt) and -72 dB
-(ff_hot) but lost the Newton operating point of the ac and noise benches at ss_cold; a cascoded
-replica copy did not move the ff_hot replica current (382 against 413 pA) and also lost ss_cold.
-Not fixed yet.
+**PGA distortion at full-scale LFP from its stacks.** A copy of the PGA bench in LFP with +-100 mV a
+side at 100 Hz (not kept) gave THD -68.1 (tt), -71.6 (ss_cold) and -63.8 dB (ff_hot) with a
+1000-finger replica, against the -68 dB budget; with linear 320 GOhm resistors in place of the two
+stacks it gave -83 dB at ff_hot. The stack gates sit at a fixed vg_pga, so the output swing moves
+the output-side devices' Vsg and their current rectifies; less stack current beside Cf's lowers
+it. A 2000-finger replica gave -76 (tt) and -72 dB (ff_hot) but lost the Newton operating point of
+the ac and noise benches at ss_cold, 1600 fingers that of the noise bench there; a cascoded replica
+copy left the ff_hot replica current where it was (382 against 413 pA). Fix: 1400 fingers, -71.8
+(tt) and -67.7 dB (ff_hot), 0.3 dB short of the budget at ff_hot; the PGA's LFP edge is then
+0.061 / 0.050 / 0.245 Hz and its AP edge 0.49 / 0.40 / 1.97 Hz (PGA bench, tt / ss_cold / ff_hot).
 
 **Open: start-up transient stops earlier.** The startup bench at tt, ss_cold and ff_hot stops with
 'timestep too small' at 4.1 to 6.8 us into the supply ramp with this PGA; with the first-cut PGA,
@@ -241,7 +243,7 @@ reltol (7.2 us) or a 0.1 us step (6.2 us) all stopped too. The cause is not foun
 
 **Channel misses at ff_hot that are not the PGA's.** The ac bench at ff_hot gives gain_lfp 31.27 dB
 and band_lfp_low 12.06 Hz; the lna bench prints the LNA's own lower edge at 22 Hz there, while the
-PGA bench gives the PGA 7.95 dB and an LFP edge of 0.31 Hz at ff_hot.
+PGA bench gives the PGA 7.95 dB and an LFP edge of 0.25 Hz at ff_hot.
 
 ## Simulation
 

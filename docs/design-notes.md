@@ -180,13 +180,13 @@ sources 0.22 and the sinks 0.15 uV2 a side. Single-device runs (not kept) at 200
 0.6 V above the source gave 0.26 pA gross gate current for an 8u/4u NMOS at tt and 2.5 pA at
 ff_hot, against 6 and 30 pA for a 24u/4u PMOS at the same current; the NMOS also flickers about
 2.5 times less per um2. Fix: 32 um2 NMOS inputs on split gates (8 pF coupling), 200 fF units, a
-600 nA tail. The noise bench now gives 0.63 (tt), 0.58 (ss_cold) and 0.94 uVrms (ff_hot).
+600 nA tail. The noise bench now gives 0.63 (tt), 0.58 (ss_cold) and 0.97 uVrms (ff_hot).
 
 **Gate bias that drew current from the summing node.** An NMOS follower with its drain at vdd (the
 split-gate branch's) tunnelled 0.18 pA into x at ff_hot through its drain overlap in a
 single-device run (not kept), 180 mV across a 1 TOhm stack. Each gate now follows its x through a
 PMOS follower, well on its source, drain on the input tail about 0.1 V from its gate: the PGA bench
-prints 17 fA (tt) and 66 fA (ff_hot) into x, and the ac bench dx_pga 13.1, 7.9 and 12.7 mV. The
+prints 18 fA (tt) and 70 fA (ff_hot) into x, and the ac bench dx_pga 13.5, 7.8 and 13.8 mV. The
 follower also lifts the gates to within about 0.3 V of the fold nodes, so the inputs' drain-overlap
 current stays small.
 
@@ -207,15 +207,18 @@ fold source, with 0.15u/8u sense pairs again: cm error -10, -11 and -17 mV (PGA 
 **Gate-bias elements noisy at ff_hot.** With 0.15u/10u anti-parallel diode pairs the noise bench at
 ff_hot gave a PGA share of 1.46 uVrms, 1.31 of its 2.13 uV2 from the four elements: at 70 C their
 zero-bias leakage exceeds the 2.3 pA gate current, the drop across them was 11 mV, and both halves
-conducted and added shot noise. Fix: 40 um elements (0.12 uV2 a pair at ff_hot), and the gate
+conducted and added shot noise. Fix: 30 to 40 um elements (0.12 uV2 a pair at ff_hot at 40 um), and the gate
 current's noise referred through a larger Cin Cc / (Cin + Cf + Cc) (200 fF units, 8 pF coupling).
 
 **Newton operating point lost on the gate nodes.** With 80 um elements the PGA bench at ss_cold and
 the thd bench at tt fell back to a transient operating point; in a copy of the PGA bench with
 10 GOhm in place of each element pair, or with 40 or 20 um elements, Newton converged. At ss_cold an
 80 um element carries 0.2 pA at 228 mV, about 7 pS. Four 2 pF coupling units a gate lost the ac
-bench's LFP point at gmin/10 at ss_cold; two 4 pF units keep it. Fix: 40 um elements, two 4 pF
-units a gate.
+bench's LFP point at gmin/10 at ss_cold; two 4 pF units keep it. The margin is thin: giving the cm
+sense pairs names of their own (two of them had shared a name with the range switches) lost the
+ac bench's LFP point at ss_cold under every naming tried, and 30 um elements (or a 1200-finger
+replica) brought it back. Fix: 30 um elements, two 4 pF units a gate; the noise share at ff_hot
+is then 0.97 against 0.94 uVrms with 40 um.
 
 **Output stack margins at ss_cold.** The PGA bench with a +-206 mV swing left the PMOS cascodes 25
 and the NMOS cascodes 48 mV over vdss at ss_cold, with the sinks 92 mV over. Fix: 4u/16u fold
@@ -230,9 +233,13 @@ stacks it gave -83 dB at ff_hot. The stack gates sit at a fixed vg_pga, so the o
 the output-side devices' Vsg and their current rectifies; less stack current beside Cf's lowers
 it. A 2000-finger replica gave -76 (tt) and -72 dB (ff_hot) but lost the Newton operating point of
 the ac and noise benches at ss_cold, 1600 fingers that of the noise bench there; a cascoded replica
-copy left the ff_hot replica current where it was (382 against 413 pA). Fix: 1400 fingers, -71.8
-(tt) and -67.7 dB (ff_hot), 0.3 dB short of the budget at ff_hot; the PGA's LFP edge is then
-0.061 / 0.050 / 0.245 Hz and its AP edge 0.49 / 0.40 / 1.97 Hz (PGA bench, tt / ss_cold / ff_hot).
+copy left the ff_hot replica current where it was (382 against 413 pA). Fix: 1400 fingers: -71.9
+(tt), -74.5 (ss_cold) and -67.8 dB (ff_hot), 0.2 dB short of the budget at ff_hot; the PGA's LFP
+edge is then 0.061 / 0.050 / 0.245 Hz and its AP edge 0.49 / 0.39 / 1.97 Hz (PGA bench, tt /
+ss_cold / ff_hot). The thd bench gives thd_lfp -65.9 dB at tt (-63.8 with 1000 fingers); at
+ss_cold its operating point fails as it did with the first-cut PGA (reltol=1e-4: the same deck
+with the default reltol converges, and 1 TOhm resistors in place of all four stacks do not help),
+and at ff_hot the LNA's own -43.7 dB sets it.
 
 **Open: start-up transient stops earlier.** The startup bench at tt, ss_cold and ff_hot stops with
 'timestep too small' at 4.1 to 6.8 us into the supply ramp with this PGA; with the first-cut PGA,

@@ -246,7 +246,9 @@ and at ff_hot the LNA's own -43.7 dB sets it.
 pr_bias and levels it stopped at 0.19 ms (tt). Copies of the tt deck with the gate-bias elements
 as 10 GOhm resistors (5.6 us), without the gate reset switches (6.8 us), with the first-cut
 pr_bias (5.7 us), without the coupling or cm sense capacitors (5.7, 5.5 us), with the default
-reltol (7.2 us) or a 0.1 us step (6.2 us) all stopped too. The cause is not found yet.
+reltol (7.2 us) or a 0.1 us step (6.2 us) all stopped too; with the final netlist it stops at
+6.0 us (tt). The cause is not found yet. The other reltol=1e-4 decks: tone gives 52.10 dB (tt) and
+51.33 dB (ff_hot) and power 8.05 uW (tt); tone at ss_cold finds no operating point, as thd.
 
 **Channel misses at ff_hot that are not the PGA's.** The ac bench at ff_hot gives gain_lfp 31.27 dB
 and band_lfp_low 12.06 Hz; the lna bench prints the LNA's own lower edge at 22 Hz there, while the

@@ -3,7 +3,7 @@ vierec ac: both ranges from 1 mHz, lfp again at a tenth of gmin
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 method=gear itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin
 vdd vdd vss {vdd}

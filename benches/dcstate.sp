@@ -3,7 +3,7 @@ vierec dcstate: the operating point found from the held state, which must be the
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 method=gear itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin
 vdd vdd vss {vdd}

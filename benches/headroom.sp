@@ -4,7 +4,7 @@ vierec headroom: least Vds - Vdsat of each device group of both OTAs and CMFBs, 
 .include ../ip/vierec.spice
 .include datum.inc
 * the options under which the ac bench finds its Newton operating point at every corner
-.option gmin=1e-15 method=gear itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin (ap first)
 vdd vdd vss {vdd}
@@ -41,15 +41,16 @@ set lna_tail_n = ( xnt )
 set lna_cmfb_n = ( xcp1 xcp2 xcn1 xcn2 xncp xncn )
 set lna_bias_p = ( xpnr xpcr xpgr xpbn xpfr )
 set lna_bias_n = ( xfp xfn xnfp xnfn )
-* pga: input pair, its tail, fold sinks, nmos cascodes, pmos cascodes with their loads,
-* cmfb tails and sense devices; bias: the cascode-bias source and the copy stack's top
-set pga_in_p = ( xmp xmn )
-set pga_tail_p = ( xpt )
-set pga_sink_n = ( xsp xsn )
-set pga_casc_n = ( xcnn xcnp )
-set pga_casc_p = ( xcpn xcpp xplp xpln )
-set pga_cmfb_p = ( xcta xctb xctc xctd xcsa xcsb xcsc xcsd )
-set pga_bias_p = ( xpbn )
+* pga: nmos input pair, its tail (with its cascode), fold sinks, nmos cascodes, pmos cascodes with
+* the fold sources, cmfb pair; bias: the cascode-bias source and copy stack, the tail and sink
+* reference sources, the gate followers and their current sources
+set pga_in_n = ( xmp xmn )
+set pga_tail_n = ( xnt xntc )
+set pga_sink_n = ( xkn xkp )
+set pga_casc_n_n = ( xcnn xcnp )
+set pga_casc_p_p = ( xcpn xcpp xsrp xsrn xqrn xqrp )
+set pga_cmfb_n = ( xca xcb )
+set pga_bias_p = ( xpbn xptr xpkr xfp xfn xfsp xfsn )
 set pga_bias_n = ( xbs )
 
 * Vds and Vdsat of every listed device in every analysis
@@ -59,10 +60,10 @@ end
 foreach d $lna_in_n $lna_casc_n $lna_tail_n $lna_cmfb_n $lna_bias_n
   save @n.{$lna}.{$d}.nsg13_lv_nmos[vds] @n.{$lna}.{$d}.nsg13_lv_nmos[vdss]
 end
-foreach d $pga_in_p $pga_tail_p $pga_casc_p $pga_cmfb_p $pga_bias_p
+foreach d $pga_casc_p_p $pga_bias_p
   save @n.{$pga}.{$d}.nsg13_lv_pmos[vds] @n.{$pga}.{$d}.nsg13_lv_pmos[vdss]
 end
-foreach d $pga_sink_n $pga_casc_n $pga_bias_n
+foreach d $pga_in_n $pga_tail_n $pga_sink_n $pga_casc_n_n $pga_cmfb_n $pga_bias_n
   save @n.{$pga}.{$d}.nsg13_lv_nmos[vds] @n.{$pga}.{$d}.nsg13_lv_nmos[vdss]
 end
 save v(vss) v(xdut.xopen.hold) v(vdd) v(xdut.lout_p) v(xdut.lout_n) v(outp) v(outn)
@@ -156,28 +157,28 @@ foreach p op1 $ap_plot $lfp_plot
     let hr_lna_bias__{$d} = abs(@n.{$lna}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$lna}.{$d}.nsg13_lv_nmos[vdss])
     set hr = ( $hr hr_lna_bias__{$d} )
   end
-  foreach d $pga_in_p
-    let hr_pga_in__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vdss])
+  foreach d $pga_in_n
+    let hr_pga_in__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vdss])
     set hr = ( $hr hr_pga_in__{$d} )
   end
-  foreach d $pga_tail_p
-    let hr_pga_tail__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vdss])
+  foreach d $pga_tail_n
+    let hr_pga_tail__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vdss])
     set hr = ( $hr hr_pga_tail__{$d} )
   end
   foreach d $pga_sink_n
     let hr_pga_sink__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vdss])
     set hr = ( $hr hr_pga_sink__{$d} )
   end
-  foreach d $pga_casc_n
+  foreach d $pga_casc_n_n
     let hr_pga_casc_n__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vdss])
     set hr = ( $hr hr_pga_casc_n__{$d} )
   end
-  foreach d $pga_casc_p
+  foreach d $pga_casc_p_p
     let hr_pga_casc_p__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vdss])
     set hr = ( $hr hr_pga_casc_p__{$d} )
   end
-  foreach d $pga_cmfb_p
-    let hr_pga_cmfb__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_pmos[vdss])
+  foreach d $pga_cmfb_n
+    let hr_pga_cmfb__{$d} = abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$pga}.{$d}.nsg13_lv_nmos[vdss])
     set hr = ( $hr hr_pga_cmfb__{$d} )
   end
   foreach d $pga_bias_p

@@ -5,7 +5,7 @@ vierec overload: ap range, 1.25 kHz 400 uVpp differential on a 100 Hz lfp of lfp
 .include datum.inc
 * the default reltol: with 1e-4 the Newton operating point fails at ss_cold, and tran solves its own
 * operating point with the same tolerance (design notes, Simulation)
-.option gmin=1e-15 method=gear itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 .param lfp_mvpp=0
 
 * supplies and range pin (ap)

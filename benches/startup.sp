@@ -2,7 +2,7 @@ vierec startup: 10 us supply ramp from 0 V, then a 1 kHz tone through the starte
 .include ../ip/lna.spice
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
-.option gmin=1e-15 method=gear itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * ground held below node 0 for the operating point only (as in datum.inc); the transient's
 * ramp starts from 0 V everywhere with the ground back on node 0

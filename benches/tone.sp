@@ -5,7 +5,7 @@ vierec tone: ap range, 1 kHz 400 uVpp differential through the whole channel
 .include datum.inc
 * the default reltol: with 1e-4 the Newton operating point fails at ss_cold, and tran solves its own
 * operating point with the same tolerance (design notes, Simulation)
-.option gmin=1e-15 method=gear itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin (ap)
 vdd vdd vss {vdd}

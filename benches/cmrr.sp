@@ -3,7 +3,7 @@ vierec cmrr: lfp range at 50 Hz, differential and common-mode drive through equa
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000 pivtol=1e-20
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin (lfp)
 vdd vdd vss {vdd}

@@ -3,7 +3,7 @@ vierec noise: input-referred noise, ap and lfp ranges, electrodes noiseless
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000 pivtol=1e-20
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin
 vdd vdd vss {vdd}

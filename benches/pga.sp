@@ -1,7 +1,7 @@
 vierec pga: the pga alone on the channel's bias, driven as from the lna, each output into 2 pF
 .include ../ip/pga.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000 pivtol=1e-20
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin; the pga has its own supply source
 vdd vdd vss {vdd}

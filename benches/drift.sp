@@ -3,7 +3,7 @@ vierec drift: lfp range, 8 mVpp differential 100 Hz for 10 s from the operating 
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 method=gear reltol=1e-4 itl1=2000 pivtol=1e-20
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin (lfp)
 vdd vdd vss {vdd}

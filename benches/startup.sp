@@ -4,9 +4,13 @@ vierec startup: 10 us supply ramp from 0 V, then a 1 kHz tone through the starte
 .include ../ip/vierec.spice
 .option gmin=1e-15 method=gear itl1=2000
 
-* ground held below node 0 for the operating point only (as in datum.inc); the transient's
-* ramp starts from 0 V everywhere with the ground back on node 0
-vdatum vss 0 dc {0.667*vdd - 1.22} pwl(0 0 1 0)
+* ground held half a supply below node 0 for the operating point only (as in datum.inc); the
+* transient's ramp starts from 0 V everywhere with the ground back on node 0. The datum is a
+* current through a resistor, not a voltage source: a source's branch current is nearly zero
+* here and must converge to abstol (1e-15 A) while it sums every device current on vss, and the
+* transient stopped on it (timestep too small on vdatum#branch) at every corner.
+rdatum vss 0 1k
+idatum vss 0 dc {0.5m*vdd} pwl(0 0 1 0)
 
 * supplies: dc value for the operating point, ramp from 0 V for the transient
 vdd vdd vss dc {vdd} pwl(0 0 10u {vdd})

@@ -139,7 +139,16 @@ deck, the startup bench at tt found no Newton operating point for its reference.
 tolerances for the operating point and the tight ones set only before the transient, the
 reference is found, but the transient stops at 0.16 ms ('timestep too small' on the datum
 source); with the tight tolerances throughout, an earlier netlist stopped at 1.03 ms, the release
-of the hold, in the well diode of a summing node. Not fixed yet.
+of the hold, in the well diode of a summing node. On the netlist of 2026-12-23 the transient
+stopped on the datum source's branch (`vdatum#branch`) at 0.19 ms at tt, 0.72 ms at ss_cold and
+0.089 ms at ff_hot (`signoff sim signoff/vierec.toml startup --corner tt,ss_cold,ff_hot`), and at
+5 to 7 us when vss was ramped to half a supply below node 0 with the supplies. The cause is
+probably the convergence test on that branch: its current is nearly zero, so it must settle to
+abstol (1e-15 A) while it sums every device current on vss. The datum is now a current into a
+1 kOhm resistor, which has no branch: a 2 ms run at tt (not kept) passed the release of the hold
+without a stop, in 8.5 minutes, and showed gate_lna rising to 0.81 V at 1.5 ms against 0.557 V
+at the operating point, not settled at 2 ms. The whole 18 ms transient ran past the sign-off
+tool's 30-minute time-out at every corner, so the bench now allows 75 minutes.
 
 **Headroom of the input NMOS and the NMOS tail.** The lna bench prints Vds above the model's
 Vdsat at the operating point: the input NMOS has 11 mV at tt and -26 mV at ff_hot (the input PMOS

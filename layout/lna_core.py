@@ -100,7 +100,8 @@ top = ly.create_cell("lna_core")
 
 
 def nm(v):
-    return int(round(v * 1000))
+    """um to database units, on the kit's 5 nm grid."""
+    return 5 * int(round(v * 200))
 
 
 def box(layer, x0, y0, x1, y1):
@@ -109,6 +110,7 @@ def box(layer, x0, y0, x1, y1):
 
 def sq(layer, x, y, a, b=None):
     b = a if b is None else b
+    x, y = nm(x) / 1000, nm(y) / 1000  # centre on the grid, so that the size stays exact
     box(layer, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
 
 
@@ -168,7 +170,7 @@ def transistor(kind, x, y, w_finger, l, strips, gates, channels):
     for strip, net in zip(m1, strips):
         sx = x + strip.center().x / 1000
         vy = y + strip.bottom / 1000 + min(0.2, strip.height() / 2000)
-        sq("M1", sx, vy, 0.22, 0.34)
+        sq("M1", sx, vy, 0.24, 0.42)
         sq("V1", sx, vy, 0.19)
         stubs[channels[0]].append((net, sx, vy))
     g_top = y + max(p.top for p in poly) / 1000
@@ -221,11 +223,12 @@ def ring(x0, y0, x1, y1, net, kind, channel):
     for (a, b, c, d) in ((X0, Y0, X1, Y0 + RING_W), (X0, Y1 - RING_W, X1, Y1), (X0, Y0, X0 + RING_W, Y1), (X1 - RING_W, Y0, X1, Y1)):
         box("Activ", a, b, c, d)
         box("M1", a, b, c, d)
-        n = int((max(c - a, d - b) - 0.4) / 0.6)
+        along = c - a > d - b
+        start, end = (a, c) if along else (b + RING_W, d - RING_W)  # the sides' contacts stop short of the corners
+        n = int((end - start - 0.6) / 0.6)
         for k in range(n + 1):
-            t = 0.2 + 0.08 + k * 0.6
-            cx, cy = (a + t, (b + d) / 2) if c - a > d - b else ((a + c) / 2, b + t)
-            sq("Cont", cx, cy, 0.16)
+            t = start + 0.3 + (end - start - 0.6) * k / max(n, 1)
+            sq("Cont", t if along else (a + c) / 2, (b + d) / 2 if along else t, 0.16)
     if kind == "nmos":
         box("pSD", X0 - 0.1, Y0 - 0.1, X0 + RING_W + 0.1, Y1 + 0.1)
         box("pSD", X1 - RING_W - 0.1, Y0 - 0.1, X1 + 0.1, Y1 + 0.1)

@@ -20,8 +20,8 @@ xpgr gnr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the n
 xngr gnr gnr tr vss sg13_lv_nmos w=10u l=0.5u                 ; input nmos at 1/40 of its width: same Vgs
 xntr tr tr vss vss sg13_lv_nmos w=1u l=2u                     ; tail stand-in: puts tn near 0.2 V
 xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the cascode bias
-xnbc vbn vbn kb vss sg13_lv_nmos w=2u l=1u                    ; cascode at 1/20 of its width
-xnbk kb kb vss vss sg13_lv_nmos w=1u l=10u                     ; sets the input nmos drain level (0.29 V at tt)
+xnbc vbn vbn kb vss sg13_lv_nmos w=0.3u l=12u                  ; cascode replica at about 60 times its current density: about 150 mV above tn
+xnbk kb kb vss vss sg13_lv_nmos w=2u l=2u                      ; tail stand-in as xntr at twice the current: kb follows tn over the corners
 
 * followers: each pmos gate bias tracks its summing node at dc
 xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 0.5 nA at about zero Vgs: gate leak in femtoamperes
@@ -36,8 +36,10 @@ xnfn fon nfr vss vss sg13_lv_nmos w=0.15u l=4u
 * pair lost the Newton operating point of the ac bench at tt
 xepp gpp fop fop gpp sg13_lv_pmos w=2u l=8u                   ; about 45 pA at tt; 16 um2 keeps its flicker under its shot noise
 xepn gpn fon fon gpn sg13_lv_pmos w=2u l=8u
-xenp gnp gnr gnr gnp sg13_lv_pmos w=0.5u l=2u                 ; under 1 pA at tt, either sign over the corners
-xenn gnn gnr gnr gnn sg13_lv_pmos w=0.5u l=2u
+xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u                ; one each way: the nmos gate current changes sign over the corners
+xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that their noise stays near 2qI (about 2 pA at ff_hot)
+xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
+xenr gnr gnn gnn gnr sg13_lv_pmos w=0.15u l=20u
 
 * power-up reset: summing nodes to their outputs, split gates to their bias
 * the summing-node switches are pmos with the well on the output, so their junctions see no bias;
@@ -48,8 +50,8 @@ xrxp xp holdb outn outn sg13_lv_pmos w=0.3u l=0.5u             ; about 1 MOhm at
 xrxn xn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
 xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=0.5u
 xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=0.5u
-xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=0.5u
-xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=0.5u
+xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u
+xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
 
 * current-reuse inverters, nmos side cascoded
 xmpp odn gpp tp tp sg13_lv_pmos w=400u l=1u ng=40             ; 400 um2 on flicker; W/L 400 keeps Vsg near 0.25 V

@@ -320,7 +320,7 @@ SIDE = "ABBAABBA"
 FEEDBACK = {(0, 5): "xcfp", (7, 5): "xcfp", (1, 5): "xcfn", (6, 5): "xcfn"}
 assert CAP["xcinp"][2] + CAP["xcfp"][2] == CAP["xcinn"][2] + CAP["xcfn"][2] == COLS * ROWS_C // 2
 BUS_PITCH, BUS_W = 4.0, 2.0
-BUSES = ["inp", "inn", "outp", "outn", "gpp", "gnp", "gpn", "gnn"]  # top to bottom
+BUSES = ["inp", "inn", "gpp", "gnp", "gpn", "gnn", "outn", "outp"]  # top to bottom: inputs and outputs apart
 bus_y = {}
 ax = 0.0
 ay = rows_top + 4.0 + len(BUSES) * BUS_PITCH + 8.0

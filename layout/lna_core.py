@@ -22,9 +22,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the PCell library SG13_d
 # Device table: one line per schematic device, named and sized as in ip/lna_core.spice.
 # MOS: model, total w (um), l (um), fingers, drain, gate, source, bulk.
 MOS = {
-    "xpb":  ("pmos", 1, 4, 1, "ib", "ib", "vdd_lna", "vdd_lna"),
-    "xptf": ("pmos", 12, 4, 12, "tp", "ib", "vdd_lna", "vdd_lna"),
-    "xpnr": ("pmos", 1, 4, 1, "nr", "ib", "vdd_lna", "vdd_lna"),
+    "xpb":  ("pmos", 3, 4, 1, "ib", "ib", "vdd_lna", "vdd_lna"),
+    "xptf": ("pmos", 36, 4, 12, "tp", "ib", "vdd_lna", "vdd_lna"),
+    "xpnr": ("pmos", 3, 4, 1, "nr", "ib", "vdd_lna", "vdd_lna"),
     "xnr":  ("nmos", 2, 2, 1, "nr", "nr", "vss", "vss"),
     "xnt":  ("nmos", 40, 2, 20, "tn", "nr", "vss", "vss"),
     "xpc":  ("pmos", 1, 4, 1, "ibcm", "ibcm", "vdd_lna", "vdd_lna"),
@@ -36,32 +36,40 @@ MOS = {
     "xngr": ("nmos", 10, 0.5, 1, "gnr", "gnr", "tr", "vss"),
     "xntr": ("nmos", 1, 2, 1, "tr", "tr", "vss", "vss"),
     "xpbn": ("pmos", 1, 4, 1, "vbn", "ibcm", "vdd_lna", "vdd_lna"),
-    "xnbc": ("nmos", 2, 1, 1, "vbn", "vbn", "kb", "vss"),
-    "xnbk": ("nmos", 1, 10, 1, "kb", "kb", "vss", "vss"),
+    "xnbc": ("nmos", 0.3, 12, 1, "vbn", "vbn", "kb", "vss"),
+    "xnbk": ("nmos", 2, 2, 1, "kb", "kb", "vss", "vss"),
     "xfp":  ("nmos", 1, 0.5, 1, "tp", "xp", "fop", "vss"),
     "xfn":  ("nmos", 1, 0.5, 1, "tp", "xn", "fon", "vss"),
     "xpfr": ("pmos", 0.5, 4, 1, "nfr", "ibcm", "vdd_lna", "vdd_lna"),
     "xnfr": ("nmos", 15, 4, 15, "nfr", "nfr", "vss", "vss"),
-    "xnfp": ("nmos", 0.15, 4, 1, "fop", "nfr", "vss", "vss"),
-    "xnfn": ("nmos", 0.15, 4, 1, "fon", "nfr", "vss", "vss"),
-    "xepp": ("pmos", 2, 8, 1, "gpp", "fop", "fop", "gpp"),
-    "xepn": ("pmos", 2, 8, 1, "gpn", "fon", "fon", "gpn"),
-    "xenp": ("pmos", 0.5, 2, 1, "gnp", "gnr", "gnr", "gnp"),
-    "xenn": ("pmos", 0.5, 2, 1, "gnn", "gnr", "gnr", "gnn"),
+    "xnfp": ("nmos", 6, 4, 6, "fop", "nfr", "vss", "vss"),
+    "xnfn": ("nmos", 6, 4, 6, "fon", "nfr", "vss", "vss"),
+    "xepp": ("pmos", 2, 8, 1, "gpp", "mpp", "mpp", "gpp"),
+    "xepq": ("pmos", 2, 8, 1, "mpp", "fop", "fop", "mpp"),
+    "xepn": ("pmos", 2, 8, 1, "gpn", "mpn", "mpn", "gpn"),
+    "xepr": ("pmos", 2, 8, 1, "mpn", "fon", "fon", "mpn"),
+    "xenp": ("pmos", 0.15, 20, 1, "gnp", "gnr", "gnr", "gnp"),
+    "xenq": ("pmos", 0.15, 20, 1, "gnr", "gnp", "gnp", "gnr"),
+    "xenn": ("pmos", 0.15, 20, 1, "gnn", "gnr", "gnr", "gnn"),
+    "xenr": ("pmos", 0.15, 20, 1, "gnr", "gnn", "gnn", "gnr"),
     "xhi":  ("pmos", 0.3, 0.5, 1, "holdb", "hold", "tp", "tp"),
     "xhn":  ("nmos", 0.3, 0.5, 1, "holdb", "hold", "vss", "vss"),
-    "xrxp": ("pmos", 0.3, 0.5, 1, "xp", "holdb", "outn", "outn"),
-    "xrxn": ("pmos", 0.3, 0.5, 1, "xn", "holdb", "outp", "outp"),
+    "xrxp": ("pmos", 0.3, 0.5, 1, "xp", "holdb", "mxp", "mxp"),
+    "xrxq": ("pmos", 0.3, 0.5, 1, "mxp", "holdb", "outn", "outn"),
+    "xrxm": ("pmos", 0.3, 0.5, 1, "mxp", "hold", "vcm", "vcm"),
+    "xrxn": ("pmos", 0.3, 0.5, 1, "xn", "holdb", "mxn", "mxn"),
+    "xrxr": ("pmos", 0.3, 0.5, 1, "mxn", "holdb", "outp", "outp"),
+    "xrxo": ("pmos", 0.3, 0.5, 1, "mxn", "hold", "vcm", "vcm"),
     "xrpp": ("nmos", 0.15, 0.5, 1, "gpp", "hold", "fop", "vss"),
     "xrpn": ("nmos", 0.15, 0.5, 1, "gpn", "hold", "fon", "vss"),
-    "xrnp": ("nmos", 0.15, 0.5, 1, "gnp", "hold", "gnr", "vss"),
-    "xrnn": ("nmos", 0.15, 0.5, 1, "gnn", "hold", "gnr", "vss"),
-    "xmpp": ("pmos", 400, 1, 40, "odn", "gpp", "tp", "tp"),
+    "xrnp": ("nmos", 0.15, 5, 1, "gnp", "hold", "gnr", "vss"),
+    "xrnn": ("nmos", 0.15, 5, 1, "gnn", "hold", "gnr", "vss"),
+    "xmpp": ("pmos", 150, 2, 15, "odn", "gpp", "tp", "tp"),
     "xcnp": ("nmos", 40, 1, 4, "odn", "vbn", "dnn", "vss"),
     "xmnp": ("nmos", 400, 0.5, 40, "dnn", "gnp", "tn", "vss"),
-    "xmpn": ("pmos", 400, 1, 40, "odp", "gpn", "tp", "tp"),
-    "xzp":  ("pmos", 180, 0.13, 18, "odp", "gpp", "odp", "odp"),
-    "xzn":  ("pmos", 180, 0.13, 18, "odn", "gpn", "odn", "odn"),
+    "xmpn": ("pmos", 150, 2, 15, "odp", "gpn", "tp", "tp"),
+    "xzp":  ("pmos", 70, 0.13, 14, "odp", "gpp", "odp", "odp"),
+    "xzn":  ("pmos", 70, 0.13, 14, "odn", "gpn", "odn", "odn"),
     "xzq":  ("nmos", 200, 0.13, 20, "dnp", "gnp", "dnp", "vss"),
     "xzr":  ("nmos", 200, 0.13, 20, "dnn", "gnn", "dnn", "vss"),
     "xcnn": ("nmos", 40, 1, 4, "odp", "vbn", "dnp", "vss"),
@@ -76,10 +84,10 @@ MOS = {
 }
 # cmim groups: unit w, l (um), units, top plate (PLUS), bottom plate (MINUS, Metal5).
 CAP = {
-    "xccpp": (103, 103, 3, "gpp", "xp"),
-    "xccnp": (103, 103, 1, "gnp", "xp"),
-    "xccpn": (103, 103, 3, "gpn", "xn"),
-    "xccnn": (103, 103, 1, "gnn", "xn"),
+    "xccpp": (103, 103, 9, "gpp", "xp"),
+    "xccnp": (103, 103, 2, "gnp", "xp"),
+    "xccpn": (103, 103, 9, "gpn", "xn"),
+    "xccnn": (103, 103, 2, "gnn", "xn"),
     "xcinp": (25.8, 25.8, 42, "inp", "xp"),
     "xcinn": (25.8, 25.8, 42, "inn", "xn"),
     "xcfp":  (25.8, 25.8, 2, "outn", "xp"),
@@ -200,17 +208,23 @@ def simple(name):
 
 
 def common_centroid(a, b):
-    """Pairs a and b in units of two fingers that share their drain, ABBA..., one dummy finger at each end."""
+    """Pairs a and b in units of two fingers that share their drain, ABBA...; with an odd count each
+    device's last finger stands at one end (a left, b right), beside a dummy finger tied to that drain."""
     kind, w, l, ng, da, ga, s, bulk = MOS[a]
     _, wb, lb, ngb, db_, gb, sb, _ = MOS[b]
-    assert (w, l, ng, s) == (wb, lb, ngb, sb) and ng % 2 == 0
-    units = ("ABBA" * ng)[:ng]
-    strips, gates = [s, s], [s]
+    assert (w, l, ng, s) == (wb, lb, ngb, sb)
+    odd = ng % 2
+    units = ("ABBA" * ng)[:ng - odd]
+    strips, gates = ([da, da, s], [da, ga]) if odd else ([s, s], [s])
     for u in units:
         strips += [da if u == "A" else db_, s]
         gates += [ga if u == "A" else gb] * 2
-    strips.append(s)
-    gates.append(s)
+    if odd:
+        strips += [db_, db_]
+        gates += [gb, db_]
+    else:
+        strips.append(s)
+        gates.append(s)
     return kind, w / ng, l, strips, gates
 
 
@@ -271,8 +285,9 @@ def channel_height(n):
 
 ROWS = [
     ("psmall", [("vdd_lna", "pmos", ["xpb", "xptf", "xpnr", "xpc", "xpcr", "xpgr", "xpbn", "xpfr", "xcd1", "xcd2", "xptc"]),
-                ("outn", "pmos", ["xrxp"]), ("outp", "pmos", ["xrxn"]), ("gpp", "pmos", ["xepp"]), ("gpn", "pmos", ["xepn"]),
-                ("gnp", "pmos", ["xenp"]), ("gnn", "pmos", ["xenn"])]),
+                ("mxp", "pmos", ["xrxp"]), ("outn", "pmos", ["xrxq"]), ("vcm", "pmos", ["xrxm", "xrxo"]), ("outp", "pmos", ["xrxr"]),
+                ("mxn", "pmos", ["xrxn"]), ("gpp", "pmos", ["xepp"]), ("mpp", "pmos", ["xepq"]), ("gpn", "pmos", ["xepn"]),
+                ("mpn", "pmos", ["xepr"]), ("gnp", "pmos", ["xenp"]), ("gnr", "pmos", ["xenq", "xenr"]), ("gnn", "pmos", ["xenn"])]),
     ("nsmall", [("vss", "nmos", ["xnr", "xncr", "xncp", "xncn", "xngr", "xntr", "xnbc", "xnbk", "xfp", "xfn", "xnfr", "xnfp",
                                  "xnfn", "xhn", "xrpp", "xrpn", "xrnp", "xrnn", "xcp1", "xcp2", "xcn1", "xcn2"])]),
     ("pbig", [("tp", "pmos", [("xmpp", "xmpn"), "xhi"]), ("odp", "pmos", ["xzp"]), ("odn", "pmos", ["xzn"])]),

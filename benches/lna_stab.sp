@@ -9,7 +9,7 @@ vierec lna_stab: phase margin of the LNA's common-mode loop on the drawn core, b
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 * AP range: with the extracted core (each 16 pF coupling unit drawn as two cmim pieces) the LFP
 * range (range_ap=0) found no Newton operating point at tt, so only the AP range is run here
 .param range_ap=1

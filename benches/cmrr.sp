@@ -3,7 +3,7 @@ vierec cmrr: lfp range at 50 Hz, differential and common-mode drive through equa
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin (lfp)
 vdd vdd vss {vdd}
@@ -23,7 +23,7 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 let lna_offset_mv = 1000*abs(v(xdut.lout_p) - v(xdut.lout_n))
 let dx_lna_mv = 1000*max(abs(v(xdut.xopen.xlna.xp) - v(xdut.lout_n)), abs(v(xdut.xopen.xlna.xn) - v(xdut.lout_p)))

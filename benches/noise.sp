@@ -3,7 +3,7 @@ vierec noise: input-referred noise, ap and lfp ranges, electrodes noiseless
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin
 vdd vdd vss {vdd}
@@ -23,13 +23,14 @@ cloadn outn vss 2p
 
 .control
 op
-let hold_pct = 100*(v(xdut.xopen.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.xopen.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
-noise v(outp,outn) vin dec 20 1 10k
+* ap range with each device's output noise in the first plot, for the pga's share
+noise v(outp,outn) vin dec 20 1 10k 1
 alter vrange dc=0
 noise v(outp,outn) vin dec 20 1 10k
 setplot noise1
-write noise.raw inoise_spectrum
+write noise.raw all
 set appendwrite
 setplot noise3
 write noise.raw inoise_spectrum

@@ -3,7 +3,7 @@ vierec stab: loop gain of both stages, differential and common mode, by Tian dou
 .include ../ip/pga.spice
 .include ../ip/vierec.spice
 .include datum.inc
-.option gmin=1e-15 itl1=2000
+.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20
 
 * supplies and range pin
 vdd vdd vss {vdd}
@@ -36,7 +36,7 @@ ipn vss outn dc 0 ac 0
 * (i run), the pair driven in opposite phase (dm) or in phase (cm); with A the probe current
 * and D the out voltage, T = -1 / (1 - 1 / (2 (Av Di - Dv Ai) + Dv + Ai))
 op
-let hold_pct = 100*(v(xdut.xprb.hold) - v(vss))/(v(vdd) - v(vss))
+let hold_pct = 100*(v(xdut.hold) - v(vss))/(v(vdd) - v(vss))
 print hold_pct
 
 * lna dm

@@ -1,136 +1,196 @@
-* pga core, op at tt: folded cascode with 0.3 uA tail and 2 x 50 nA folds, 0.1 uA cascode bias, 0.3 uA cmfb, 1.0 uA from vdd with both references
-* outputs at vcm within 5 mV (about 0.40 V), summing nodes 4 mV above them, fold nodes 0.19 V, A0 71 dB
+* pga core: nmos-input folded cascode on split input gates, passive cm sense
+* op at tt (pga bench): 600 nA tail, 2 x 350 nA fold sources (300 fixed, 50 from the cmfb), 2 x 50 nA output branches,
+* 100 nA cmfb; 1.16 uA from vdd with the references; outputs near vdd/2, summing nodes within 15 mV of them
 
-.subckt pga_core inp inn xp xn odp odn outp outn vcm range ib ibcm vdd vss
+.subckt pga_core inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss
 
-* bias mirrors
-xpb ib ib vdd vdd sg13_lv_pmos w=2u l=4u ng=2                 ; 100 nA reference, 50 nA a finger
-xpt tail ib vdd vdd sg13_lv_pmos w=6u l=4u ng=6               ; 300 nA tail
-xplp lp ib vdd vdd sg13_lv_pmos w=1u l=4u                     ; 50 nA fold current: low gm, little noise
-xpln ln ib vdd vdd sg13_lv_pmos w=1u l=4u
-xpbn vbn ib vdd vdd sg13_lv_pmos w=1u l=4u                    ; 50 nA into the cascode bias
-xpc ibcm ibcm vdd vdd sg13_lv_pmos w=4u l=4u ng=4             ; 100 nA cmfb reference, 25 nA a finger
+* bias mirrors: every pmos copy from 4u/16u fingers at 50 nA, the reference two of them;
+* wide fingers for a low vdss in the fold sources, whose headroom is the tightest
+xpb ib ib vdd vdd sg13_lv_pmos w=8u l=16u ng=2                ; 100 nA reference
+xsrp fp ib vdd vdd sg13_lv_pmos w=24u l=16u ng=6              ; 300 nA fixed share of the fold source: 384 um2 against flicker
+xsrn fn ib vdd vdd sg13_lv_pmos w=24u l=16u ng=6
+xptr ntr ib vdd vdd sg13_lv_pmos w=8u l=16u ng=2              ; 100 nA into the tail reference
+xpkr nk ib vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA into the sink reference
+xnkr nk nk vss vss sg13_lv_nmos w=2u l=16u ng=2               ; sink reference: the sinks are its copies
+* tail mirror of self-cascode units: the 12.5u/1u top device runs at 50 times the W/L of the 2u/8u one
+* below it, so the lower device keeps about 0.1 V and the tail current does not follow the tail node
+xntr nr1 ntr vss vss sg13_lv_nmos w=2u l=8u                   ; tail reference unit
+xntq ntr ntr nr1 vss sg13_lv_nmos w=12.5u l=1u
+xnt nt1 ntr vss vss sg13_lv_nmos w=12u l=8u ng=6              ; 600 nA tail, six units: input gm against the white noise of the fold sources
+xntc tail ntr nt1 vss sg13_lv_nmos w=75u l=1u ng=6
+xpbn vbn ib vdd vdd sg13_lv_pmos w=4u l=16u                   ; 50 nA into the nmos cascode bias
 
 * cascode bias
-xbn vbn vbn nb vss sg13_lv_nmos w=0.15u l=8u                  ; half a cascode finger: fold nodes about 30 mV above nb
-xbt nb vbn vss vss sg13_lv_nmos w=0.15u l=40u                 ; triode under xbn: nb about 0.18 V at every corner
-xbs vbs vbn bs vss sg13_lv_nmos w=0.15u l=8u                  ; copy of the xbn stack: 50 nA out of the pmos diode
-xbu bs vbn vss vss sg13_lv_nmos w=0.15u l=40u
-xbp vbs vbs vdd vdd sg13_lv_pmos w=0.15u l=10u                ; weak diode: about 0.2 V across the fold sources
+xbn vbn vbn nb vss sg13_lv_nmos w=1u l=4u                     ; same device and current as an nmos cascode: sinks' drains sit at nb
+xbt nb vbn vss vss sg13_lv_nmos w=0.15u l=24u                 ; triode under xbn sets nb: sinks about 60 mV above vdss at ss_cold
+xbs vbs vbn bs vss sg13_lv_nmos w=1u l=4u                     ; copy of the nmos stack: 50 nA out of the pmos stack
+xbu bs vbn vss vss sg13_lv_nmos w=0.15u l=24u
+xbpt pb vbs vdd vdd sg13_lv_pmos w=0.15u l=5.9u               ; triode from vdd sets the fold nodes at pb
+xbpc vbs vbs pb vdd sg13_lv_pmos w=2u l=2u                    ; same device and current as a pmos cascode
 
-* input pair
-xmp fn xp tail tail sg13_lv_pmos w=4u l=2u      ; 8 um2: flicker noise against gate current into xp
-xmn fp xn tail tail sg13_lv_pmos w=4u l=2u
-xlp vss xp vss vss sg13_lv_nmos w=1u l=0.52u    ; 0.52 um2: its gate current cancels the tunnelling current of xmp
-xln vss xn vss vss sg13_lv_nmos w=1u l=0.52u
+* input pair on split gates: nmos, as it tunnels about a fifth of the pmos gate current and
+* flickers about 2.5 times less per um2; the gate sits near the fold node, so little drain-overlap current
+xmp fn gp tail vss sg13_lv_nmos w=8u l=4u ng=2               ; 32 um2, narrow: the overlap current grows with width
+xmn fp gn tail vss sg13_lv_nmos w=8u l=4u ng=2
+
+* gate bias: each gate follows its summing node at dc through a pmos follower (well on its source:
+* no body effect) and an anti-parallel pair of diode-connected pmos that carries the gate current
+xfp tail xp fwp fwp sg13_lv_pmos w=0.3u l=2u                  ; drain on the tail, about 0.1 V from its gate: femtoamperes into x
+xfn tail xn fwn fwn sg13_lv_pmos w=0.3u l=2u
+xfsp fwp ib vdd vdd sg13_lv_pmos w=0.15u l=40u                ; about 1 nA follower current
+xfsn fwn ib vdd vdd sg13_lv_pmos w=0.15u l=40u
+xgpa gp gp fwp fwp sg13_lv_pmos w=0.15u l=30u                 ; forward when the gate draws current; 30 um long: its zero-bias noise stays near the gate current's at ff_hot, and the gate node keeps enough conductance at ss_cold for a Newton operating point
+xgpb fwp fwp gp fwp sg13_lv_pmos w=0.15u l=30u                ; forward when the gate sources current
+xgna gn gn fwn fwn sg13_lv_pmos w=0.15u l=30u
+xgnb fwn fwn gn fwn sg13_lv_pmos w=0.15u l=30u
+
+* power-up reset of the split gates to their bias while the hold lasts
+xhi holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.5u
+xrgp gp holdb fwp fwp sg13_lv_pmos w=0.15u l=0.5u
+xrgn gn holdb fwn fwn sg13_lv_pmos w=0.15u l=0.5u
 
 * folded cascode
-xsp fn s2 vss vss sg13_lv_nmos w=1.2u l=16u ng=4 ; 200 nA sink, four fingers of the cmfb diode; narrow and long for ro, low gm and flicker
-xsn fp s2 vss vss sg13_lv_nmos w=1.2u l=16u ng=4
-xcnn odn vbn fn vss sg13_lv_nmos w=0.3u l=8u      ; 50 nA cascode, narrow and long: gm/gds near 50
-xcnp odp vbn fp vss sg13_lv_nmos w=0.3u l=8u
-xcpn odn vbs ln vdd sg13_lv_pmos w=1u l=1u
-xcpp odp vbs lp vdd sg13_lv_pmos w=1u l=1u
+xcpn odn vbs fn vdd sg13_lv_pmos w=2u l=2u                    ; 50 nA pmos cascode
+xcpp odp vbs fp vdd sg13_lv_pmos w=2u l=2u
+xcnn odn vbn kn vss sg13_lv_nmos w=1u l=4u                    ; 50 nA nmos cascode
+xcnp odp vbn kp vss sg13_lv_nmos w=1u l=4u
+xkn kn nk vss vss sg13_lv_nmos w=2u l=16u ng=2                ; 50 nA sink
+xkp kp nk vss vss sg13_lv_nmos w=2u l=16u ng=2
+xqrn fn s2 vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA controlled share of the fold source: the cm loop sets it
+xqrp fp s2 vdd vdd sg13_lv_pmos w=4u l=16u
 
-* cmfb: each output against vcm in a degenerated pair, so dm cancels
-xcta sa ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3   ; 75 nA per sense device
-xctb sb ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3
-xctc sc ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3
-xctd sd ibcm vdd vdd sg13_lv_pmos w=3u l=4u ng=3
-xcsa s1 outp sa sa sg13_lv_pmos w=2u l=2u          ; weak inversion: vsg fits under 1.08 V
-xcsb s2 vcm sb sb sg13_lv_pmos w=2u l=2u
-xcsc s1 outn sc sc sg13_lv_pmos w=2u l=2u
-xcsd s2 vcm sd sd sg13_lv_pmos w=2u l=2u
-xcrp sa vss sb vdd sg13_lv_pmos w=0.15u l=12u      ; about 2 MOhm: sense linear over +-100 mV
-xcrn sc vss sd vdd sg13_lv_pmos w=0.15u l=12u
-xcd1 s1 s1 vss vss sg13_lv_nmos w=0.9u l=16u ng=3     ; dumps the output-side current
-xcd2 s2 s2 vss vss sg13_lv_nmos w=0.9u l=16u ng=3     ; 150 nA, rises with the output cm
+* cm sense: diode-connected pmos pairs from each output meet at the dc mean of the outputs and
+* capacitors carry it above a few hertz; the reference gate gets the same pairs and capacitors from
+* vcm, so the gate currents and the capacitive division of both cmfb inputs match
+xmap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                 ; tens of gigaohms and more near 0 V: little load on the swing; wells on the outputs
+xmbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
+xman cm cm outn outn sg13_lv_pmos w=0.15u l=8u
+xmbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
+xmar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
+xmbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+xmcr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u             ; second pair: cmref sees what cm sees from both outputs
+xmdr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+
+* cmfb: sensed output cm against vcm in an nmos pair, whose gate current is a few fA and so offsets
+* the sense pairs little; the vcm side's diode sets the controlled share of the fold sources
+* its tail is the bias block's 100 nA sink on ibcm (flat down to 0.21 V on the pin)
+xca s1 cm ibcm vss sg13_lv_nmos w=2u l=1u                     ; weak inversion, 2 um2
+xcb s2 cmref ibcm vss sg13_lv_nmos w=2u l=1u
+xcd1 s1 s1 vdd vdd sg13_lv_pmos w=4u l=16u                    ; dumps the output-side current
+xcd2 s2 s2 vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA, falls as the output cm rises
 
 * range inverter
-xrip range_b range vdd vdd sg13_lv_pmos w=0.3u l=0.5u   ; static: small and slow
+xrip range_b range vdd vdd sg13_lv_pmos w=0.3u l=0.5u         ; static: small and slow
 xrin range_b range vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * range switches on the free plates of the lfp feedback units
-xslp fbp range_b outn vss sg13_lv_nmos w=1u l=0.5u   ; lfp: units join cf, about 10 kOhm on
-xsap fbp range vcm vss sg13_lv_nmos w=1u l=0.5u      ; ap: units to ac ground
+xslp fbp range_b outn vss sg13_lv_nmos w=1u l=0.5u            ; lfp: units join cf through a transmission gate, as the output swings near vdd/2
+xtlp fbp range outn vdd sg13_lv_pmos w=1u l=0.5u
+xsap fbp range vcm vss sg13_lv_nmos w=1u l=0.5u               ; ap: units to ac ground
 xsln fbn range_b outp vss sg13_lv_nmos w=1u l=0.5u
+xtln fbn range outp vdd sg13_lv_pmos w=1u l=0.5u
 xsan fbn range vcm vss sg13_lv_nmos w=1u l=0.5u
 
-* input capacitors, 50 fF units
-xcip1 xp inp cap_cmim w=5.72u l=5.72u   ; 50 fF: 5.72 um square, top plate on x
-xcip2 xp inp cap_cmim w=5.72u l=5.72u
-xcip3 xp inp cap_cmim w=5.72u l=5.72u
-xcip4 xp inp cap_cmim w=5.72u l=5.72u
-xcip5 xp inp cap_cmim w=5.72u l=5.72u
-xcip6 xp inp cap_cmim w=5.72u l=5.72u
-xcip7 xp inp cap_cmim w=5.72u l=5.72u
-xcip8 xp inp cap_cmim w=5.72u l=5.72u
-xcip9 xp inp cap_cmim w=5.72u l=5.72u
-xcip10 xp inp cap_cmim w=5.72u l=5.72u
-xcip11 xp inp cap_cmim w=5.72u l=5.72u
-xcip12 xp inp cap_cmim w=5.72u l=5.72u
-xcip13 xp inp cap_cmim w=5.72u l=5.72u
-xcip14 xp inp cap_cmim w=5.72u l=5.72u
-xcip15 xp inp cap_cmim w=5.72u l=5.72u
-xcip16 xp inp cap_cmim w=5.72u l=5.72u
-xcip17 xp inp cap_cmim w=5.72u l=5.72u
-xcip18 xp inp cap_cmim w=5.72u l=5.72u
-xcip19 xp inp cap_cmim w=5.72u l=5.72u
-xcip20 xp inp cap_cmim w=5.72u l=5.72u
-xcin1 xn inn cap_cmim w=5.72u l=5.72u
-xcin2 xn inn cap_cmim w=5.72u l=5.72u
-xcin3 xn inn cap_cmim w=5.72u l=5.72u
-xcin4 xn inn cap_cmim w=5.72u l=5.72u
-xcin5 xn inn cap_cmim w=5.72u l=5.72u
-xcin6 xn inn cap_cmim w=5.72u l=5.72u
-xcin7 xn inn cap_cmim w=5.72u l=5.72u
-xcin8 xn inn cap_cmim w=5.72u l=5.72u
-xcin9 xn inn cap_cmim w=5.72u l=5.72u
-xcin10 xn inn cap_cmim w=5.72u l=5.72u
-xcin11 xn inn cap_cmim w=5.72u l=5.72u
-xcin12 xn inn cap_cmim w=5.72u l=5.72u
-xcin13 xn inn cap_cmim w=5.72u l=5.72u
-xcin14 xn inn cap_cmim w=5.72u l=5.72u
-xcin15 xn inn cap_cmim w=5.72u l=5.72u
-xcin16 xn inn cap_cmim w=5.72u l=5.72u
-xcin17 xn inn cap_cmim w=5.72u l=5.72u
-xcin18 xn inn cap_cmim w=5.72u l=5.72u
-xcin19 xn inn cap_cmim w=5.72u l=5.72u
-xcin20 xn inn cap_cmim w=5.72u l=5.72u
+* input capacitors, 200 fF units (11.55 um square): the gate-current noise is referred through Cin; every unit on a summing node has its bottom plate (MINUS) there
+xcip1 inp xp cap_cmim w=11.55u l=11.55u
+xcip2 inp xp cap_cmim w=11.55u l=11.55u
+xcip3 inp xp cap_cmim w=11.55u l=11.55u
+xcip4 inp xp cap_cmim w=11.55u l=11.55u
+xcip5 inp xp cap_cmim w=11.55u l=11.55u
+xcip6 inp xp cap_cmim w=11.55u l=11.55u
+xcip7 inp xp cap_cmim w=11.55u l=11.55u
+xcip8 inp xp cap_cmim w=11.55u l=11.55u
+xcip9 inp xp cap_cmim w=11.55u l=11.55u
+xcip10 inp xp cap_cmim w=11.55u l=11.55u
+xcip11 inp xp cap_cmim w=11.55u l=11.55u
+xcip12 inp xp cap_cmim w=11.55u l=11.55u
+xcip13 inp xp cap_cmim w=11.55u l=11.55u
+xcip14 inp xp cap_cmim w=11.55u l=11.55u
+xcip15 inp xp cap_cmim w=11.55u l=11.55u
+xcip16 inp xp cap_cmim w=11.55u l=11.55u
+xcip17 inp xp cap_cmim w=11.55u l=11.55u
+xcip18 inp xp cap_cmim w=11.55u l=11.55u
+xcip19 inp xp cap_cmim w=11.55u l=11.55u
+xcip20 inp xp cap_cmim w=11.55u l=11.55u
+xcin1 inn xn cap_cmim w=11.55u l=11.55u
+xcin2 inn xn cap_cmim w=11.55u l=11.55u
+xcin3 inn xn cap_cmim w=11.55u l=11.55u
+xcin4 inn xn cap_cmim w=11.55u l=11.55u
+xcin5 inn xn cap_cmim w=11.55u l=11.55u
+xcin6 inn xn cap_cmim w=11.55u l=11.55u
+xcin7 inn xn cap_cmim w=11.55u l=11.55u
+xcin8 inn xn cap_cmim w=11.55u l=11.55u
+xcin9 inn xn cap_cmim w=11.55u l=11.55u
+xcin10 inn xn cap_cmim w=11.55u l=11.55u
+xcin11 inn xn cap_cmim w=11.55u l=11.55u
+xcin12 inn xn cap_cmim w=11.55u l=11.55u
+xcin13 inn xn cap_cmim w=11.55u l=11.55u
+xcin14 inn xn cap_cmim w=11.55u l=11.55u
+xcin15 inn xn cap_cmim w=11.55u l=11.55u
+xcin16 inn xn cap_cmim w=11.55u l=11.55u
+xcin17 inn xn cap_cmim w=11.55u l=11.55u
+xcin18 inn xn cap_cmim w=11.55u l=11.55u
+xcin19 inn xn cap_cmim w=11.55u l=11.55u
+xcin20 inn xn cap_cmim w=11.55u l=11.55u
+
+* gate coupling capacitors, 4 pF units: the gate current's shot noise is referred through (Cin + Cf + Cc) / Cc;
+* few and large, as four 2 pF units a gate lost the Newton operating point of the ac bench (ss_cold, gmin/10)
+xccp1 gp xp cap_cmim w=51.6u l=51.6u
+xccp2 gp xp cap_cmim w=51.6u l=51.6u
+xccn1 gn xn cap_cmim w=51.6u l=51.6u
+xccn2 gn xn cap_cmim w=51.6u l=51.6u
 
 * feedback capacitors: one fixed unit, seven more in lfp
-xcfp xp outn cap_cmim w=5.72u l=5.72u
-xcfn xn outp cap_cmim w=5.72u l=5.72u
-xcsp1 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp2 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp3 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp4 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp5 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp6 xp fbp cap_cmim w=5.72u l=5.72u
-xcsp7 xp fbp cap_cmim w=5.72u l=5.72u
-xcsn1 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn2 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn3 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn4 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn5 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn6 xn fbn cap_cmim w=5.72u l=5.72u
-xcsn7 xn fbn cap_cmim w=5.72u l=5.72u
+xcfp outn xp cap_cmim w=11.55u l=11.55u
+xcfn outp xn cap_cmim w=11.55u l=11.55u
+xcsp1 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp2 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp3 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp4 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp5 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp6 fbp xp cap_cmim w=11.55u l=11.55u
+xcsp7 fbp xp cap_cmim w=11.55u l=11.55u
+xcsn1 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn2 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn3 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn4 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn5 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn6 fbn xn cap_cmim w=11.55u l=11.55u
+xcsn7 fbn xn cap_cmim w=11.55u l=11.55u
 
-* load capacitors: ap upper edge near 10 kHz with the 2 pF outside
-xclp1 outp vss cap_cmim w=5.72u l=5.72u
-xclp2 outp vss cap_cmim w=5.72u l=5.72u
-xclp3 outp vss cap_cmim w=5.72u l=5.72u
-xclp4 outp vss cap_cmim w=5.72u l=5.72u
-xclp5 outp vss cap_cmim w=5.72u l=5.72u
-xcln1 outn vss cap_cmim w=5.72u l=5.72u
-xcln2 outn vss cap_cmim w=5.72u l=5.72u
-xcln3 outn vss cap_cmim w=5.72u l=5.72u
-xcln4 outn vss cap_cmim w=5.72u l=5.72u
-xcln5 outn vss cap_cmim w=5.72u l=5.72u
+* cm sense capacitors, 100 fF units, bottom plates on the sense nodes
+xcmp1 outp cm cap_cmim w=8.16u l=8.16u
+xcmp2 outp cm cap_cmim w=8.16u l=8.16u
+xcmp3 outp cm cap_cmim w=8.16u l=8.16u
+xcmn1 outn cm cap_cmim w=8.16u l=8.16u
+xcmn2 outn cm cap_cmim w=8.16u l=8.16u
+xcmn3 outn cm cap_cmim w=8.16u l=8.16u
+xcmr1 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr2 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr3 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr4 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr5 vcm cmref cap_cmim w=8.16u l=8.16u
+xcmr6 vcm cmref cap_cmim w=8.16u l=8.16u
+* to ground: halve the cm loop gain above a few hertz, for cm loop margin
+xcmg1 vss cm cap_cmim w=8.16u l=8.16u
+xcmg2 vss cm cap_cmim w=8.16u l=8.16u
+xcmg3 vss cm cap_cmim w=8.16u l=8.16u
+xcmg4 vss cm cap_cmim w=8.16u l=8.16u
+xcmg5 vss cm cap_cmim w=8.16u l=8.16u
+xcmg6 vss cm cap_cmim w=8.16u l=8.16u
+xcrg1 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg2 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg3 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg4 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg5 vss cmref cap_cmim w=8.16u l=8.16u
+xcrg6 vss cmref cap_cmim w=8.16u l=8.16u
 
 * wire loads
 xwxp xp vss cparasitic c=5f
 xwxn xn vss cparasitic c=5f
+xwgp gp vss cparasitic c=5f
+xwgn gn vss cparasitic c=5f
 xwop outp vss cparasitic c=10f
 xwon outn vss cparasitic c=10f
 .ends pga_core

@@ -30,9 +30,20 @@ would need gigaohms of rppd (millions of squares). The hold is released when a c
 a sub-nanoampere copy of the bias current crosses the threshold of a long-channel inverter
 chain.
 
+**Replica current floored at ff_hot.** A 54 pA copy made by 0.15 um devices of unequal width came
+out at 0.94 nA at ff_hot: a long NMOS at tens of picoamperes conducts more at zero Vgs than the copy
+asks for when hot. The copy is now built from equal 0.2 um fingers with the last pair 40 um long,
+into a replica of 500 stack devices at 133 pA (tt). At ff_hot it still reads high (the lna bench
+prints i_replica_pa).
+
+**CM reference spread of 0.3 V.** A ground-referenced diode stack of narrow NMOS gave vcm_lna 0.67 V
+at ss_cold and 0.38 V at ff_hot, which left the PMOS tail at 30 mV of margin cold and the inputs in
+triode hot. vcm_lna is now half the supply from two equal PMOS diodes with their wells on their
+sources.
+
 ## LNA
 
-**Gate tunnelling into the summing nodes.** The thin-oxide input gates leak into the TOhm
+**Gate tunnelling into the summing nodes (first cut, replaced by the split gate below).** The thin-oxide input gates leak into the TOhm
 summing nodes, where the pseudo-resistor carries only femtoamps. The PMOS gate current flows
 into x and the NMOS gate current flows out of it, so the input NMOS area is sized to cancel the
 PMOS at tt, and a 1 um square NMOS (gate on x, drain, source and body on vss) trims the rest.
@@ -70,6 +81,185 @@ tail (4 to 2 um) cut the node to about 80 fF and moved the pole to about 4.5 tim
 crossover: 67.7 deg at ff_hot, 72.9 deg at tt. L = 1 um gave 75.7 deg but more mismatch, and a
 smaller controlled share of the tail halved the correction range, so both were left.
 
+**Gate current of the input PMOS is source overlap, not channel.** With the inputs split from the
+summing node, the lna bench at tt prints about 47 pA of gross gate current a side, almost all of
+it the input PMOS's gate-source overlap component (400 um at Vsg 0.25 V, about 0.11 pA per um of
+width); the channel part is under 3 pA. The current leaves through the PMOS gate's own bias
+element, so the summing node carries only the follower gate and the reset switch (about 15 fA).
+Its shot noise is referred through the coupling capacitor, so the PMOS gates have 48 units of
+1 pF and the NMOS gates 16.
+
+**Coupling divider lost to Miller capacitance.** On the first split-gate cut the PMOS input drains
+straight into the output, and a block run at tt (not kept) showed the PMOS gate receiving only
+-17.5 dB of the summing-node signal at 1 kHz: its overlap Cgd, multiplied by the stage gain, loads
+the coupling capacitor. A dummy PMOS per gate, its source and drain on the opposite output, cancels
+about 90 % of it; the NMOS gates see their cascode sources, which follow the outputs at about
+1/35 (NMOS gm/gds near 35 in this kit), and get dummies on the opposite cascode source.
+
+**Element noise above the gate's own shot noise.** The lna bench at tt showed the PMOS gate bias
+element (1 um2 anti-parallel pair) contributing twice the gate current's shot noise, and the
+NMOS-gate element, which carries under 1 pA in its linear region, five times the NMOS gate's shot
+noise. The PMOS-gate pair is now 16 um2 and the coupling units were raised; the LNA noise fell
+from 4.52 to 3.87 uVrms at tt. A narrower NMOS-gate pair (0.3/4 um) lost the Newton operating
+point at tt and was put back.
+
+**Summing-node leakage of an NMOS reset switch.** At ff_hot an NMOS reset switch on each summing
+node leaked 0.14 pA into the substrate, and x sat 101 mV below its output. The switch is a PMOS
+with its well on the output, whose junctions see no bias; with its gate at vdd the gate tunnelled
+0.6 pA into x at ff_hot, so its inverter swings only up to the PMOS tail node.
+
+**Lower band edge set by the PMOS gate path, not by the stack.** The lna bench prints f_low_hz
+of 1.09 Hz at tt, 0.71 Hz at ss_cold and 22 Hz at ff_hot, while the replica sets the stacks to
+about 0.23 Hz at tt. A block run at tt (not kept) showed why: below about 10 Hz the PMOS gate
+receives the summing-node signal only through the follower (gain about 0.7, body effect) and the
+divider of its bias element against its own tunnelling conductance (about 0.6), -7.8 dB at 1 Hz,
+and with A0 beta near 20 the closed-loop gain follows. At ff_hot the gate current is 3.8 times
+larger and the corner moves up with it. Not fixed yet: the fix needs a follower without body
+effect and a larger A0 beta (NMOS gm/gds is only about 35 in this kit, so the NMOS side sets the
+output resistance). Neutralising with cmim in place of the dummy transistors raised the edge to
+4.6 Hz at ss_cold and 119 Hz at ff_hot in the lna bench, so the dummies stay.
+
+**Open at ff_hot: noise (first split-gate cut).** The lna bench at ff_hot printed 177 pA of gross gate current a side
+(3.9 times tt) and gate shot noise of 8.2 uVrms, against 2.96 uVrms at tt; each summing node sits
+within 5 mV of its output and carries 0.37 pA from the follower gate and the reset switch. The
+source-overlap current scales with the input PMOS width at a given Vsg, and forward body bias
+(0.25 V, a block run not kept) cut it only to 0.63 times for 3 nA of well current, so the fix
+left is a PMOS that carries less of the current than the NMOS, or larger coupling capacitors.
+
+**Newton operating point depends on the netlist order (found: cmim series resistor).** The
+whole channel found a Newton operating point in one deck and lost it in a near-equal one (the ac
+bench's LFP range at tt and every corner of ac, 2026-12-23). Operating-point-only copies of that
+deck (not kept) converged at all three corners and in both ranges when the kit's cap_cmim series
+resistor (55 mOhm on its top plate) was raised to 10 Ohm or 1 kOhm in a local copy of the model,
+and failed with the kit's own. Each top plate on a summing node puts an 18 S branch on a node
+whose only DC path is TOhm; 48 of them sum to about 870 S, and the solver's rounding when it
+eliminates them is of the order of the stacks' own conductance. Every cmim unit on a summing node
+now has its bottom plate (MINUS) there, so the 18 S branches sit on the driven side. With that
+and the bench ground at mid-supply (Simulation, below) the ac bench converges at all three corners
+(ac, 2026-12-23). With the bench ground at node 0 instead, three of the six operating points
+(ac, both ranges, three corners) still failed, so a second cause remains on other TOhm nodes
+(the split gates and the stacks' inner nodes are the guess; no kept run shows it).
+
+**Start-up bench without a result.** With method=gear reltol=1e-4 and abstol=1e-15 on the whole
+deck, the startup bench at tt found no Newton operating point for its reference. With the default
+tolerances for the operating point and the tight ones set only before the transient, the
+reference is found, but the transient stops at 0.16 ms ('timestep too small' on the datum
+source); with the tight tolerances throughout, an earlier netlist stopped at 1.03 ms, the release
+of the hold, in the well diode of a summing node. On the netlist of 2026-12-23 the transient
+stopped on the datum source's branch (`vdatum#branch`) at 0.19 ms at tt, 0.72 ms at ss_cold and
+0.089 ms at ff_hot (`signoff sim signoff/vierec.toml startup --corner tt,ss_cold,ff_hot`), and at
+5 to 7 us when vss was ramped to half a supply below node 0 with the supplies. The cause is
+probably the convergence test on that branch: its current is nearly zero, so it must settle to
+abstol (1e-15 A) while it sums every device current on vss. The datum is now a current into a
+1 kOhm resistor, which has no branch: a 2 ms run at tt (not kept) passed the release of the hold
+without a stop, in 8.5 minutes, and showed gate_lna rising to 0.81 V at 1.5 ms against 0.557 V
+at the operating point, not settled at 2 ms. The whole 18 ms transient ran past the sign-off
+tool's 30-minute time-out at every corner, so the bench now allows 75 minutes.
+
+**Headroom of the input NMOS and the NMOS tail.** The lna bench printed Vds above the model's
+Vdsat at the operating point: the input NMOS had 11 mV at tt and -26 mV at ff_hot (the input PMOS
+28 mV there), and the NMOS tail -10 mV at ss_cold, against 50 mV wanted with the output swing on
+top. The NMOS gate reference put the tail near 0.18 V at every corner while the cascode reference
+(a 1u/10u diode) tracked another device. The cascode reference now stands on a copy of the tail
+(a stand-in diode like the gate reference's) with a cascode replica at about 60 times its current
+density on it: input NMOS 67 / 166 / 13 mV and NMOS tail 64 / 29 / 50 mV at tt / ss_cold / ff_hot,
+cascodes 145 / 64 / 222 mV (lna, 2026-12-23). Still short of 50 mV: the input NMOS and the input
+PMOS (30 mV) at ff_hot, the NMOS tail at ss_cold; not yet with the output swing on top.
+
+**Redesigned LNA at ff_hot: three attempts on noise and the lower band edge.** Per-device .noise
+contributions (an lna deck with each source integrated over 300 Hz to 5 kHz at ff_hot, not kept;
+the lna bench now prints the same split with the bias elements apart) gave 84.5 uV2 in all: the
+PMOS-gate bias elements 30, the NMOS-gate elements 23, the input PMOS gate-current shot noise 14,
+flicker 4.4. The NMOS-gate reset switches (0.15/0.5 um, off) showed 213 pS each at ff_hot against
+49 pS for the element. Attempts, each run with the lna bench at tt, ss_cold and ff_hot
+(2026-12-23; LNA noise over 300 Hz to 5 kHz, uVrms, and the LNA's f_low_hz):
+
+| attempt | change | noise tt / ss_cold / ff_hot | f_low tt / ss_cold / ff_hot |
+|---|---|---|---|
+| 0 | split-gate first cut | 3.7 (about) / 2.65 / 9.14 | 0.99 / 0.70 / 22.1 |
+| 1 | both gate elements weaker (PMOS 0.5/20, NMOS 0.15/20 um) | 3.57 / 2.63 / 6.68 | 3.43 / 1.07 / 20.3 |
+| 2 | NMOS-gate reset switches 0.15/5 um only | 3.77 / 2.65 / 9.14 | 0.99 / 0.70 / 22.1 |
+| 3 | as 2, NMOS-gate elements an anti-parallel pair of 0.15/20 um, PMOS-gate element kept | 3.74 / 2.66 / 7.89 | 1.16 / 0.64 / 20.3 |
+
+Attempt 3 is kept (with the cascode reference above): the weak PMOS-gate element of attempt 1
+raised the edge at tt fourfold. The lower edge at ff_hot is the PMOS gate path: below about 10 Hz
+the gate follows the summing node only through the follower and its element, whose conductance
+is the gate current over n UT whatever its size (about 3 nS at 110 pA), against the gate's own
+tunnelling conductance to the tail node; an ac run of the lna deck at ff_hot (not kept) put the
+PMOS gate at -16.5 dB and the NMOS gate at -14 dB of the summing node at 1 Hz. The element's noise
+is the gate current's shot noise a second time (at tt its reverse current is about 1/40 of the
+forward one), so what is left is less PMOS gate current, which scales with the PMOS width at a
+given Vsg, or larger coupling capacitors. Channel figures of attempt 3: ap_noise 4.16 / 3.15 /
+8.27 uVrms, band_lfp_low 0.85 / 0.52 / 8.66 Hz, gain_lfp 33.97 / 34.14 / 31.38 dB (noise and ac
+benches, 2026-12-23).
+
+**Redesigned LNA at ff_hot: attempts 4 to 8.** Each run with the lna bench at tt, ss_cold and
+ff_hot (2026-12-23); channel figures of the kept netlist from the ac, noise and stab benches.
+
+*Gate current is overlap current.* A sweep of single input PMOS at the LNA's operating point (a
+device deck, not kept) gave a gross gate current (|igs| + |igd|) at 2.6 uA and ff_hot of 220 pA for
+400u/1u, 220 pA for 400u/0.5u and 400u/0.25u, 108 pA for 200u/1u, 111 pA for 200u/2u and 54 pA
+for 100u/1u: it goes with the width and hardly with Vsg or L. At tt, 48 pA (400u/1u) and 40 pA
+(200u/2u). Attempt 4, input PMOS 200u/2u (same area): LNA noise 3.47 / 2.57 / 7.20 uVrms, f_low
+0.51 / 0.39 / 7.35 Hz.
+
+*Elements in series.* The PMOS-gate bias element's noise was 2.3 times the gate's own shot noise
+at ff_hot, where its reverse current is no longer small. Two elements in series each carry the
+gate current, so their noise and conductance are half of one. Attempt 5, two 2u/8u in series:
+3.13 / 2.46 / 6.09 uVrms, f_low 1.42 / 0.38 / 7.31 Hz; their larger drop lifts the PMOS tail node,
+whose margin fell to -29 mV at ss_cold; a wider PMOS tail (3u/4u fingers) brought it to -7 mV.
+
+*What set the lower edge.* The stack devices conduct 15 pS each at tt and 28 to 35 pS at ff_hot
+(operating-point print, not kept): the stacks alone put the edge near 0.3 Hz (tt) and 0.64 Hz
+(ff_hot). An ac deck of the lna bench (not kept) showed the loop gain at 1 Hz falling to 43 dB
+(tt) and 33 dB (ff_hot) from 55 and 51 dB at 100 Hz. Taking the PMOS neutralising dummies out
+dropped it to 26 dB at tt: the input PMOS's gate-drain overlap tunnels to its own drain, the
+output, and that conductance is negative feedback around the gate at low frequency; the dummies'
+overlaps, on the opposite output, cancel it as far as their width matches. With dummies of 95,
+100 and 105 % of the input's drain overlap the loop gain at 1 Hz was 47, 53 and 59 dB at tt (the
+last above its midband value, a positive feedback), 36, 42 and 56 dB at ff_hot. 95 % is kept:
+at 100 % a mismatch or corner shift could turn the gate loop regenerative. A T-switch for the
+summing-node resets (its middle node held at vcm when open) moved the ff_hot edge from 9.55 to
+8.99 Hz only; raising the NMOS-gate coupling to 48 pF moved the 1 Hz gain 1.4 dB. Attempt 6,
+dummies at 95 %, the T-switch, the stack replica current at 0.6 times, 96 pF on each PMOS gate
+and 32 pF on each NMOS gate: LNA noise 2.87 / 2.36 / 5.13 uVrms, f_low 0.72 / 0.25 / 3.97 Hz;
+channel band_lfp_low 0.74 / 0.25 / 4.77 Hz and gain_lfp 34.09 / 34.17 / 33.62 dB (met).
+
+*Coupling against Cin.* With the gate current referred through 1/Cin + 1/Cc, 144 pF on each PMOS
+gate (attempt 7) gave 2.80 / 2.33 / 4.93 uVrms: the Cin term now dominates. Attempt 8, input
+PMOS 150u/2u (300 um2, less gate current, more flicker): 2.84 / 2.44 / 4.81 uVrms, f_low 0.81 /
+0.27 / 4.18 Hz. Kept. Channel (ac, noise, stab, 2026-12-23): ap_noise 3.39 / 3.00 / 5.32 uVrms,
+with the first-cut PGA's share about 1.9 (tt) and 2.3 uVrms (ff_hot); gain_ap 51.95 / 52.02 /
+51.49 dB, gain_lfp 34.06 / 34.14 / 33.64 dB, band_lfp_low 0.82 / 0.27 / 4.82 Hz, every phase
+margin at or above 78 deg. The cost is area: 22 coupling units of 16 pF and 88 units of 1 pF,
+about 0.29 mm2 of cmim plate in the LNA core against the plan's 0.12 mm2.
+
+*Open.* The lna_f_low row (0.1 to 0.5 Hz) misses at tt (0.81 Hz) and ff_hot (4.18 Hz): the gate
+paths, not the stacks. At the operating point the input NMOS has 13 mV above Vdsat at ff_hot and
+the PMOS tail -10 mV at ss_cold: the PMOS gate bias follows the summing node (vdd/2) while the
+PMOS tail needs a level from vdd, and a cascode reference on long devices (80u/4u cascodes,
+tried) did not move the input NMOS margin at ff_hot.
+
+**A mismatch sample latched the LNA's stack bias.** The cmrr bench at tt (20 samples,
+2026-12-23) gave 82 to 92 dB in most samples, but sample 8 gave 28 dB with the LNA summing nodes
+362 mV from their outputs: its operating point (a deck of that sample, not kept) had vcm_lna at
+0.34 V instead of 0.60 V and vg_lna at vss. The cm reference was two 0.15u/20u diode PMOS, tens
+of nanoamperes, and the replica of 500 stack devices, whose source is vcm_lna, pulled it down
+once its gate sat at vss. With 1u/5u diodes (0.63 uA at tt, 1.28 uA at ff_hot, measured at the
+operating point) sample 8 finds the released state; 0.5u/10u (0.17 uA) gave no Newton operating
+point in that sample. Samples 3, 5, 11 and 17 still find no Newton operating point (first-cut PGA,
+whose summing nodes sit up to 226 mV from their outputs in the other samples).
+
+**A cascode reference on 1 um devices lost the ss_cold operating point.** Eight or twelve 0.3u/1u
+in series in place of the 0.3u/12u cascode replica, so that its threshold follows the 1 um
+cascodes, raised the input NMOS margin at ff_hot from 13 to 19 or 40 mV (lna, 2026-12-23), but
+the lna bench then found no Newton operating point at ss_cold; put back.
+
+**LNA distortion at ff_hot.** The thd bench with the default reltol (2026-12-23) gave lna_thd
+-85.9 / -82.3 / -58.1 dB and lfp_thd -72.3 / -80.0 / -47.7 dB at tt / ss_cold / ff_hot: at ff_hot
+the input NMOS has 13 mV above Vdsat at rest, so the +-40 mV of signal per side takes it into
+triode. The channel figure at ff_hot also carries the first-cut PGA.
+
 ## PGA
 
 **Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at
@@ -88,8 +278,96 @@ folds give 36 uVrms, 1.8 uVrms referred to the channel input.
 1.85 pA/um2 in these models, far above what a 1 um device at low Vgs suggested, so the trim
 device is sized from each device's gate current at its own operating point.
 
+**Second cut: what follows.** The entries below come from the redesign of the PGA as an
+NMOS-input folded cascode on split gates. Channel figures name the bench and corner of
+`signoff sim signoff/vierec.toml BENCH --corner tt,ss_cold,ff_hot -j 3` of 2026-12-23; the PGA
+bench (`benches/pga.sp`) drives the PGA alone on the channel's bias. Single-device and
+substitution runs are copies of the netlists, not kept, and are named so.
+
+**Noise share 1.82 uVrms from the first cut's 8 um2 PMOS inputs.** The noise bench's per-device
+summary (AP band, referred to the channel input) gave the first-cut PGA 1.82 (tt), 1.70 (ss_cold)
+and 2.37 uVrms (ff_hot): each input PMOS 1.23 uV2 at tt, about 1.0 uV2 of it flicker, the fold
+sources 0.22 and the sinks 0.15 uV2 a side. Single-device runs (not kept) at 200 nA with the drain
+0.6 V above the source gave 0.26 pA gross gate current for an 8u/4u NMOS at tt and 2.5 pA at
+ff_hot, against 6 and 30 pA for a 24u/4u PMOS at the same current; the NMOS also flickers about
+2.5 times less per um2. Fix: 32 um2 NMOS inputs on split gates (8 pF coupling), 200 fF units, a
+600 nA tail. The noise bench now gives 0.63 (tt), 0.58 (ss_cold) and 0.97 uVrms (ff_hot).
+
+**Gate bias that drew current from the summing node.** An NMOS follower with its drain at vdd (the
+split-gate branch's) tunnelled 0.18 pA into x at ff_hot through its drain overlap in a
+single-device run (not kept), 180 mV across a 1 TOhm stack. Each gate now follows its x through a
+PMOS follower, well on its source, drain on the input tail about 0.1 V from its gate: the PGA bench
+prints 18 fA (tt) and 70 fA (ff_hot) into x, and the ac bench dx_pga 13.5, 7.8 and 13.8 mV. The
+follower also lifts the gates to within about 0.3 V of the fold nodes, so the inputs' drain-overlap
+current stays small.
+
+**Output cm 109 mV under vcm: tail 15 % high.** The first NMOS-input cut (PGA bench, tt) sat with
+its output cm at 0.49 V against vcm 0.60 V. Its 400 nA tail mirror gave 462 nA, its output at
+0.51 V against 0.21 V on its diode (NMOS Early voltage about 1.4 V in this kit), so the output
+branches got 19 of their 50 nA and the cmfb ran to one side. Fix: tail and reference from
+self-cascode units (406 nA).
+
+**Cm sense offset by the cmfb pair's gate current.** In the ac bench at tt the output cm sat 94 mV
+under vcm_pga and the stacks 80 mV off (dx_pga 80 mV): a PMOS cmfb pair of 8 um2 drew 0.66 pA net
+through the 0.15u/8u sense pairs, which put cm 56 mV above the outputs, while its twin on cmref,
+whose drain sat elsewhere, drew none. Sense pairs of 0.3u/2u cured the offset but loaded the swing:
+at ff_hot the PGA bench's outputs reached only 182 of 200 mV. Fix: an NMOS cmfb pair of 2 um2
+(femtoamperes of gate current) on the bias block's 100 nA sink, controlling a 50 nA share of each
+fold source, with 0.15u/8u sense pairs again: cm error -10, -11 and -17 mV (PGA bench).
+
+**Gate-bias elements noisy at ff_hot.** With 0.15u/10u anti-parallel diode pairs the noise bench at
+ff_hot gave a PGA share of 1.46 uVrms, 1.31 of its 2.13 uV2 from the four elements: at 70 C their
+zero-bias leakage exceeds the 2.3 pA gate current, the drop across them was 11 mV, and both halves
+conducted and added shot noise. Fix: 30 to 40 um elements (0.12 uV2 a pair at ff_hot at 40 um), and the gate
+current's noise referred through a larger Cin Cc / (Cin + Cf + Cc) (200 fF units, 8 pF coupling).
+
+**Newton operating point lost on the gate nodes.** With 80 um elements the PGA bench at ss_cold and
+the thd bench at tt fell back to a transient operating point; in a copy of the PGA bench with
+10 GOhm in place of each element pair, or with 40 or 20 um elements, Newton converged. At ss_cold an
+80 um element carries 0.2 pA at 228 mV, about 7 pS. Four 2 pF coupling units a gate lost the ac
+bench's LFP point at gmin/10 at ss_cold; two 4 pF units keep it. The margin is thin: giving the cm
+sense pairs names of their own (two of them had shared a name with the range switches) lost the
+ac bench's LFP point at ss_cold under every naming tried, and 30 um elements (or a 1200-finger
+replica) brought it back. Fix: 30 um elements, two 4 pF units a gate; the noise share at ff_hot
+is then 0.97 against 0.94 uVrms with 40 um.
+
+**Output stack margins at ss_cold.** The PGA bench with a +-206 mV swing left the PMOS cascodes 25
+and the NMOS cascodes 48 mV over vdss at ss_cold, with the sinks 92 mV over. Fix: 4u/16u fold
+fingers, fold nodes a little higher, sink drains lower (triode 36 to 24 um), vcm_pga a few mV under
+vdd/2. Least margins over the swing (tt / ss_cold / ff_hot, mV): fold sources 56 / 62 / 50, PMOS
+cascodes 109 / 75 / 151, NMOS cascodes 104 / 51 / 125, sinks 52 / 57 / 57.
+
+**PGA distortion at full-scale LFP from its stacks.** A copy of the PGA bench in LFP with +-100 mV a
+side at 100 Hz (not kept) gave THD -68.1 (tt), -71.6 (ss_cold) and -63.8 dB (ff_hot) with a
+1000-finger replica, against the -68 dB budget; with linear 320 GOhm resistors in place of the two
+stacks it gave -83 dB at ff_hot. The stack gates sit at a fixed vg_pga, so the output swing moves
+the output-side devices' Vsg and their current rectifies; less stack current beside Cf's lowers
+it. A 2000-finger replica gave -76 (tt) and -72 dB (ff_hot) but lost the Newton operating point of
+the ac and noise benches at ss_cold, 1600 fingers that of the noise bench there; a cascoded replica
+copy left the ff_hot replica current where it was (382 against 413 pA). Fix: 1400 fingers: -71.9
+(tt), -74.5 (ss_cold) and -67.8 dB (ff_hot), 0.2 dB short of the budget at ff_hot; the PGA's LFP
+edge is then 0.061 / 0.050 / 0.245 Hz and its AP edge 0.49 / 0.39 / 1.97 Hz (PGA bench, tt /
+ss_cold / ff_hot). The thd bench gives thd_lfp -65.9 dB at tt (-63.8 with 1000 fingers); at
+ss_cold its operating point fails as it did with the first-cut PGA (reltol=1e-4: the same deck
+with the default reltol converges, and 1 TOhm resistors in place of all four stacks do not help),
+and at ff_hot the LNA's own -43.7 dB sets it.
+
+**Open: start-up transient stops earlier.** The startup bench at tt, ss_cold and ff_hot stops with
+'timestep too small' at 4.1 to 6.8 us into the supply ramp with this PGA; with the first-cut PGA,
+pr_bias and levels it stopped at 0.19 ms (tt). Copies of the tt deck with the gate-bias elements
+as 10 GOhm resistors (5.6 us), without the gate reset switches (6.8 us), with the first-cut
+pr_bias (5.7 us), without the coupling or cm sense capacitors (5.7, 5.5 us), with the default
+reltol (7.2 us) or a 0.1 us step (6.2 us) all stopped too; with the final netlist it stops at
+6.0 us (tt). The cause is not found yet. The other reltol=1e-4 decks: tone gives 52.10 dB (tt) and
+51.33 dB (ff_hot) and power 8.05 uW (tt); tone at ss_cold finds no operating point, as thd.
+
+**Channel misses at ff_hot that are not the PGA's.** The ac bench at ff_hot gives gain_lfp 31.27 dB
+and band_lfp_low 12.06 Hz; the lna bench prints the LNA's own lower edge at 22 Hz there, while the
+PGA bench gives the PGA 7.95 dB and an LFP edge of 0.25 Hz at ff_hot.
+
 ## Simulation
 
+<<<<<<< HEAD
 **No Newton operating point for the whole channel.** At ss_cold the ac, tone and startup
 benches found no Newton operating point with `.option method=gear reltol=1e-4`. With
 `itl1=2000` added, the ac bench converges at every corner (ac, 2026-12-23: 52.05 dB AP and
@@ -100,6 +378,19 @@ or itl1=10000 (ac, tt, 2026-12-23). The earlier explanation, a rounding conducta
 cap_cmim's 55 mOhm series resistor, is not supported: a 10 Ohm series resistor failed as well
 in the first-channel review. Why the datum helps is not established; a shunt to node 0 left by
 the solver's gmin stepping is a guess that no kept run shows.
+=======
+**No Newton operating point for the whole channel.** On the first channel the ac, tone and
+startup benches found no Newton operating point at ss_cold with `.option method=gear
+reltol=1e-4`; with `itl1=2000` the ac bench converged at every corner (ac, 2026-12-23: 52.05 dB AP
+and 34.16 dB LFP at ss_cold). The benches hold their ground `vss` below node 0
+(`benches/datum.inc`): without that offset the first channel's ac bench found no Newton operating
+point at tt, ss_cold or ff_hot, also with itl1=2000 and pivtol=1e-20, gminsteps=0, srcsteps=0,
+noopiter or itl1=10000. On the redesigned channel the cmim plates were found to be one cause
+(LNA, 'Newton operating point depends on the netlist order'): with bottom plates on the summing
+nodes and node 0 at mid-supply, where both stages' summing nodes sit, all six operating points of
+the ac bench converge; with node 0 at vss three of six still fail, so the offset stays. The first
+review's 10 Ohm check that failed was made on the first channel with its plates the other way.
+>>>>>>> redesign
 
 **Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
 fell back to a transient operating point of 10 us, which left the summing nodes hundreds of
@@ -127,6 +418,18 @@ benches measure a vector made with `let gain = db(v(outp)-v(outn))`.
 **Vectors renamed by `write`.** A vector made by `let name = v(node)` is written to the raw
 file as `v(name)`, and one made from a current as `i(name)`; the post-processing names them so.
 
+**Transient benches without an operating point at ss_cold.** The thd, tone, power and overload
+decks set `reltol=1e-4` for the whole deck. With it the Newton operating point failed at ss_cold
+(thd) and at tt and ss_cold (tone, power: AP range), and ngspice fell back to its transient
+operating point. Setting 1e-4 with `option` only after the first `op` did not help: `tran`
+solves its own operating point with the tolerance in force, and thd at ss_cold stopped the same
+way ('Transient op failed'). The fix is the default reltol for the operating point and the
+transient alike (`gmin=1e-15 method=gear itl1=2000`, as in the ac bench); the figures agree with
+those of reltol 1e-4 wherever both ran (`signoff sim signoff/vierec.toml thd --corner
+tt,ss_cold,ff_hot`, likewise tone and power, 2026-12-23): thd_lfp_db -66.957 against -66.949 at
+tt and -41.291 against -41.301 at ff_hot, thd_lna_db -71.360 against -71.369 and -43.718 against
+-43.729, gain_ap_db 50.958 against 50.957 and p_uw 11.593 against 11.593 at ff_hot.
+
 ## Channel
 
 **Spike gain lost under a large LFP in the AP range.** With a 100 Hz LFP under a 1.25 kHz spike
@@ -136,6 +439,28 @@ output common mode is 0.40 V, only 0.21 V above its fold nodes, so a downward sw
 0.2 V puts its NMOS cascodes into triode. 8 mVpp at a gain of 400 is 3.2 Vpp differential,
 more than one stage on 1.2 V can deliver, so the AP range must attenuate the LFP, for example
 with the PGA's high-pass near the 300 Hz band edge. Not fixed yet.
+
+**Headroom short in six device groups.** The headroom bench (`make headroom`, 2026-12-23) takes
+the least Vds - Vdsat of each group over the operating point, an AP tone sized for 200 mV per side
+at the PGA output and an LFP tone sized for 60 mV per side at the LNA output (half the
+differential excursion; the PGA compresses there, so the tone is rescaled until the swing is
+reached). Six groups miss 50 mV (worst of the three analyses; at rest in brackets):
+
+| group | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LNA input PMOS | 82.5 (148.5) | 150.9 (227.3) | -34.0 (28.0) |
+| LNA input NMOS | 9.0 (11.2) | 136.4 (139.1) | -28.5 (-25.9) |
+| LNA NMOS tail | 52.9 (52.9) | -9.6 (-9.6) | 15.4 (15.4) |
+| PGA fold sinks | -34.3 (27.5) | 22.3 (32.1) | -85.8 (28.9) |
+| PGA NMOS cascodes | -139.3 (79.8) | -55.2 (161.2) | -200.9 (-17.9) |
+| PGA CMFB | 105.3 (325.5) | 34.7 (127.9) | 44.8 (247.2) |
+
+The LNA misses are set at rest (the entry 'Headroom of the input NMOS and the NMOS tail' above
+gives the cause); the PGA misses come with the swing: its output CM sits at 0.40 V at tt (see the
+entry on the spike gain above), and 200 mV down puts the NMOS cascodes into triode, the fold nodes
+fall with them, and the CMFB tail sources and sense devices lose 90 to 220 mV of Vds. Not fixed
+yet: the PGA needs its output CM higher in its window or its fold nodes lower, and the LNA a
+cascode reference that copies the tail node.
 
 ## Signoff
 

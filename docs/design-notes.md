@@ -367,18 +367,6 @@ PGA bench gives the PGA 7.95 dB and an LFP edge of 0.25 Hz at ff_hot.
 
 ## Simulation
 
-<<<<<<< HEAD
-**No Newton operating point for the whole channel.** At ss_cold the ac, tone and startup
-benches found no Newton operating point with `.option method=gear reltol=1e-4`. With
-`itl1=2000` added, the ac bench converges at every corner (ac, 2026-12-23: 52.05 dB AP and
-34.16 dB LFP at ss_cold), and every deck now carries it. The bench ground `vss` is still held
-below node 0 (`benches/datum.inc`): without it the ac bench finds no Newton operating point at
-tt, ss_cold or ff_hot, also with itl1=2000 and pivtol=1e-20, gminsteps=0, srcsteps=0, noopiter
-or itl1=10000 (ac, tt, 2026-12-23). The earlier explanation, a rounding conductance left by the
-cap_cmim's 55 mOhm series resistor, is not supported: a 10 Ohm series resistor failed as well
-in the first-channel review. Why the datum helps is not established; a shunt to node 0 left by
-the solver's gmin stepping is a guess that no kept run shows.
-=======
 **No Newton operating point for the whole channel.** On the first channel the ac, tone and
 startup benches found no Newton operating point at ss_cold with `.option method=gear
 reltol=1e-4`; with `itl1=2000` the ac bench converged at every corner (ac, 2026-12-23: 52.05 dB AP
@@ -390,7 +378,6 @@ noopiter or itl1=10000. On the redesigned channel the cmim plates were found to 
 nodes and node 0 at mid-supply, where both stages' summing nodes sit, all six operating points of
 the ac bench converge; with node 0 at vss three of six still fail, so the offset stays. The first
 review's 10 Ohm check that failed was made on the first channel with its plates the other way.
->>>>>>> redesign
 
 **Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
 fell back to a transient operating point of 10 us, which left the summing nodes hundreds of

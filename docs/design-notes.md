@@ -379,6 +379,16 @@ nodes and node 0 at mid-supply, where both stages' summing nodes sit, all six op
 the ac bench converge; with node 0 at vss three of six still fail, so the offset stays. The first
 review's 10 Ohm check that failed was made on the first channel with its plates the other way.
 
+**Newton operating point of the merged channel at ss_cold.** With both redesigned stages the
+headroom bench at ss_cold lost its Newton operating point under `gmin=1e-15 method=gear
+itl1=2000`; operating-point copies of that deck (not kept) converged with `pivtol=1e-20` or with
+`gmin=1e-16`, not with itl1=10000, abstol=1e-13 or vntol=1e-7. The stacks' conductance (about
+5e-14 S cold) lies below ngspice's default pivtol (1e-13). With pivtol=1e-20 in every deck the
+headroom, stab and thd benches converge at all three corners (2026-12-23), but the noise deck at
+ss_cold then failed until it carried `method=gear` like the others; every bench now has the same
+line. The margin is thin: a whole run (17:00 UTC, before that last change) still lost the noise
+bench at ss_cold, and the 20 CMRR samples converged in the run of 15:30 UTC.
+
 **Transient operating point left the summing nodes unsettled.** When Newton failed, ngspice
 fell back to a transient operating point of 10 us, which left the summing nodes hundreds of
 millivolts from their DC values and gave a false high-pass response. Every bench now fails

@@ -26,26 +26,26 @@ figure, the status says so. Nothing here is drawn or extracted yet.
 ## Review of the first channel and of the revised plan
 
 Findings FC-1 to FC-12 and RP-1 to RP-5 (in "vierec design review of the plan", sections "Review
-of the first channel" and "Review of the revised plan"). Figures are from `signoff run
-signoff/vierec.toml` of 2026-12-23, 09:24 UTC, on the schematic of the first channel, which is
-still the channel on main.
+of the first channel" and "Review of the revised plan"). Figures are from the whole runs of
+`signoff run signoff/vierec.toml` of 2026-12-23 on the redesigned channel's schematic (15:30 and
+17:00 UTC; the README's table names its own run), tt / ss_cold / ff_hot.
 
 | finding | covered by | status today |
 |---|---|---|
-| FC-1 AP noise is input-PMOS flicker | `noise` (in_ap_uvrms), `lna` (in_ap_uvrms, nef) | open: 12.2 / 11.2 / 16.1 uVrms (tt / ss_cold / ff_hot); the split-gate input is a first cut kept off main (pending `lna_split_gate`) |
-| FC-2 CMRR lost to leakage mismatch | `cmrr` prints lna_offset_mv and dx per sample; rows lna_output_offset, summing_node_*_samples | open: 3 of 20 samples find no Newton operating point |
-| FC-3 LNA input pair leaves saturation at ff_hot | gain rows; headroom deck | open: gain_ap 49.86 dB at ff_hot; the headroom deck is not written (pending `headroom_bench`) |
-| FC-4 stack bias does not track the corners | row lna_f_low (0.1 to 0.5 Hz) | open: 0.41 / 0.053 / 7.31 Hz |
-| FC-5 LNA THD | row lna_thd (-65 dB) | open: -57.2 / -72.8 / -47.3 dB |
-| FC-6 ss_cold solver options | itl1=2000 in every deck; oplog check in every bench | fixed for the nominal benches: every bench gives a figure at ss_cold |
-| FC-7 second DC state with the hold asserted | rows released_* on every bench that starts from an operating point | met wherever the bench gives a figure (hold under 0.02 % of the supply) |
-| FC-8 shunt lifts the LFP edge at ff_hot | band_lfp_low, lna_f_low | open: not found yet |
-| FC-9 PGA noise share | noise bench share (first cut off main) | open |
-| FC-10 NEF untested | tests/test_cli.py: NEF against a hand figure, band in both orders | fixed: a 4x bandwidth and a doubled current both fail the test |
-| FC-11 documents | one docs/ folder; design notes name their runs | doc/ merged; the first cut's three-attempts table still names block runs that are not kept |
+| FC-1 AP noise is input-PMOS flicker | `noise` (in_ap_uvrms), `lna` (noise split: flicker, gate shot, bias elements, cascodes, rest) | met at tt and ff_hot: 2.93 / 2.54 / 4.91 uVrms (15:30 run); ss_cold's operating point is not reliable (pending) |
+| FC-2 CMRR lost to leakage mismatch | `cmrr` per sample; rows lna_output_offset, summing_node_*_samples | mains_cmrr met, 74.9 dB worst of 20 samples, all with a Newton point; LNA offset 25.8 mV worst (pending) |
+| FC-3 LNA input pair leaves saturation at ff_hot | `headroom` bench rows | open: input NMOS 10.5 mV, input PMOS 9.2 mV at ff_hot (pending) |
+| FC-4 stack bias does not track the corners | row lna_f_low; replica-set stacks in both stages | open: 0.81 / 0.27 / 4.18 Hz; the gate paths, not the stacks, set it |
+| FC-5 LNA THD | row lna_thd | open: -87.2 dB at tt, -58.1 dB at ff_hot |
+| FC-6 ss_cold solver options | one option line in every deck; oplog check | met in the 15:30 run except the startup bench; see the design notes (Simulation) |
+| FC-7 second DC state with the hold asserted | `dcstate` bench from the held state, row released_from_hold; released_* on every bench | met at every corner |
+| FC-8 shunt lifts the LFP edge at ff_hot | band_lfp_low, lna_f_low | band_lfp_low met (4.04 Hz at ff_hot); the cause found was the input PMOS drain-overlap tunnelling and the gate paths (design notes) |
+| FC-9 PGA noise share | noise bench `--share` (in_ap_pga_uvrms) | 0.63 / 0.58 / 0.97 uVrms (pga2 noise runs) |
+| FC-10 NEF untested | tests/test_cli.py | fixed |
+| FC-11 documents | one docs/ folder | design notes name their runs; block runs not kept say so |
 | FC-12 first command ends in an error | README prerequisites; `make main` last line | fixed |
-| RP-1 stacks cannot carry the net gate current | rows summing_node_*, summing_node_*_samples, lna_output_offset | open on main; split gates in the first cuts keep x within 5.4 mV (lna bench, first cut) |
-| RP-2 stack does not fit 1.08 V | headroom deck | open (pending `headroom_bench`) |
-| RP-3 hold cannot settle 43 pF nodes | startup | open: not on main |
-| RP-4 a stalled sample fails the mains row | a sample without a Newton point gives no value, which fails the row | met: mains_cmrr fails on 3 such samples |
-| RP-5 noise shape, DR and NEF | stretch rows nef and lfp_dynamic_range_transistors | printed: NEF 15.1, DR 37.8 / 42.6 / 31.2 dB |
+| RP-1 stacks cannot carry the net gate current | split gates in both stages; rows summing_node_* | met: LNA 9.9 mV, PGA 13.1 mV worst; 20.1 and 45.7 mV over the samples |
+| RP-2 stack does not fit 1.08 V | `headroom` bench | open: seven groups under 50 mV (pending) |
+| RP-3 hold cannot settle 43 pF nodes | T-switch resets; `startup` | open: the start-up transient gives no figure (pending) |
+| RP-4 a stalled sample fails the mains row | a sample without a Newton point gives no value | met: every sample converged in the 15:30 run |
+| RP-5 noise shape, DR and NEF | stretch rows | printed: NEF 3.67 at tt; DR from the transistors 46.4 / 52.3 / 36.5 dB |

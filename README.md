@@ -42,60 +42,79 @@ output (out) so that the stability bench can open every loop; `vierec` joins the
 
 ## Results
 
-Every row, on the schematic (nothing is extracted yet), from `signoff run signoff/vierec.toml`
-on 2026-12-23 at 09:24 UTC, printed by `make results` from that run's `spec/values.csv` and
-`report.json`. Each cell is the least-margin figure at that corner; a number in brackets counts
-the sweep points or samples behind it. An empty cell is a corner that the row does not run or
-that gave no figure: 3 of the 20 CMRR mismatch samples find no Newton operating point, which
-fails every row on that bench. The status is signoff's; "pending" rows stand in `signoff/pending`
-with their reasons.
+Every row, on the schematic (the LNA core is drawn by `make layout` but not yet judged or
+extracted: signoff/pending), from `signoff run signoff/vierec.toml` run by `.ci/run` on a fresh
+clone of main at 2026-12-23 17:31 UTC, printed by `make results` from that run's
+`spec/values.csv` and `report.json`. Each cell is the least-margin figure at that corner; a number
+in brackets counts the sweep points or samples behind it. An empty cell is a corner that the row
+does not run or that gave no figure (in this run the noise bench found no Newton operating point
+at ss_cold, which empties ap_noise; the run of 15:30 UTC gave 2.93 / 2.54 / 4.91 uVrms). The
+status is signoff's; "pending" rows stand in `signoff/pending` with their reasons.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ap_noise | <= 5 | uVrms | 12.19 | 11.19 | 16.11 | schematic | missed, pending |
-| lfp_thd | <= -55 | dB | -56.21 | -72.81 | -44.33 | schematic | missed, pending |
-| gain_ap | 51 to 53 | dB | 51.78 | 52.05 | 49.86 | schematic | missed, pending |
-| gain_lfp | 33 to 35 | dB | 33.88 | 34.16 | 31.89 | schematic | missed, pending |
-| band_ap_low | <= 300 | Hz | 0.6083 | 0.09708 | 17.22 | schematic | met |
-| band_ap_high | >= 5000 | Hz | 8382 | 7675 | 9442 | schematic | met |
-| band_lfp_low | <= 5 | Hz | 0.4158 | 0.05498 | 7.396 | schematic | missed, pending |
-| band_lfp_high | >= 200 | Hz | 5.347e+04 | 4.804e+04 | 6.415e+04 | schematic | met |
-| mains_cmrr | >= 55 | dB |  |  |  |  | error, pending |
-| power | <= 15 | uW | 7.76 |  |  | schematic | met |
-| pm_lna_dm | >= 55 | deg | 101.3 (2) | 104.5 (2) | 103.4 (2) | schematic | met |
-| pm_lna_cm | >= 55 | deg | 72.88 (2) | 77.09 (2) | 67.66 (2) | schematic | met |
-| pm_pga_dm | >= 55 | deg | 90.92 (2) | 90.86 (2) | 92.52 (2) | schematic | met |
-| pm_pga_cm | >= 55 | deg | 84.39 (2) | 83.51 (2) | 85.67 (2) | schematic | met |
-| function_tt | 51 to 53 | dB | 51.81 |  |  | schematic | met |
-| function | 51 to 53 | dB | 51.81 | 52.09 | 49.84 | schematic | missed, pending |
-| startup | <= 2 | ms | 1.107 | 1.942 | 0.6794 | schematic | met |
+| ap_noise | <= 5 | uVrms |  |  |  |  | error, pending |
+| lfp_thd | <= -55 | dB | -70.37 | -71.47 | -57.18 | schematic | met |
+| gain_ap | 51 to 53 | dB | 52.08 | 52.14 | 51.83 | schematic | met |
+| gain_lfp | 33 to 35 | dB | 34.07 | 34.15 | 33.71 | schematic | met |
+| band_ap_low | <= 300 | Hz | 1.099 | 0.542 | 5.158 | schematic | met |
+| band_ap_high | >= 5000 | Hz | 1.308e+04 | 1.172e+04 | 1.473e+04 | schematic | met |
+| band_lfp_low | <= 5 | Hz | 0.822 | 0.2786 | 4.041 | schematic | met |
+| band_lfp_high | >= 200 | Hz | 2.734e+04 | 2.367e+04 | 3.281e+04 | schematic | met |
+| mains_cmrr | >= 55 | dB | 74.89 (20) |  |  | schematic | met |
+| power | <= 15 | uW | 8.91 |  |  | schematic | met |
+| pm_lna_dm | >= 55 | deg | 93.63 (2) | 96.71 (2) | 92.22 (2) | schematic | met |
+| pm_lna_cm | >= 55 | deg | 89.67 (2) | 98.35 (2) | 82.97 (2) | schematic | met |
+| pm_pga_dm | >= 55 | deg | 92.47 (2) | 92.75 (2) | 92.2 (2) | schematic | met |
+| pm_pga_cm | >= 55 | deg | 80.36 (2) | 80.53 (2) | 80.12 (2) | schematic | met |
+| function_tt | 51 to 53 | dB | 52.09 |  |  | schematic | met |
+| function | 51 to 53 | dB | 52.09 | 52.15 | 51.84 | schematic | met |
+| startup | <= 2 | ms |  |  |  |  | missed, pending |
 | model_gain_ap | <= 0.25 | dB |  |  |  |  | missed, pending |
 | model_gain_lfp | <= 0.25 | dB |  |  |  |  | missed, pending |
-| nef | <= 3 |  | 15.12 |  |  | schematic | missed, stretch |
+| nef | <= 3 |  | 3.674 |  |  | schematic | missed, stretch |
 | lfp_dynamic_range | >= 66 | dB |  |  |  |  | not measured, stretch |
 | lna_core_area | reported | um2 |  |  |  |  | not measured, stretch |
-| gmin_shift | <= 5 | % | 0.05924 | 0.05962 | 0.002758 | schematic | met |
-| summing_node_lna_p | <= 50 | mV | 30.45 | 12.79 | 6.963 | schematic | met |
-| summing_node_lna_n | <= 50 | mV | 30.45 | 12.8 | 6.964 | schematic | met |
-| summing_node_pga_p | <= 50 | mV | 1.02 | 8.841 | 26.98 | schematic | met |
-| summing_node_pga_n | <= 50 | mV | 1.02 | 8.832 | 26.94 | schematic | met |
-| startup_gain | 51 to 53 | dB | 51.94 | 52.08 | 49.95 | schematic | missed, pending |
-| lna_output_offset | <= 20 | mV |  |  |  |  | error |
-| summing_node_lna_samples | <= 50 | mV |  |  |  |  | error |
-| summing_node_pga_samples | <= 50 | mV |  |  |  |  | error |
-| lna_f_low | 0.1 to 0.5 | Hz | 0.4096 | 0.05347 | 7.31 | schematic | missed |
-| lna_thd | <= -65 | dB | -57.23 | -72.8 | -47.29 | schematic | missed |
-| lfp_dynamic_range_transistors | >= 66 | dB | 37.78 | 42.62 | 31.22 | schematic | missed, stretch |
-| released_ac | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| released_noise | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| released_lna | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| released_thd | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| released_cmrr | <= 10 | % |  |  |  |  | error |
-| released_power | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| released_stab | <= 10 | % | 0.001859 (2) | 0.0002508 (2) | 0.01447 (2) | schematic | met |
-| released_tone | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| released_overload | <= 10 | % | 0.001859 | 0.0002508 | 0.01447 | schematic | met |
-| spike_gain_under_lfp | 51 to 53 | dB | 44.25 (5) | 46.07 (5) | 41.78 (5) | schematic | missed |
+| gmin_shift | <= 5 | % | 0.2376 | 0.3772 | 0.01383 | schematic | met |
+| summing_node_lna_p | <= 50 | mV | 8.056 | 0.3577 | 9.955 | schematic | met |
+| summing_node_lna_n | <= 50 | mV | 8.053 | 0.3551 | 9.905 | schematic | met |
+| summing_node_pga_p | <= 50 | mV | 13.54 | 7.791 | 13.81 | schematic | met |
+| summing_node_pga_n | <= 50 | mV | 13.54 | 7.792 | 13.81 | schematic | met |
+| startup_gain | 51 to 53 | dB |  |  |  |  | error, pending |
+| lna_output_offset | <= 20 | mV | 25.8 (20) |  |  | schematic | missed, pending |
+| summing_node_lna_samples | <= 50 | mV | 19.98 (20) |  |  | schematic | met |
+| summing_node_pga_samples | <= 50 | mV | 46.58 (20) |  |  | schematic | met |
+| lna_f_low | 0.1 to 0.5 | Hz | 0.8125 | 0.2664 | 4.177 | schematic | missed, pending |
+| lna_thd | <= -65 | dB | -87.2 | -81.67 | -58.15 | schematic | missed, pending |
+| lfp_dynamic_range_transistors | >= 66 | dB |  |  |  |  | not measured, stretch |
+| headroom_swing_pga | >= 200 | mV | 204.6 | 205.7 | 201.6 | schematic | met |
+| headroom_swing_lna | >= 60 | mV | 61.01 | 60.8 | 61.39 | schematic | met |
+| headroom_lna_in_p | >= 50 | mV | 165.1 | 265.3 | 9.186 | schematic | missed, pending |
+| headroom_lna_in_n | >= 50 | mV | 64.73 | 162.8 | 10.46 | schematic | missed, pending |
+| headroom_lna_casc_n | >= 50 | mV | 84.35 | 2.333 | 159.3 | schematic | missed, pending |
+| headroom_lna_tail_p | >= 50 | mV | 127.9 | -13.64 | 308.6 | schematic | missed, pending |
+| headroom_lna_tail_n | >= 50 | mV | 63.78 | 28.98 | 49.28 | schematic | missed, pending |
+| headroom_lna_cmfb | >= 50 | mV | 197.9 | 113.3 | 280.6 | schematic | met |
+| headroom_lna_bias | >= 50 | mV | 290.3 | 180.2 | 233.1 | schematic | met |
+| headroom_pga_in | >= 50 | mV | 420.8 | 442.7 | 400.2 | schematic | met |
+| headroom_pga_tail | >= 50 | mV | -4.34 | -16.31 | 5.689 | schematic | missed, pending |
+| headroom_pga_sink | >= 50 | mV | 52.38 | 56.8 | 57.1 | schematic | met |
+| headroom_pga_casc_n | >= 50 | mV | 106.5 | 54.06 | 127.2 | schematic | met |
+| headroom_pga_casc_p | >= 50 | mV | 54.06 | 60.93 | 45.84 | schematic | missed, pending |
+| headroom_pga_cmfb | >= 50 | mV | 320 | 305 | 358.8 | schematic | met |
+| headroom_pga_bias | >= 50 | mV | 234.4 | 150.6 | 94.09 | schematic | met |
+| released_ac | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_from_hold | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_noise | <= 10 | % |  |  |  |  | error, pending |
+| released_lna | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_thd | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_cmrr | <= 10 | % | 0.002046 (20) |  |  | schematic | met |
+| released_power | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_stab | <= 10 | % | 0.001976 (2) | 0.0002817 (2) | 0.01499 (2) | schematic | met |
+| released_tone | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_overload | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| released_headroom | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
+| spike_gain_under_lfp | 51 to 53 | dB | 48.85 (5) | 48.88 (5) | 48.32 (5) | schematic | missed, pending |
 
 ## Set-up
 

@@ -1,6 +1,7 @@
 vierec lna_stab: phase margin of the LNA's common-mode loop on the drawn core, by Tian double injection at od/out
 * the configuration of the drawn core lists lna_core alone, so this deck reads the other cells'
-* schematics itself; the core is the extracted one that the sign-off tool supplies
+* schematics itself; the core is the one the configuration supplies: its schematic while
+* signoff/lna_core.toml has no layout, the extracted core once it has one
 .include ../ip/bias.spice
 .include ../ip/pr_bias.spice
 .include ../ip/pseudores.spice

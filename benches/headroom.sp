@@ -34,13 +34,15 @@ set pga = xdut.xopen.xpga.xcore
 * nmos tail, cmfb sense pairs and their tails; bias: the pmos sources that feed the tail,
 * cmfb, gate and cascode references, the gate followers and their sinks
 set lna_in_p = ( xmpp xmpn )
+* thick-oxide devices of the lna (their own model name): the input pmos above and the gate followers
+set lna_bias_hv = ( xfp xfn xfg )
 set lna_in_n = ( xmnp xmnn )
 set lna_casc_n = ( xcnp xcnn )
 set lna_tail_p = ( xptf xptc )
 set lna_tail_n = ( xnt )
 set lna_cmfb_n = ( xcp1 xcp2 xcn1 xcn2 xncp xncn )
 set lna_bias_p = ( xpnr xpcr xpgr xpbn xpfr )
-set lna_bias_n = ( xfp xfn xnfp xnfn )
+set lna_bias_n = ( xnfp xnfn xnfg )
 * pga: nmos input pair, its tail (with its cascode), fold sinks, nmos cascodes, pmos cascodes with
 * the fold sources, cmfb pair; bias: the cascode-bias source and copy stack, the tail and sink
 * reference sources, the gate followers and their current sources
@@ -54,8 +56,14 @@ set pga_bias_p = ( xpbn xptr xpkr xfp xfn xfsp xfsn )
 set pga_bias_n = ( xbs )
 
 * Vds and Vdsat of every listed device in every analysis
-foreach d $lna_in_p $lna_tail_p $lna_bias_p
+foreach d $lna_tail_p $lna_bias_p
   save @n.{$lna}.{$d}.nsg13_lv_pmos[vds] @n.{$lna}.{$d}.nsg13_lv_pmos[vdss]
+end
+foreach d $lna_in_p
+  save @n.{$lna}.{$d}.nsg13_hv_pmos[vds] @n.{$lna}.{$d}.nsg13_hv_pmos[vdss]
+end
+foreach d $lna_bias_hv
+  save @n.{$lna}.{$d}.nsg13_hv_nmos[vds] @n.{$lna}.{$d}.nsg13_hv_nmos[vdss]
 end
 foreach d $lna_in_n $lna_casc_n $lna_tail_n $lna_cmfb_n $lna_bias_n
   save @n.{$lna}.{$d}.nsg13_lv_nmos[vds] @n.{$lna}.{$d}.nsg13_lv_nmos[vdss]
@@ -126,7 +134,7 @@ foreach p op1 $ap_plot $lfp_plot
   setplot $p
   set hr = ( )
   foreach d $lna_in_p
-    let hr_lna_in_p__{$d} = abs(@n.{$lna}.{$d}.nsg13_lv_pmos[vds]) - abs(@n.{$lna}.{$d}.nsg13_lv_pmos[vdss])
+    let hr_lna_in_p__{$d} = abs(@n.{$lna}.{$d}.nsg13_hv_pmos[vds]) - abs(@n.{$lna}.{$d}.nsg13_hv_pmos[vdss])
     set hr = ( $hr hr_lna_in_p__{$d} )
   end
   foreach d $lna_in_n
@@ -155,6 +163,10 @@ foreach p op1 $ap_plot $lfp_plot
   end
   foreach d $lna_bias_n
     let hr_lna_bias__{$d} = abs(@n.{$lna}.{$d}.nsg13_lv_nmos[vds]) - abs(@n.{$lna}.{$d}.nsg13_lv_nmos[vdss])
+    set hr = ( $hr hr_lna_bias__{$d} )
+  end
+  foreach d $lna_bias_hv
+    let hr_lna_bias__{$d} = abs(@n.{$lna}.{$d}.nsg13_hv_nmos[vds]) - abs(@n.{$lna}.{$d}.nsg13_hv_nmos[vdss])
     set hr = ( $hr hr_lna_bias__{$d} )
   end
   foreach d $pga_in_n

@@ -35,21 +35,21 @@ let vcm_lna_v = v(xdut.xopen.vcm_lna) - v(vss)
 let vg_lna_v = v(xdut.xopen.vg_lna) - v(vss)
 let i_replica_pa = 1e12*@n.xdut.xopen.xprb.xrl.nsg13_lv_pmos[ids]
 print hold_v vcm_lna_v vg_lna_v i_replica_pa
-let ig_gross_p_pa = 1e12*(abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[igb]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igb]))
-let ig_net_p_pa = 1e12*(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[ige] + @n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige])
-let ix_p_pa = -1e12*(@n.xdut.xopen.xlna.xcore.xfp.nsg13_lv_nmos[ige] + @n.xdut.xopen.xlna.xcore.xrxp.nsg13_lv_pmos[ide])
+let ig_gross_p_pa = 1e12*(abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos[igb]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[igb]))
+let ig_net_p_pa = 1e12*(@n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos[ige] + @n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige])
+let ix_p_pa = -1e12*(@n.xdut.xopen.xlna.xcore.xfp.nsg13_hv_nmos[ige] + @n.xdut.xopen.xlna.xcore.xrxp.nsg13_lv_pmos[ide])
 let i_stack_p_pa = 1e12*@n.xdut.xopen.xlna.xrp.xa1.nsg13_lv_pmos[ids]
 let dx_p_mv = 1000*(v(xdut.xopen.xlna.xp) - v(xdut.lout_n))
 print ig_gross_p_pa ig_net_p_pa ix_p_pa i_stack_p_pa dx_p_mv
-let ig_gross_n_pa = 1e12*(abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[igb]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igb]))
-let ig_net_n_pa = 1e12*(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos[ige] + @n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[ige])
-let ix_n_pa = -1e12*(@n.xdut.xopen.xlna.xcore.xfn.nsg13_lv_nmos[ige] + @n.xdut.xopen.xlna.xcore.xrxn.nsg13_lv_pmos[ide])
+let ig_gross_n_pa = 1e12*(abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos[igb]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igs]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igd]) + abs(@n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[igb]))
+let ig_net_n_pa = 1e12*(@n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos[ige] + @n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos[ige])
+let ix_n_pa = -1e12*(@n.xdut.xopen.xlna.xcore.xfn.nsg13_hv_nmos[ige] + @n.xdut.xopen.xlna.xcore.xrxn.nsg13_lv_pmos[ide])
 let i_stack_n_pa = 1e12*@n.xdut.xopen.xlna.xrn.xa1.nsg13_lv_pmos[ids]
 let dx_n_mv = 1000*(v(xdut.xopen.xlna.xn) - v(xdut.lout_p))
 print ig_gross_n_pa ig_net_n_pa ix_n_pa i_stack_n_pa dx_n_mv
 
 * headroom at the operating point: Vds above the model's Vdsat, mV (sign of vds as the model prints it)
-let vdsat_margin_in_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos[vdss])
+let vdsat_margin_in_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos[vdss])
 let vdsat_margin_in_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vdss])
 let vdsat_margin_casc_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vdss])
@@ -73,9 +73,9 @@ noise v(xdut.lout_p,xdut.lout_n) vin dec 20 300 5000 1
 setplot noise1
 let g2 = (onoise_spectrum/inoise_spectrum)^2
 let total = integ(inoise_spectrum^2)
-let flicker = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_flicker^2)/g2)
-let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_lv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2)/g2)
-let elements = integ((onoise_n.xdut.xopen.xlna.xcore.xepp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xepr.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2)/g2)
+let flicker = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_flicker^2)/g2)
+let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2)/g2)
+let elements = integ((onoise_n.xdut.xopen.xlna.xcore.xgpa.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpc.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpd.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnc.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnd.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2)/g2)
 let cascodes = integ((onoise_n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xcnn.nsg13_lv_nmos^2)/g2)
 let n_last = length(total) - 1
 let noise_total_uvrms = 1e6*sqrt(total[n_last])

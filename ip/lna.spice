@@ -1,7 +1,7 @@
 * lna: core with its two feedback pseudo-resistors
 
 .subckt lna inp inn odp odn outp outn vg vcm ib ibcm hold vdd_lna vss
-xcore inp inn xp xn odp odn outp outn vcm ib ibcm hold vdd_lna vss lna_core
+xcore inp inn xp xn odp odn outp outn vcm vg ib ibcm hold vdd_lna vss lna_core
 xrp xp outn vg pseudores
 xrn xn outp vg pseudores
 

@@ -1,7 +1,8 @@
 * lna core
-* op at tt: 2.0 uA through each inverter, outputs at vcm; every input gate is ac-coupled from its summing node
+* op at tt: 2.0 uA through each inverter, outputs at vcm; every input gate is ac-coupled from its summing node;
+* the input pmos are thick-oxide devices, which draw no gate current (the thin-oxide pmos tunnelled 30 to 120 pA a side)
 
-.subckt lna_core inp inn xp xn odp odn outp outn vcm ib ibcm hold vdd_lna vss
+.subckt lna_core inp inn xp xn odp odn outp outn vcm vg ib ibcm hold vdd_lna vss
 
 * bias mirrors
 xpb ib ib vdd_lna vdd_lna sg13_lv_pmos w=3u l=4u              ; 200 nA reference, long L for tail accuracy, wide for a low Vdsat in the tail
@@ -23,27 +24,36 @@ xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the 
 xnbc vbn vbn kb vss sg13_lv_nmos w=0.3u l=12u                  ; cascode replica at about 60 times its current density: about 150 mV above tn
 xnbk kb kb vss vss sg13_lv_nmos w=2u l=2u                      ; tail stand-in as xntr at twice the current: kb follows tn over the corners
 
-* followers: each pmos gate bias tracks its summing node at dc
-xfp tp xp fop vss sg13_lv_nmos w=1u l=0.5u                    ; 20 nA at about 0.1 V Vgs: gate leak in femtoamperes
-xfn tp xn fon vss sg13_lv_nmos w=1u l=0.5u
+* followers: each pmos gate bias tracks its summing node at dc, one thick-oxide Vgs below it, so that the
+* tail node sits a thick-oxide pmos Vsg minus a thick-oxide nmos Vgs (about 0.26 V at every corner) above x
+xfp tp xp fop vss sg13_hv_nmos w=40u l=0.5u ng=8            ; thick oxide: no gate current into x; 10 nA, wide and short for a low Vgs
+xfn tp xn fon vss sg13_hv_nmos w=40u l=0.5u ng=8
 xpfr nfr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the follower sink reference
 xnfr nfr nfr vss vss sg13_lv_nmos w=15u l=4u ng=15
-xnfp fop nfr vss vss sg13_lv_nmos w=6u l=4u ng=6              ; 20 nA follower sink: its Vgs takes up the elements' drop
-xnfn fon nfr vss vss sg13_lv_nmos w=6u l=4u ng=6
+xnfp fop nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA follower sink
+xnfn fon nfr vss vss sg13_lv_nmos w=3u l=4u ng=3
 
-* gate bias elements: one pmos each, diode-connected toward the bias node, so its current is
-* exponential in one direction and limited to its zero-Vsg current in the other; an anti-parallel
-* pair lost the Newton operating point of the ac bench at tt
-xepp gpp mpp mpp gpp sg13_lv_pmos w=2u l=8u                  ; two in series: each carries the gate current, so their noise and
-xepq mpp fop fop mpp sg13_lv_pmos w=2u l=8u                  ; conductance are half of one; narrow, so their reverse current stays small at ff_hot
-xepn gpn mpn mpn gpn sg13_lv_pmos w=2u l=8u
-xepr mpn fon fon mpn sg13_lv_pmos w=2u l=8u
+* pmos gate bias elements: the thick-oxide input pmos draw no gate current, so each gate is tied
+* to its follower by a four-device pseudo-resistor like the stacks, its gate at the stack gate
+* shifted down by a follower equal to xfp: the same Vsg as the stacks, the same replica-set
+* conductance over the corners (a few pS for the four), a gate-path corner near 0.02 Hz with 32 pF;
+* during the hold vg is at vss, so vgg is too and the elements join each gate to its follower
+xfg tp vg vgg vss sg13_hv_nmos w=40u l=0.5u ng=8            ; as xfp: vgg sits below vg as fop below x
+xnfg vgg nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA, as xnfp
+xgpa gpp vgg mgp1 gpp sg13_lv_pmos w=0.3u l=10u               ; stack devices, each end's pair sharing a well on that end
+xgpb mgp1 vgg mgp2 gpp sg13_lv_pmos w=0.3u l=10u
+xgpc mgp2 vgg mgp3 fop sg13_lv_pmos w=0.3u l=10u
+xgpd mgp3 vgg fop fop sg13_lv_pmos w=0.3u l=10u
+xgna gpn vgg mgn1 gpn sg13_lv_pmos w=0.3u l=10u
+xgnb mgn1 vgg mgn2 gpn sg13_lv_pmos w=0.3u l=10u
+xgnc mgn2 vgg mgn3 fon sg13_lv_pmos w=0.3u l=10u
+xgnd mgn3 vgg fon fon sg13_lv_pmos w=0.3u l=10u
 xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u                ; one each way: the nmos gate current changes sign over the corners
 xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that their noise stays near 2qI (about 2 pA at ff_hot)
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
 xenr gnr gnn gnn gnr sg13_lv_pmos w=0.15u l=20u
 
-* power-up reset: summing nodes to their outputs, split gates to their bias
+* power-up reset: summing nodes to their outputs, nmos split gates to their bias (the pmos gates through their elements)
 * the summing-node switches are pmos with the well on the output, so their junctions see no bias;
 * their gate swings only up to tp, since at vdd it tunnels half a picoampere into x at ff_hot
 xhi holdb hold tp tp sg13_lv_pmos w=0.3u l=0.5u
@@ -54,25 +64,19 @@ xrxm mxp hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u                ; (harmless at t
 xrxn xn holdb mxn mxn sg13_lv_pmos w=0.3u l=0.5u
 xrxr mxn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
 xrxo mxn hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u
-xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=0.5u
-xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=0.5u
 xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u
 xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
 
 * current-reuse inverters, nmos side cascoded
-xmpp odn gpp tp tp sg13_lv_pmos w=150u l=2u ng=15             ; 300 um2 on flicker; its gate current goes with W (overlap), so W is traded against flicker at ff_hot
+xmpp odn gpp tp tp sg13_hv_pmos w=75u l=4u ng=15             ; 300 um2 on flicker (thick oxide flickers less than thin here); L=4u raises its Vsg to track the follower's Vgs
 xcnp odn vbn dnn vss sg13_lv_nmos w=40u l=1u ng=4
 xmnp dnn gnp tn vss sg13_lv_nmos w=400u l=0.5u ng=40          ; 200 um2: nmos flickers a third as much per um2
-xmpn odp gpn tp tp sg13_lv_pmos w=150u l=2u ng=15
+xmpn odp gpn tp tp sg13_hv_pmos w=75u l=4u ng=15
 
-* neutralisation: each pmos gate sees the opposite output through a dummy's two overlaps,
-* so the Cgd of the uncascoded input carries almost no Miller multiple of the differential swing;
-* the pmos dummy is kept 10 % short of full cancellation, since a gate node driven past it peaks;
-* the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs at 1/35.
-* dummy transistors rather than cmim: their gate tunnelling also cancels that of the input's
-* drain overlap, and with cmim in their place the lower band edge rose fourfold
-xzp odp gpp odp odp sg13_lv_pmos w=70u l=0.13u ng=14
-xzn odn gpn odn odn sg13_lv_pmos w=70u l=0.13u ng=14
+* neutralisation: the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs
+* at 1/35. The thick-oxide pmos gates have none: their 12.8 fF gate-drain overlap (tt) against
+* 32 pF of coupling costs little, and a cmim from each gate to the opposite output (either plate
+* on the gate) cost the Newton operating point of the ac bench at ss_cold
 xzq dnp gnp dnp vss sg13_lv_nmos w=200u l=0.13u ng=20
 xzr dnn gnn dnn vss sg13_lv_nmos w=200u l=0.13u ng=20
 xcnn odp vbn dnp vss sg13_lv_nmos w=40u l=1u ng=4
@@ -87,36 +91,20 @@ xcd1 s1 s1 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; dumps the output
 xcd2 s2 s2 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; falls as the output cm rises
 xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlled share of the pmos tail
 
-* coupling capacitors, 16 pF units: 144 pF on each PMOS gate, whose gate current's shot noise (and its
-* bias elements') is referred to the input through 1/Cin + 1/Cc; 32 pF on each NMOS gate, whose gate current is small
-* every cmim unit on a summing node has its bottom plate (MINUS) there: the kit puts 55 mOhm in
-* series with the top plate, and 48 such 18 S branches on one TOhm node cost the channel its
-* Newton operating point (ac, LFP range at tt); with the bottom plates there it converges
-xccpp1 gpp xp cap_cmim w=103u l=103u
-xccpp2 gpp xp cap_cmim w=103u l=103u
-xccpp3 gpp xp cap_cmim w=103u l=103u
-xccpp4 gpp xp cap_cmim w=103u l=103u
-xccpp5 gpp xp cap_cmim w=103u l=103u
-xccpp6 gpp xp cap_cmim w=103u l=103u
-xccpp7 gpp xp cap_cmim w=103u l=103u
-xccpp8 gpp xp cap_cmim w=103u l=103u
-xccpp9 gpp xp cap_cmim w=103u l=103u
-xccnp1 gnp xp cap_cmim w=103u l=103u
-xccnp2 gnp xp cap_cmim w=103u l=103u
-xccpn1 gpn xn cap_cmim w=103u l=103u
-xccpn2 gpn xn cap_cmim w=103u l=103u
-xccpn3 gpn xn cap_cmim w=103u l=103u
-xccpn4 gpn xn cap_cmim w=103u l=103u
-xccpn5 gpn xn cap_cmim w=103u l=103u
-xccpn6 gpn xn cap_cmim w=103u l=103u
-xccpn7 gpn xn cap_cmim w=103u l=103u
-xccpn8 gpn xn cap_cmim w=103u l=103u
-xccpn9 gpn xn cap_cmim w=103u l=103u
-xccnn1 gnn xn cap_cmim w=103u l=103u
-xccnn2 gnn xn cap_cmim w=103u l=103u
-* the pmos gates tunnel about 45 pA each through their source overlap, so they get 48 pF; the
-* units are few and large because every cmim unit on a node adds to the solver's rounding
-* conductance there, and 64 small units a gate cost the Newton operating point at tt
+* coupling capacitors, 16 pF units, 32 pF on each gate: about 20 times the gate's capacitance,
+* since neither input draws enough gate current for its shot noise to need more (the thin-oxide
+* pmos needed 144 pF a gate, over the kit's recommended total cmim area for a chip).
+* Each unit's top plate (PLUS, with the kit's 55 mOhm in series) is on the summing node and its
+* bottom plate on the gate: with the top plates on the gates, which have no DC path but their
+* TOhm elements, the lna bench found no Newton operating point at ss_cold and ff_hot
+xccpp1 xp gpp cap_cmim w=103u l=103u
+xccpp2 xp gpp cap_cmim w=103u l=103u
+xccnp1 xp gnp cap_cmim w=103u l=103u
+xccnp2 xp gnp cap_cmim w=103u l=103u
+xccpn1 xn gpn cap_cmim w=103u l=103u
+xccpn2 xn gpn cap_cmim w=103u l=103u
+xccnn1 xn gnn cap_cmim w=103u l=103u
+xccnn2 xn gnn cap_cmim w=103u l=103u
 
 * input and feedback capacitors, 1 pF units
 * units beyond 40 recover the loss from finite A0 and the input Cgd across Cf

@@ -75,7 +75,7 @@ let g2 = (onoise_spectrum/inoise_spectrum)^2
 let total = integ(inoise_spectrum^2)
 let flicker = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_flicker^2)/g2)
 let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2)/g2)
-let elements = integ((onoise_n.xdut.xopen.xlna.xcore.xgpa.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpc.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpd.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnc.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnd.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2)/g2)
+let elements = integ((onoise_n.xdut.xopen.xlna.xcore.xgpa.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2)/g2)
 let cascodes = integ((onoise_n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xcnn.nsg13_lv_nmos^2)/g2)
 let n_last = length(total) - 1
 let noise_total_uvrms = 1e6*sqrt(total[n_last])

@@ -260,6 +260,56 @@ the lna bench then found no Newton operating point at ss_cold; put back.
 the input NMOS has 13 mV above Vdsat at rest, so the +-40 mV of signal per side takes it into
 triode. The channel figure at ff_hot also carries the first-cut PGA.
 
+**Thick-oxide input PMOS: attempt 9 on noise at ff_hot, the lower band edge and the PMOS headroom.**
+The drawn core must hold under the kit DRC deck's recommended total MIM area (MIM.gR, 174,800 um2),
+and the 144 pF on each PMOS gate (22 units of 16 pF with Cin and Cf: 319,931 um2) did not. With the
+coupling cut to 64 pF a PMOS gate and 16 pF an NMOS gate, the lna bench (2026-12-23) gave 3.03 /
+2.52 / 5.64 uVrms at tt / ss_cold / ff_hot; at ff_hot a per-device split of its .noise run (deck not
+kept) gave 31.8 uV2 in all: the PMOS-gate elements 9.4, the input PMOS gate-current shot noise 7.7,
+PMOS flicker 3.3. An input PMOS of 75u/4u (same area, narrower) raised the gross gate current at
+ff_hot from 122 to 153 pA (channel part at the larger Vsg), so narrowing the thin-oxide device does
+not help. Single-device runs (not kept) at 2.5 uA, 150u/2u: the thin-oxide PMOS drew 20 pA of gate
+current at tt with 0.6 V across it, the thick-oxide sg13_hv_pmos below 1e-17 A at every corner, and
+its input-referred noise was 3.3e-7 V/rtHz at 10 Hz (thin: 4.2e-7) and 3.1e-8 at 10 kHz (thin:
+2.8e-8). The thick-oxide NMOS flickers twice as much as the thin one (4.4e-7 against 2.2e-7 at
+10 Hz, 400u/0.5u), so the NMOS inputs stay thin-oxide. Fix: thick-oxide input PMOS (75u/4u, whose
+Vsg of 0.71 / 0.79 / 0.61 V tracks that of a thick-oxide NMOS follower, 40u/0.5u at 10 nA: 0.45 /
+0.54 / 0.34 V, so the tail node sits 0.26 V above x at every corner), followers of that kind (no
+gate current into x), a two-device pseudo-resistor as each PMOS gate's element, its gate at the
+stack gate shifted by an equal follower, and 32 pF on each gate. lna bench of the whole run of
+22:07 UTC: LNA noise 2.07 / 1.95 / 3.10 uVrms (flicker 1.65 / 1.51 / 1.80, gate shot 0.69 / 0.66 /
+1.09, elements 0.19 / 0.10 / 1.49), f_low 0.18 / 0.20 / 0.75 Hz, input PMOS margin 152 / 162 / 109 mV
+and PMOS tail 194 / 137 / 262 mV at rest. The total cmim is then 88 units of 1 pF and four of 32 pF,
+about 143,000 um2 of plate before dummies. Channel, same run: ap_noise 2.20 / 2.07 / 3.24 uVrms,
+lna_thd -84.4 / -77.7 / -75.7 dB, NEF 2.69 at tt. The lower edge at ff_hot (0.75 Hz) is now the
+stacks' own: the replica current reads 381 pA there against 96 pA at tt (lna bench), see 'Replica
+current floored at ff_hot'.
+
+**Newton operating point with floating PMOS gates.** The thick-oxide gates have no DC path but
+their elements (0.4 pS a device at ss_cold, 41 pS at ff_hot). Operating-point copies of the
+channel's decks (not kept; each ran only the first operating point) were run on candidate netlists:
+thick-oxide PMOS dummies on the gates, or a 12 fF cmim from each gate to the opposite output (either
+plate on the gate), lost ss_cold in the ac bench, so the PMOS gates have no neutralisation (their
+12.8 fF gate-drain overlap against 32 pF); with the coupling units' top plates (the kit's 55 mOhm
+series branch) on the gates the lna bench failed at ss_cold and ff_hot; with two 16 pF units a gate,
+top plates on the summing node, 3 of 20 cmrr samples and the stab bench (LFP, ff_hot) failed;
+gmin=1e-14, klu, pivrel=0.1, itl1=10000, srcsteps or gminsteps each moved the failures to other
+decks. One 32 pF unit a gate with its top plate on the summing node for the PMOS gates and on the
+gate for the NMOS gates (which tunnel, so they have a DC path) converged in all 36 decks tried;
+a whole run (21:53 UTC) then lost one cmrr sample (9), whose first operating point converged in a
+copy with two-device elements in place of four, as did 26 other decks. With two-device elements
+in the netlist the whole run of 22:07 UTC still lost sample 9 (same devices, other instance and node
+names than in the copy), so the convergence of a sample depends on the netlist's order and names;
+the row stays listed with the other 19 samples' figures (RP-4). Kept: one 32 pF unit a gate,
+two-device elements.
+
+**Open: the gate followers' sinks at ss_cold.** The headroom bench at ss_cold (run of 22:07 UTC) puts
+the follower sinks xnfp/xnfn 26 mV and xnfg 92 mV below saturation (Vds - Vdsat): x sits at 0.54 V above vss
+and the thick-oxide follower takes 0.54 V of it, and vg_lna (0.42 V) lies below the follower's Vgs,
+so vgg sits on vss. The PMOS-gate elements then conduct 0.4 pS a device against 10.7 pS for a
+stack device (operating-point print of the lna deck at ss_cold, not kept). Not fixed yet: a follower of lower
+Vgs at ss_cold needs a PMOS of higher Vsg to keep the tail node where it is.
+
 ## PGA
 
 **Fold nodes too low.** A plain weak diode biased the NMOS cascodes, the fold nodes sat at

@@ -1,16 +1,17 @@
 # vierec
 
 vierec is a two-range neural recording channel for one electrode pair of an implantable
-multichannel chip, built on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) for a 1.08 to 1.32 V
-supply and 0 to 70 C. A capacitively coupled LNA with a current-reuse inverter OTA and
-tail-current common-mode feedback gives 26 dB; a capacitive-feedback PGA on a PMOS-input folded
-cascode gives another 26 dB in the AP range (52 dB, 300 Hz to 5 kHz) or 8 dB in the LFP range
-(34 dB, 5 to 200 Hz), selected by a static range pin. MOS-bipolar pseudo-resistors set both
-stages' DC points; their gate bias tracks each stage's common-mode reference and is held at vss
-from power-up until the bias and both loops have settled. A beta-multiplier with a start-up
-branch feeds every block. The channel is a first transistor cut: it works at the typical
-corner, and corners, mismatch, layout and the real-number model are still open (see the
-pending list below).
+multichannel chip, built on IHP SG13G2 (sg13_lv and sg13_hv MOS, cap_cmim, rppd) for a 1.08 to
+1.32 V supply and 0 to 70 C. A capacitively coupled LNA with a current-reuse inverter OTA (thick-oxide
+input PMOS and thin-oxide input NMOS on split gates, each gate coupled from its summing node) and
+tail-current common-mode feedback gives 26 dB; a capacitive-feedback PGA on an NMOS-input folded
+cascode, also on split gates, gives another 26 dB in the AP range (52 dB, 300 Hz to 5 kHz) or 8 dB
+in the LFP range (34 dB, 5 to 200 Hz), selected by a static range pin. MOS-bipolar pseudo-resistors
+set both stages' DC points; a replica in the bias block sets their current, and their gates are
+held at vss from power-up until the bias and both loops have settled. A beta-multiplier with a
+start-up branch feeds every block. The channel meets its main rows at the three corners on the
+schematic; mismatch, layout and the real-number model are still partly open (see the pending list
+below).
 
 ## Block diagram
 

@@ -145,4 +145,5 @@ on the pending list, `signoff/pending`, with its reason and best figure.
 
 The design notes (`docs/design-notes.md`) keep each design failure with its cause and fix; the
 review table (`docs/review.md`) lists each review finding with the test that covers it; the
-design review record is `docs/design_review.rst`.
+design review record is `docs/design_review.rst`; the runs too long for CI (crossings, mismatch
+spreads, the 10 s drift) are recorded in `docs/corners.md`.

@@ -15,7 +15,7 @@ figure, the status says so. Nothing here is drawn or extracted yet.
 | DR-5 pr_bias sees the CM of its stacks | pr_bias makes each stage's vcm beside its replica; `ac` band rows; `lna` prints the LNA's own f_L | LNA f_L 0.41 Hz at tt; LFP low edge 7.4 Hz at ff_hot misses 5 Hz |
 | DR-6 input Cgd across Cf | 21 input units recover the loss; `lna` prints the LNA's gain against 26.02 dB | LNA 25.94 dB at tt, channel 51.78 dB (AP) and 33.88 dB (LFP) at tt |
 | DR-7 THD budget | `thd` prints `thd_lna_db` beside `thd_lfp_db` | lfp_thd met at tt (-56.2 dB) and ss_cold (-72.8 dB), with the LNA alone at -57.2 dB at tt, far from its -70 dB budget; -44.3 dB at ff_hot |
-| DR-8 PGA summing nodes rectify a full-scale LFP tone | odd stack I-V (two mirrored PMOS); PGA output CM 0.40 V at tt | the 10 s full-scale transient at ss_cold is not built yet |
+| DR-8 PGA summing nodes rectify a full-scale LFP tone | odd stack I-V (two mirrored PMOS); PGA output CM 0.40 V at tt | `make drift` (docs/corners.md, 2026-12-23): the PGA summing node drifts 48 mV over 10 s at ss_cold; THD of the last periods -73.3 dB |
 | DR-9 od/out joined inside the levels | `stab` instantiates `vierec_open` from `ip/vierec.spice` with Tian probes at both od/out pairs | done; every loop keeps 67 deg or more at every corner in both ranges |
 | DR-10 pseudo-resistor noise at LFP | Cu = 0.25 pF; `noise` prints `in_lfp_uvrms` | 36.5 uVrms at tt over 5 to 200 Hz, dominated by input flicker, far above the 1.4 uVrms budget |
 | DR-11 NEF and AP-noise budgets | stretch row `nef` | NEF 15.1 at tt (AP noise 12.2 uVrms) |

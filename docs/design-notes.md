@@ -309,6 +309,8 @@ and the thick-oxide follower takes 0.54 V of it, and vg_lna (0.42 V) lies below 
 so vgg sits on vss. The PMOS-gate elements then conduct 0.4 pS a device against 10.7 pS for a
 stack device (operating-point print of the lna deck at ss_cold, not kept). Not fixed yet: a follower of lower
 Vgs at ss_cold needs a PMOS of higher Vsg to keep the tail node where it is.
+Sinks of one finger (3.3 nA, so a lower follower Vgs) lost the Newton operating point of the ac,
+thd and headroom benches at ff_hot in a whole run (22:23 UTC) and were put back.
 
 ## PGA
 

@@ -34,20 +34,16 @@ xnfp fop nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA follower s
 xnfn fon nfr vss vss sg13_lv_nmos w=3u l=4u ng=3
 
 * pmos gate bias elements: the thick-oxide input pmos draw no gate current, so each gate is tied
-* to its follower by a four-device pseudo-resistor like the stacks, its gate at the stack gate
+* to its follower by a two-device pseudo-resistor like the stacks, its gate at the stack gate
 * shifted down by a follower equal to xfp: the same Vsg as the stacks, the same replica-set
-* conductance over the corners (a few pS for the four), a gate-path corner near 0.02 Hz with 32 pF;
+* conductance over the corners (a few pS for the two at tt), a gate-path corner near 0.02 Hz with 32 pF;
 * during the hold vg is at vss, so vgg is too and the elements join each gate to its follower
 xfg tp vg vgg vss sg13_hv_nmos w=40u l=0.5u ng=8            ; as xfp: vgg sits below vg as fop below x
 xnfg vgg nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA, as xnfp
-xgpa gpp vgg mgp1 gpp sg13_lv_pmos w=0.3u l=10u               ; stack devices, each end's pair sharing a well on that end
-xgpb mgp1 vgg mgp2 gpp sg13_lv_pmos w=0.3u l=10u
-xgpc mgp2 vgg mgp3 fop sg13_lv_pmos w=0.3u l=10u
-xgpd mgp3 vgg fop fop sg13_lv_pmos w=0.3u l=10u
-xgna gpn vgg mgn1 gpn sg13_lv_pmos w=0.3u l=10u
-xgnb mgn1 vgg mgn2 gpn sg13_lv_pmos w=0.3u l=10u
-xgnc mgn2 vgg mgn3 fon sg13_lv_pmos w=0.3u l=10u
-xgnd mgn3 vgg fon fon sg13_lv_pmos w=0.3u l=10u
+xgpa gpp vgg mgp gpp sg13_lv_pmos w=0.3u l=10u                ; stack devices, two in series, each end's device with its well on that end;
+xgpb mgp vgg fop fop sg13_lv_pmos w=0.3u l=10u                 ; four in series lost the Newton operating point in one cmrr sample
+xgna gpn vgg mgn gpn sg13_lv_pmos w=0.3u l=10u
+xgnb mgn vgg fon fon sg13_lv_pmos w=0.3u l=10u
 xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u                ; one each way: the nmos gate current changes sign over the corners
 xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that their noise stays near 2qI (about 2 pA at ff_hot)
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
@@ -91,20 +87,20 @@ xcd1 s1 s1 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; dumps the output
 xcd2 s2 s2 vdd_lna vdd_lna sg13_lv_pmos w=1u l=2u             ; falls as the output cm rises
 xptc tp s2 vdd_lna vdd_lna sg13_lv_pmos w=8u l=2u ng=8        ; 1.6 uA controlled share of the pmos tail
 
-* coupling capacitors, 16 pF units, 32 pF on each gate: about 20 times the gate's capacitance,
-* since neither input draws enough gate current for its shot noise to need more (the thin-oxide
-* pmos needed 144 pF a gate, over the kit's recommended total cmim area for a chip).
-* Each unit's top plate (PLUS, with the kit's 55 mOhm in series) is on the summing node and its
-* bottom plate on the gate: with the top plates on the gates, which have no DC path but their
-* TOhm elements, the lna bench found no Newton operating point at ss_cold and ff_hot
-xccpp1 xp gpp cap_cmim w=103u l=103u
-xccpp2 xp gpp cap_cmim w=103u l=103u
-xccnp1 xp gnp cap_cmim w=103u l=103u
-xccnp2 xp gnp cap_cmim w=103u l=103u
-xccpn1 xn gpn cap_cmim w=103u l=103u
-xccpn2 xn gpn cap_cmim w=103u l=103u
-xccnn1 xn gnn cap_cmim w=103u l=103u
-xccnn2 xn gnn cap_cmim w=103u l=103u
+* coupling capacitors, one 32 pF unit on each gate (drawn as equal pieces under the kit's largest
+* MIM device): about 20 times the gate's capacitance, since neither input draws enough gate current
+* for its shot noise to need more (the thin-oxide pmos needed 144 pF a gate, over the kit's
+* recommended total cmim area for a chip).
+* Plates: the kit puts 55 mOhm in series with the top plate (PLUS). The pmos gates have no DC path
+* but their TOhm elements, so their units have the top plate on the summing node; the nmos gates
+* tunnel, so theirs have it on the gate. With both top plates on the summing node (two 16 pF units
+* a gate) the Newton operating point failed in 3 of 20 cmrr samples and in the stab bench (LFP, ff_hot);
+* with all top plates on the gates, in the lna bench at ss_cold and ff_hot (operating-point copies of
+* the channel's decks, 2026-12-23)
+xccpp xp gpp cap_cmim w=145.6u l=145.6u
+xccnp gnp xp cap_cmim w=145.6u l=145.6u
+xccpn xn gpn cap_cmim w=145.6u l=145.6u
+xccnn gnn xn cap_cmim w=145.6u l=145.6u
 
 * input and feedback capacitors, 1 pF units
 * units beyond 40 recover the loss from finite A0 and the input Cgd across Cf

@@ -193,9 +193,4 @@ xcfp2 outn xp cap_cmim w=25.8u l=25.8u
 xcfn1 outp xn cap_cmim w=25.8u l=25.8u
 xcfn2 outp xn cap_cmim w=25.8u l=25.8u
 
-* wire loads
-xwxp xp vss cparasitic c=10f
-xwxn xn vss cparasitic c=10f
-xwop outp vss cparasitic c=10f
-xwon outn vss cparasitic c=10f
 .ends lna_core

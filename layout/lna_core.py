@@ -1,11 +1,13 @@
 """Layout of lna_core (ip/lna_core.spice) on IHP SG13G2: writes build/layout/lna_core.gds.
 
-Hand-placed and hand-wired with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cmim).
-Plan, top to bottom: the 1 pF input and feedback array (common centroid, dummy ring) with the
-16 pF coupling pieces on its right; the Metal-top buses under them; four transistor rows, each
-in its guard ring, with its drains and sources wired down to Metal3 tracks in the channel below
-it and its gates up to Metal3 tracks in the channel above it; Metal4 trunks on the left join
-the tracks of one net and carry the ports.
+Hand-placed and hand-wired with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, the thick-oxide
+sg13_hv_nmos and sg13_hv_pmos, cmim).
+Plan, bottom to top: two transistor rows (NMOS, then PMOS), each group of devices in its guard
+ring, with drains and sources wired down to Metal3 tracks in the channel below the row and gates
+up to Metal3 tracks in the channel above it; Metal4 trunks on the left join the tracks of one net
+and carry the ports; TopMetal1 buses for the capacitor nets; on top, the 1 pF input and feedback
+array (common centroid, ring of narrow dummies) between the two 32 pF coupling blocks, the xp
+side's on the left and the xn side's on the right.
 Run: $PYTHON_EXE layout/lna_core.py [out.gds]
 """
 
@@ -20,7 +22,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the PCell library SG13_d
 
 # ---------------------------------------------------------------------------------------------
 # Device table: one line per schematic device, named and sized as in ip/lna_core.spice.
-# MOS: model, total w (um), l (um), fingers, drain, gate, source, bulk.
+# MOS: PCell (nmos, pmos, nmosHV, pmosHV), total w (um), l (um), fingers, drain, gate, source, bulk.
 MOS = {
     "xpb":  ("pmos", 3, 4, 1, "ib", "ib", "vdd_lna", "vdd_lna"),
     "xptf": ("pmos", 36, 4, 12, "tp", "ib", "vdd_lna", "vdd_lna"),
@@ -38,16 +40,18 @@ MOS = {
     "xpbn": ("pmos", 1, 4, 1, "vbn", "ibcm", "vdd_lna", "vdd_lna"),
     "xnbc": ("nmos", 0.3, 12, 1, "vbn", "vbn", "kb", "vss"),
     "xnbk": ("nmos", 2, 2, 1, "kb", "kb", "vss", "vss"),
-    "xfp":  ("nmos", 1, 0.5, 1, "tp", "xp", "fop", "vss"),
-    "xfn":  ("nmos", 1, 0.5, 1, "tp", "xn", "fon", "vss"),
+    "xfp":  ("nmosHV", 40, 0.5, 8, "tp", "xp", "fop", "vss"),
+    "xfn":  ("nmosHV", 40, 0.5, 8, "tp", "xn", "fon", "vss"),
     "xpfr": ("pmos", 0.5, 4, 1, "nfr", "ibcm", "vdd_lna", "vdd_lna"),
     "xnfr": ("nmos", 15, 4, 15, "nfr", "nfr", "vss", "vss"),
-    "xnfp": ("nmos", 6, 4, 6, "fop", "nfr", "vss", "vss"),
-    "xnfn": ("nmos", 6, 4, 6, "fon", "nfr", "vss", "vss"),
-    "xepp": ("pmos", 2, 8, 1, "gpp", "mpp", "mpp", "gpp"),
-    "xepq": ("pmos", 2, 8, 1, "mpp", "fop", "fop", "mpp"),
-    "xepn": ("pmos", 2, 8, 1, "gpn", "mpn", "mpn", "gpn"),
-    "xepr": ("pmos", 2, 8, 1, "mpn", "fon", "fon", "mpn"),
+    "xnfp": ("nmos", 3, 4, 3, "fop", "nfr", "vss", "vss"),
+    "xnfn": ("nmos", 3, 4, 3, "fon", "nfr", "vss", "vss"),
+    "xfg":  ("nmosHV", 40, 0.5, 8, "tp", "vg", "vgg", "vss"),
+    "xnfg": ("nmos", 3, 4, 3, "vgg", "nfr", "vss", "vss"),
+    "xgpa": ("pmos", 0.3, 10, 1, "gpp", "vgg", "mgp", "gpp"),
+    "xgpb": ("pmos", 0.3, 10, 1, "mgp", "vgg", "fop", "fop"),
+    "xgna": ("pmos", 0.3, 10, 1, "gpn", "vgg", "mgn", "gpn"),
+    "xgnb": ("pmos", 0.3, 10, 1, "mgn", "vgg", "fon", "fon"),
     "xenp": ("pmos", 0.15, 20, 1, "gnp", "gnr", "gnr", "gnp"),
     "xenq": ("pmos", 0.15, 20, 1, "gnr", "gnp", "gnp", "gnr"),
     "xenn": ("pmos", 0.15, 20, 1, "gnn", "gnr", "gnr", "gnn"),
@@ -60,16 +64,12 @@ MOS = {
     "xrxn": ("pmos", 0.3, 0.5, 1, "xn", "holdb", "mxn", "mxn"),
     "xrxr": ("pmos", 0.3, 0.5, 1, "mxn", "holdb", "outp", "outp"),
     "xrxo": ("pmos", 0.3, 0.5, 1, "mxn", "hold", "vcm", "vcm"),
-    "xrpp": ("nmos", 0.15, 0.5, 1, "gpp", "hold", "fop", "vss"),
-    "xrpn": ("nmos", 0.15, 0.5, 1, "gpn", "hold", "fon", "vss"),
     "xrnp": ("nmos", 0.15, 5, 1, "gnp", "hold", "gnr", "vss"),
     "xrnn": ("nmos", 0.15, 5, 1, "gnn", "hold", "gnr", "vss"),
-    "xmpp": ("pmos", 150, 2, 15, "odn", "gpp", "tp", "tp"),
+    "xmpp": ("pmosHV", 75, 4, 15, "odn", "gpp", "tp", "tp"),
     "xcnp": ("nmos", 40, 1, 4, "odn", "vbn", "dnn", "vss"),
     "xmnp": ("nmos", 400, 0.5, 40, "dnn", "gnp", "tn", "vss"),
-    "xmpn": ("pmos", 150, 2, 15, "odp", "gpn", "tp", "tp"),
-    "xzp":  ("pmos", 70, 0.13, 14, "odp", "gpp", "odp", "odp"),
-    "xzn":  ("pmos", 70, 0.13, 14, "odn", "gpn", "odn", "odn"),
+    "xmpn": ("pmosHV", 75, 4, 15, "odp", "gpn", "tp", "tp"),
     "xzq":  ("nmos", 200, 0.13, 20, "dnp", "gnp", "dnp", "vss"),
     "xzr":  ("nmos", 200, 0.13, 20, "dnn", "gnn", "dnn", "vss"),
     "xcnn": ("nmos", 40, 1, 4, "odp", "vbn", "dnp", "vss"),
@@ -82,22 +82,22 @@ MOS = {
     "xcd2": ("pmos", 1, 2, 1, "s2", "s2", "vdd_lna", "vdd_lna"),
     "xptc": ("pmos", 8, 2, 8, "tp", "s2", "vdd_lna", "vdd_lna"),
 }
-# cmim groups: unit w, l (um), units, top plate (PLUS), bottom plate (MINUS, Metal5).
+# cmim groups: unit w, l (um), units, top plate (PLUS, TopMetal1), bottom plate (MINUS, Metal5).
 CAP = {
-    "xccpp": (103, 103, 9, "gpp", "xp"),
-    "xccnp": (103, 103, 2, "gnp", "xp"),
-    "xccpn": (103, 103, 9, "gpn", "xn"),
-    "xccnn": (103, 103, 2, "gnn", "xn"),
+    "xccpp": (145.6, 145.6, 1, "xp", "gpp"),
+    "xccnp": (145.6, 145.6, 1, "gnp", "xp"),
+    "xccpn": (145.6, 145.6, 1, "xn", "gpn"),
+    "xccnn": (145.6, 145.6, 1, "gnn", "xn"),
     "xcinp": (25.8, 25.8, 42, "inp", "xp"),
     "xcinn": (25.8, 25.8, 42, "inn", "xn"),
     "xcfp":  (25.8, 25.8, 2, "outn", "xp"),
     "xcfn":  (25.8, 25.8, 2, "outp", "xn"),
 }
-PORTS = "inp inn xp xn odp odn outp outn vcm ib ibcm hold vdd_lna vss".split()
+PORTS = "inp inn xp xn odp odn outp outn vcm vg ib ibcm hold vdd_lna vss".split()
 MIM_MAX = 5625.0  # um2: the deck's largest MIM device (MIM.g); a larger unit is drawn as equal pieces in parallel
 
 # ---------------------------------------------------------------------------------------------
-L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "M1": (8, 0),
+L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "TGO": (44, 0), "M1": (8, 0),
      "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0),
      "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
 TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25), "TM2": (134, 25)}
@@ -135,17 +135,13 @@ def via(x, y, lower, horizontal=True):
 
 
 def stack(x, y, lower, upper):
-    """Vias from metal `lower` up to `upper` (1..7, 6 = TopMetal1, 7 = TopMetal2) at one place."""
+    """Vias from metal `lower` up to `upper` (1..6, 6 = TopMetal1) at one place."""
     for m in range(lower, min(upper, 5)):
         via(x, y, m)
     if lower <= 5 < upper:
         sq("M5", x, y, 0.8)
         sq("TV1", x, y, 0.42)
         sq("TM1", x, y, 2.0)
-    if upper == 7:
-        sq("TM1", x, y, 2.0)
-        sq("TV2", x, y, 0.9)
-        sq("TM2", x, y, 2.0)
 
 
 def pcell(name, x, y, **params):
@@ -198,7 +194,8 @@ def transistor(kind, x, y, w_finger, l, strips, gates, channels):
         sq("V1", cx, cy, 0.19)
         stubs[channels[1]].append((gates[i], cx, cy))
         i = j + 1
-    return x + act.right / 1000, x0, y0, bar0 + 0.6
+    tgo = db.Region(cell.begin_shapes_rec(ly.layer(*L["TGO"]))).bbox().moved(nm(x), nm(y))
+    return x + act.right / 1000, bar0 + 0.6, tgo
 
 
 def simple(name):
@@ -259,15 +256,21 @@ def ring(x0, y0, x1, y1, net, kind, channel):
 def row(name, y, groups, x=0.0):
     """Places groups [(bulk net, kind, [device names or (a, b) pairs])] left to right, each in a ring."""
     channels = (name + ".sd", name + ".gate")
-    height = 0
+    height, last = 0, None
     for bulk, kind, devices in groups:
+        x += 3.0 if (last, kind) == ("nmos", "pmos") else 0.0  # a well beside a substrate tie
+        last = kind
         gx = x + RING_GAP + RING_W
-        tops, lefts = [], gx
+        tops, lefts, thick = [], gx, db.Box()
         for dev in devices:
             k, wf, l, strips, gates = common_centroid(*dev) if isinstance(dev, tuple) else simple(dev)
-            right, _, _, bar_top = transistor(k, gx, y, wf, l, strips, gates, channels)
+            right, bar_top, tgo = transistor(k, gx, y, wf, l, strips, gates, channels)
             tops.append(bar_top)
             gx = right + 1.2
+            thick += tgo  # neighbouring thick-oxide devices share one ThickGateOx (TGO.e)
+            if not tgo.empty() and thick != tgo:
+                top.shapes(ly.layer(*L["TGO"])).insert(thick)
+            thick = thick if not tgo.empty() else db.Box()
         X0, Y0, X1, Y1 = ring(lefts, y, gx - 1.2, max(tops), bulk, kind, channels[0])
         height = max(height, Y1 - y)
         x = X1 + (3.0 if kind == "pmos" else 0.0) + 0.6
@@ -275,7 +278,9 @@ def row(name, y, groups, x=0.0):
 
 
 # ---------------------------------------------------------------------------------------------
-# Rows, from the top down. Each row's y is its actives' lower edge; channels sit between rows.
+# Rows, from the bottom up. Each row's y is its actives' lower edge; channels sit below and above.
+# The thick-oxide followers stand together, as do the two elements of each PMOS gate, each in
+# the well of its own end; the input pairs are common centroid with dummy fingers at the ends.
 TRACK = 0.8  # Metal3 track pitch
 
 
@@ -284,17 +289,17 @@ def channel_height(n):
 
 
 ROWS = [
-    ("psmall", [("vdd_lna", "pmos", ["xpb", "xptf", "xpnr", "xpc", "xpcr", "xpgr", "xpbn", "xpfr", "xcd1", "xcd2", "xptc"]),
-                ("mxp", "pmos", ["xrxp"]), ("outn", "pmos", ["xrxq"]), ("vcm", "pmos", ["xrxm", "xrxo"]), ("outp", "pmos", ["xrxr"]),
-                ("mxn", "pmos", ["xrxn"]), ("gpp", "pmos", ["xepp"]), ("mpp", "pmos", ["xepq"]), ("gpn", "pmos", ["xepn"]),
-                ("mpn", "pmos", ["xepr"]), ("gnp", "pmos", ["xenp"]), ("gnr", "pmos", ["xenq", "xenr"]), ("gnn", "pmos", ["xenn"])]),
-    ("nsmall", [("vss", "nmos", ["xnr", "xncr", "xncp", "xncn", "xngr", "xntr", "xnbc", "xnbk", "xfp", "xfn", "xnfr", "xnfp",
-                                 "xnfn", "xhn", "xrpp", "xrpn", "xrnp", "xrnn", "xcp1", "xcp2", "xcn1", "xcn2"])]),
-    ("pbig", [("tp", "pmos", [("xmpp", "xmpn"), "xhi"]), ("odp", "pmos", ["xzp"]), ("odn", "pmos", ["xzn"])]),
-    ("nbig", [("vss", "nmos", [("xmnp", "xmnn"), "xzq", "xzr", "xcnp", "xcnn", "xnt"])]),
+    ("n", [("vss", "nmos", [("xmnp", "xmnn"), "xzq", "xzr", "xcnp", "xcnn", "xnt", "xnr", "xncr", "xncp", "xncn", "xngr",
+                            "xntr", "xnbc", "xnbk", "xfp", "xfn", "xfg", "xnfr", "xnfp", "xnfn", "xnfg", "xhn", "xrnp",
+                            "xrnn", "xcp1", "xcp2", "xcn1", "xcn2"]),
+           ("gnp", "pmos", ["xenp"]), ("gnn", "pmos", ["xenn"])]),
+    ("p", [("tp", "pmos", [("xmpp", "xmpn"), "xhi"]),
+           ("vdd_lna", "pmos", ["xpb", "xptf", "xpnr", "xpc", "xpcr", "xpgr", "xpbn", "xpfr", "xcd1", "xcd2", "xptc"]),
+           ("mxp", "pmos", ["xrxp"]), ("outn", "pmos", ["xrxq"]), ("vcm", "pmos", ["xrxm", "xrxo"]), ("outp", "pmos", ["xrxr"]),
+           ("mxn", "pmos", ["xrxn"]), ("gpp", "pmos", ["xgpa"]), ("fop", "pmos", ["xgpb"]),
+           ("fon", "pmos", ["xgnb"]), ("gpn", "pmos", ["xgna"]),
+           ("gnr", "pmos", ["xenq", "xenr"])]),
 ]
-
-ROWS.reverse()  # placed from the bottom up
 
 
 def nets_of(groups, gate):
@@ -302,82 +307,153 @@ def nets_of(groups, gate):
     for bulk, _, devices in groups:
         found += [] if gate else [bulk]
         for dev in devices:
-            for part in dev if isinstance(dev, tuple) else (dev,):
-                d, g, s = MOS[part][4:7]
-                found += ([g] + ([s] if isinstance(dev, tuple) else [])) if gate else [d, s]
+            _, _, _, strips, gates = common_centroid(*dev) if isinstance(dev, tuple) else simple(dev)
+            found += gates if gate else strips
     return list(dict.fromkeys(found))
 
 
+drawn = [part for _, groups in ROWS for _, _, devices in groups for dev in devices for part in (dev if isinstance(dev, tuple) else (dev,))]
+assert sorted(drawn) == sorted(MOS), set(drawn) ^ set(MOS)
 channel_y = {}  # channel -> (y of its first track, direction)
-y = 0.0
+y, rows_right = 0.0, 0.0
 for i, (name, groups) in enumerate(ROWS):
     if i:
         y += channel_height(len(nets_of(groups, False))) + 2.0
     channel_y[name + ".sd"] = (y - RING_GAP - RING_W - 1.0, -1)
     width, height = row(name, y, groups)
+    rows_right = max(rows_right, width)
     channel_y[name + ".gate"] = (y + height + 1.0, 1)
     y += height + channel_height(len(nets_of(groups, True)))
 rows_top = y
 
 # ---------------------------------------------------------------------------------------------
-# Capacitors. Every cmim's bottom plate (Metal5) is on a summing node and its top plate
-# (TopMetal1) on the other net. The 1 pF units: columns A B B A A B B A (A on xp, B on xn), the
-# two feedback units of each side on the middle row at mirrored columns, so that both inputs
-# and both feedbacks share the array's centre; a ring of dummy units, each shorted top to bottom
-# on the Metal5 frame. Column plates are joined by Metal5 across the row gaps, and reach the
-# Metal4 summing-node lines in the middle gap; top plates reach TopMetal2 strips that run down
-# to TopMetal1 buses under the array.
+# Metal4 trunks on the left, one for each net that leaves its channel or is a port; the buses'
+# nets nearest the rows, since only their trunks climb to the buses, under the xp coupling block.
+BUSES = ["vss", "gpp", "gnp", "gpn", "gnn", "xp", "xn", "inp", "inn", "outn", "outp"]  # top to bottom: inputs and outputs apart
+BUS_PITCH, BUS_W = 4.0, 2.0
+seen = defaultdict(set)
+for ch, items in stubs.items():
+    for net, _, _ in items:
+        seen[net].add(ch)
+trunk_nets = [n for n in BUSES if n in seen] + [n for n in seen if n not in BUSES and (len(seen[n]) > 1 or n in PORTS)]
+trunk_x = {net: -3.0 - k * 1.2 for k, net in enumerate(trunk_nets)}
+bus_trunks = (min(trunk_x[n] for n in BUSES if n in trunk_x) - 1.5, max(trunk_x.values()) + 1.5)
+bus_y = {net: rows_top + 3.0 + BUS_W / 2 + (len(BUSES) - 1 - k) * BUS_PITCH for k, net in enumerate(BUSES)}
+bus_x = defaultdict(list)  # net -> x of the strips that land on its bus
+
+# ---------------------------------------------------------------------------------------------
+# Capacitors. Every cmim's top plate (TopMetal1) is reached by TopMetal2 strips that land on its
+# net's TopMetal1 bus; its bottom plate (Metal5) is joined by Metal5 to the plates of its net.
+# The 1 pF units: columns A B B A A B B A (A on xp, B on xn), the two feedback units of each side
+# on the middle row at mirrored columns, so that both inputs and both feedbacks share the array's
+# centre; a ring of narrow dummy strips at the units' spacing, each shorted top to bottom on the
+# Metal5 frame, which is on vss. The columns' plates are joined across the row gaps by Metal5 and
+# reach Metal4 lines xp and xn in the middle gap, which leave the array on its left and climb to
+# their buses.
 U = CAP["xcinp"][0]
-GX, GY = 3.0, 5.0  # gaps between units' MIM
+GX, GY = 3.0, 4.0  # gaps between units' MIM
 PX, PY = U + GX, U + GY
 COLS, ROWS_C = 8, 11
 SIDE = "ABBAABBA"
 FEEDBACK = {(0, 5): "xcfp", (7, 5): "xcfp", (1, 5): "xcfn", (6, 5): "xcfn"}
 assert CAP["xcinp"][2] + CAP["xcfp"][2] == CAP["xcinn"][2] + CAP["xcfn"][2] == COLS * ROWS_C // 2
-BUS_PITCH, BUS_W = 4.0, 2.0
-BUSES = ["inp", "inn", "gpp", "gnp", "gpn", "gnn", "outn", "outp"]  # top to bottom: inputs and outputs apart
-bus_y = {}
-ax = 0.0
-ay = rows_top + 4.0 + len(BUSES) * BUS_PITCH + 8.0
-for k, net in enumerate(BUSES):
-    bus_y[net] = ay - 4.0 - 3.0 - BUS_W / 2 - k * BUS_PITCH
-bus_x = defaultdict(list)  # net -> x of the strips that land on its bus
+DW = 6.0  # dummy strip width
+EDGE = 4.0  # Metal5 frame beyond the dummies, room for their shorting pads
+span = 2 * DW + GY + ROWS_C * PY  # height of the MIM, dummies included
+fy0 = rows_top + 3.0 + len(BUSES) * BUS_PITCH + 3.0
+yb = fy0 + EDGE  # lower edge of the lower dummies
+
+# The coupling capacitors: each gate's unit as pieces of equal area under the deck's largest MIM,
+# one column a gate in a block beside the array, as tall as the array: the PMOS gate outside.
+# Each column's bottom plates are joined by Metal5 and go down to their bus, its top plates by a
+# TopMetal2 strip to theirs; the PMOS gates' bottom plates are the gates, the NMOS gates' the
+# summing nodes (as in the schematic).
+CGX, CGY, GAP = 3.0, 4.0, 6.0
+blocks = {}
+for side_net in ("xp", "xn"):
+    cols = [(name, tnet, bnet, w * l * n) for name, (w, l, n, tnet, bnet) in CAP.items() if side_net in (tnet, bnet) and w * l > MIM_MAX]
+    cols.sort(key=lambda c: not {"gpp", "gpn"} & {c[1], c[2]})  # PMOS gate outermost
+    blocks[side_net] = cols
+pieces = int(-(-max(c[3] for cs in blocks.values() for c in cs) // MIM_MAX))  # pieces a column
+cl = round((span - (pieces - 1) * CGY) / pieces, 2)
+cw = round(blocks["xp"][0][3] / pieces / cl, 2)
+assert all(c[3] == blocks["xp"][0][3] for cs in blocks.values() for c in cs) and cw * cl <= MIM_MAX
+xL = min(trunk_x.values()) - 1.5
+fx0 = xL + 2 * cw + CGX + GAP
+ax = fx0 + EDGE + DW + GX  # first unit column
+ay = yb + DW + GY  # first unit row
+fx1 = ax + COLS * PX + DW + EDGE
+fy1 = yb + span + EDGE
+xR = fx1 + GAP
+
+
+def coupling(x0, cols, outer):
+    """A block of columns from x0; each column's Metal5 goes down near its side `outer` (-1 left, 1 right)."""
+    for k, (_, tnet, bnet, _) in enumerate(cols):
+        x = x0 + k * (cw + CGX)
+        cx, dx = x + cw / 2, x + cw / 2 + outer * (cw / 2 - 4)
+        for r in range(pieces):
+            y = yb + r * (cl + CGY)
+            pcell("cmim", x, y, w=f"{cw:g}u", l=f"{cl:g}u")
+            sq("TV2", cx, y + cl / 2, 0.9)
+            if r:
+                box("M5", cx - 6, y - CGY, cx + 6, y)
+        assert not (bus_trunks[0] < dx + 3 and dx - 3 < bus_trunks[1]), "a coupling column's Metal5 meets a trunk's stack"
+        box("M5", dx - 3, bus_y[bnet] - 1.0, dx + 3, yb)
+        stack(dx, bus_y[bnet], 5, 6)
+        box("TM2", cx - 1.5, bus_y[tnet] - 1.0, cx + 1.5, yb + (pieces - 0.5) * (cl + CGY))
+        sq("TV2", cx, bus_y[tnet], 0.9)
+        bus_x[tnet].append(cx)
+        bus_x[bnet].append(dx)
+
+
+coupling(xL, blocks["xp"], -1)
+coupling(xR, blocks["xn"][::-1], 1)
 
 
 def unit_at(c, r):
-    return ax + (c + 1) * PX, ay + (r + 1) * PY
+    return ax + c * PX, ay + r * PY
 
 
-y_mid = ay + (5 + 1) * PY + U + GY / 2  # middle row gap (between inner rows 5 and 6)
-line_y = {"xp": y_mid - 0.9, "xn": y_mid + 0.9}
-frame = (ax - 0.6 - 3.4, ay - 0.6 - 3.4, ax + (COLS + 1) * PX + U + 0.6 + 3.4, ay + (ROWS_C + 1) * PY + U + 0.6 + 3.4)
-fx0, fy0, fx1, fy1 = frame
-inner = (ax + PX - GX + 0.6, ay + PY - GY + 0.6, ax + COLS * PX + U + GX - 0.6, ay + ROWS_C * PY + U + GY - 0.6)
-m5 = db.Region(db.Box(nm(fx0), nm(fy0), nm(fx1), nm(fy1))) - db.Region(db.Box(*(nm(v) for v in inner)))
+def dummy(x, y, w, h, out):
+    """A dummy strip, its top plate shorted through TopMetal2 to a pad on the frame on side `out`."""
+    pcell("cmim", x, y, w=f"{w:g}u", l=f"{h:g}u")
+    dx, dy = {"left": (-1, 0), "right": (1, 0), "down": (0, -1), "up": (0, 1)}[out]
+    vx, vy = x + w / 2 - (8 if out == "down" else 0), y + h / 2  # the lower row lets the columns' strips pass
+    px = vx if dx == 0 else (x - 2.5 if dx < 0 else x + w + 2.5)
+    py = vy if dy == 0 else (y - 2.5 if dy < 0 else y + h + 2.5)
+    box("TM2", min(px, vx) - 1, min(py, vy) - 1, max(px, vx) + 1, max(py, vy) + 1)
+    sq("TV2", vx, vy, 0.9)
+    sq("TM1", px, py, 2.0)
+    sq("TV1", px, py, 0.42)
+    sq("TV2", px, py, 0.9)
+
+
+m5 = db.Region(db.Box(nm(fx0), nm(fy0), nm(fx1), nm(fy1))) - db.Region(db.Box(nm(ax - GX + 0.6), nm(ay - GY + 0.6),
+                                                                        nm(ax + COLS * PX - 0.6), nm(ay + ROWS_C * PY - 0.6)))
 top.shapes(ly.layer(*L["M5"])).insert(m5)
-for c in range(-1, COLS + 1):
-    for r in range(-1, ROWS_C + 1):
+for c in range(COLS):
+    x, _ = unit_at(c, 0)
+    dummy(x, yb, U, DW, "down")
+    dummy(x, ay + ROWS_C * PY, U, DW, "up")
+for r in range(ROWS_C):
+    _, y = unit_at(0, r)
+    dummy(ax - GX - DW, y, DW, U, "left")
+    dummy(ax + COLS * PX, y, DW, U, "right")
+y_mid = ay + 5 * PY + U + GY / 2  # middle row gap (between rows 5 and 6)
+line_y = {"xp": y_mid - 0.9, "xn": y_mid + 0.9}
+line_x = {"xp": fx0 - 2.0, "xn": fx0 - 3.4}
+for c in range(COLS):
+    for r in range(ROWS_C):
         x, y = unit_at(c, r)
         pcell("cmim", x, y, w=f"{U}u", l=f"{U}u")
         cx, cy = x + U / 2, y + U / 2
-        if c in (-1, COLS) or r in (-1, ROWS_C):  # dummy: TopMetal2 from its plate to a pad on the frame
-            if r in (-1, ROWS_C):
-                px, py, vx, vy = cx - 8, (y - 2.5 if r == -1 else y + U + 2.5), cx - 8, (y + 3 if r == -1 else y + U - 3)
-            else:
-                px, py, vx, vy = (x - 2.5 if c == -1 else x + U + 2.5), cy, (x + 3 if c == -1 else x + U - 3), cy
-            box("TM2", min(px, vx) - 1, min(py, vy) - 1, max(px, vx) + 1, max(py, vy) + 1)
-            sq("TV2", vx, vy, 0.9)
-            sq("TM1", px, py, 2.0)
-            sq("TV1", px, py, 0.42)
-            sq("TV2", px, py, 0.9)
-            continue
-        side = SIDE[c]
-        net_x = "xp" if side == "A" else "xn"
+        net_x = "xp" if SIDE[c] == "A" else "xn"
         if r < ROWS_C - 1:  # Metal5 to the unit above
             box("M5", cx - 3, y + U, cx + 3, y + PY)
         if r == 5:
             sq("V4", cx, line_y[net_x], 0.19)
-        group = FEEDBACK.get((c, r), "xcinp" if side == "A" else "xcinn")
+        group = FEEDBACK.get((c, r), "xcinp" if net_x == "xp" else "xcinn")
         assert CAP[group][4] == net_x
         sx = cx + 8 if group in ("xcfp", "xcfn") else cx
         sq("TV2", sx, cy, 0.9)
@@ -386,58 +462,18 @@ for c in range(-1, COLS + 1):
             box("TM2", sx - 1.5, bus_y[tnet] - 1.0, sx + 1.5, cy + 1.0)
             sq("TV2", sx, bus_y[tnet], 0.9)
             bus_x[tnet].append(sx)
-array_right = fx1
-
-# Coupling pieces: each 16 pF unit as equal pieces under the deck's largest MIM, in four
-# columns (A B B A) of four; the minority net of each side at the column ends.
-cpl = {}
-for side_net in ("xp", "xn"):
-    pieces = []
-    for name, (w, l, n, tnet, bnet) in CAP.items():
-        if bnet == side_net and w * l > MIM_MAX:
-            split = -(-int(w * l) // int(MIM_MAX))
-            pieces += [(name, w / split, l, tnet)] * (n * split)
-    counts = {t: sum(p[3] == t for p in pieces) for t in dict.fromkeys(p[3] for p in pieces)}
-    major = [p for p in pieces if counts[p[3]] == max(counts.values())]
-    minor = [p for p in pieces if counts[p[3]] != max(counts.values())]
-    half, k = len(pieces) // 2, len(minor) // 2
-    col_a = minor[:k] + major[:half - k]
-    cpl[side_net] = (col_a, major[half - k:] + minor[k:])
-cw, cl = cpl["xp"][0][0][1], cpl["xp"][0][0][2]
-CPX, CPY = cw + 3.0, cl + 5.0
-cx0 = array_right + 6.0 + 0.6
-cy0 = y_mid - GY / 2 - cl - CPY
-columns = [cpl["xp"][0], cpl["xn"][0], cpl["xn"][1], cpl["xp"][1]]
-for k, (pieces, bnet) in enumerate(zip(columns, ["xp", "xn", "xn", "xp"])):
-    nets = list(dict.fromkeys(p[3] for p in pieces))
-    for r, (name, w, l, tnet) in enumerate(pieces):
-        x, y = cx0 + k * CPX, cy0 + r * CPY
-        pcell("cmim", x, y, w=f"{w:g}u", l=f"{l:g}u")
-        cx, cy = x + w / 2, y + l / 2
-        if r < len(pieces) - 1:
-            box("M5", cx - 6, y + l, cx + 6, y + CPY)
-        if r == 1:
-            sq("V4", cx, line_y[bnet], 0.19)
-        sx = cx + (-12 if tnet == nets[0] else 12)
-        sq("TV2", sx, cy, 0.9)
-    for tnet in nets:
-        sx = cx + (-12 if tnet == nets[0] else 12)
-        ys = [cy0 + r * CPY + cl / 2 for r, p in enumerate(pieces) if p[3] == tnet]
-        box("TM2", sx - 1.5, bus_y[tnet] - 1.0, sx + 1.5, max(ys) + 1.0)
-        sq("TV2", sx, bus_y[tnet], 0.9)
-        bus_x[tnet].append(sx)
-cap_right = cx0 + 4 * CPX
+for net in ("xp", "xn"):
+    box("M4", line_x[net] - 0.5, line_y[net] - 0.5, ax + COLS * PX, line_y[net] + 0.5)
+    box("M4", line_x[net] - 0.5, bus_y[net] - 0.5, line_x[net] + 0.5, line_y[net] + 0.5)
+    stack(line_x[net], bus_y[net], 4, 6)
+    bus_x[net].append(line_x[net])
+# the frame to the vss bus
+sq("TV1", fx0 + 2.0, fy0 + 2.0, 0.42)
+box("TM1", fx0 + 1.0, bus_y["vss"], fx0 + 3.0, fy0 + 3.0)
+bus_x["vss"].append(fx0 + 2.0)
 
 # ---------------------------------------------------------------------------------------------
-# Wiring: Metal2 stubs to Metal3 tracks in each channel, Metal4 trunks on the left.
-seen = defaultdict(set)
-for ch, items in stubs.items():
-    for net, _, _ in items:
-        seen[net].add(ch)
-CAP_NETS = ["outp", "outn", "gpp", "gnp", "gpn", "gnn"]
-trunk_nets = ["xp", "xn"] + [n for n in dict.fromkeys(n for items in stubs.values() for n, _, _ in items)
-                             if n not in ("xp", "xn") and (len(seen[n]) > 1 or n in PORTS or n in CAP_NETS)]
-trunk_x = {net: -3.0 - k * 1.2 for k, net in enumerate(trunk_nets)}
+# Wiring: Metal2 stubs to Metal3 tracks in each channel, Metal4 trunks on the left, TopMetal1 buses.
 reach = defaultdict(list)  # net -> y where its trunk is joined
 for ch, items in stubs.items():
     y0, step = channel_y[ch]
@@ -457,22 +493,13 @@ for ch, items in stubs.items():
         box("M3", left - 0.25, ty - 0.2, max(xs) + 0.25, ty + 0.2)
 for net in BUSES:
     xs = bus_x[net]
-    left = min(xs) - 2.0
     if net in trunk_x:
-        left = trunk_x[net] - 1.0
+        xs = xs + [trunk_x[net]]
         stack(trunk_x[net], bus_y[net], 4, 6)
         reach[net].append(bus_y[net])
     else:
-        label("TM1", net, left + 1.0, bus_y[net])
-    box("TM1", left, bus_y[net] - BUS_W / 2, max(xs) + 1.5, bus_y[net] + BUS_W / 2)
-for net in ("xp", "xn"):
-    box("M4", trunk_x[net] - 0.25, line_y[net] - 0.5, cap_right, line_y[net] + 0.5)
-    reach[net].append(line_y[net])
-# the dummy frame of the array on vss
-tie_y = fy0 + 2.0
-box("M5", trunk_x["vss"] - 0.4, tie_y - 0.4, fx0 + 1.0, tie_y + 0.4)
-via(trunk_x["vss"], tie_y, 4)
-reach["vss"].append(tie_y)
+        label("TM1", net, min(xs) - 1.0, bus_y[net])
+    box("TM1", min(xs) - 1.5, bus_y[net] - BUS_W / 2, max(xs) + 1.5, bus_y[net] + BUS_W / 2)
 for net, x in trunk_x.items():
     ys = reach[net]
     box("M4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
@@ -483,4 +510,6 @@ out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
 bb = top.bbox()
-print(f"wrote {out}: {bb.width() / 1000:.1f} x {bb.height() / 1000:.1f} um, {bb.width() * bb.height() / 1e6:.0f} um2")
+mim = db.Region(top.begin_shapes_rec(ly.layer(36, 0))).merged().area() / 1e6
+print(f"wrote {out}: {bb.width() / 1000:.1f} x {bb.height() / 1000:.1f} um, {bb.width() * bb.height() / 1e6:.0f} um2, "
+      f"MIM {mim:.0f} um2")

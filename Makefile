@@ -11,8 +11,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; the verdict is each run's last line
-signoff:
+# every configuration in signoff/, whole; the verdict is each run's last line (signoff builds
+# nothing, so the drawn LNA core's GDS is made first)
+signoff: layout
 	@status=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$c || status=1; done; exit $$status

@@ -33,7 +33,7 @@ below).
 | bias | `ip/bias.spice` | `ib_lna ib_lcm ib_pga ib_pcm ib_pr vdd vss` |
 | pr_bias | `ip/pr_bias.spice` | `ib vg_lna vg_pga vcm_lna vcm_pga vdd vss` |
 | pseudores | `ip/pseudores.spice` | `a b vg` |
-| lna_core | `ip/lna_core.spice` | `inp inn xp xn odp odn outp outn vcm ib ibcm vdd_lna vss` |
+| lna_core | `ip/lna_core.spice` | `inp inn xp xn odp odn outp outn vcm vg ib ibcm hold vdd_lna vss` |
 | pga_core | `ip/pga_core.spice` | `inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss` |
 | lna, pga | `ip/lna.spice`, `ip/pga.spice` | core, two pseudo-resistors and their well diodes |
 | vierec_open, vierec | `ip/vierec.spice` | `inp inn lodp lodn loutp loutn podp podn outp outn range vdd_lna vdd vss`; `inp inn outp outn range vdd_lna vdd vss` |

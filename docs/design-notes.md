@@ -511,6 +511,26 @@ fall with them, and the CMFB tail sources and sense devices lose 90 to 220 mV of
 yet: the PGA needs its output CM higher in its window or its fold nodes lower, and the LNA a
 cascode reference that copies the tail node.
 
+## Layout
+
+**Drawn core over the recommended MIM total.** The first drawing of the thin-oxide core held
+319,931 um2 of cmim against the kit DRC deck's recommended total for a chip (MIM.gR, 174,800 um2),
+its only DRC error. With the thick-oxide input (one 32 pF unit a gate) and 6 um dummy strips round
+the 8 x 11 array of 1 pF units, the drawing holds 149,254 um2 of MIM and the kit deck reports no
+error; each 32 pF unit is four equal pieces, since one MIM device may not exceed 5625 um2 (MIM.g).
+Area 528.2 x 495.2 um (0.26 mm2), set by the cmim: about 143,000 um2 of working plate against the
+plan's 0.12 mm2 for the whole core (`signoff run signoff/lna_core.toml`, 22:40 UTC: DRC 0 errors,
+LVS match, 5,542 fF of wiring capacitance, 0.93 pF on each summing node of which 0.53 pF to vss).
+
+**No Newton operating point on the extracted core.** lna_stab on the extracted core found none at
+tt, ss_cold or ff_hot (same run). Copies of the tt deck (not kept): the extracted transistors with
+their fingers merged back and the schematic's capacitors converged; the schematic's transistors
+with the extracted capacitors converged; the extracted transistors finger by finger failed, with
+or without diffusion areas, and the outcome changed with the order of the netlist's lines; removing
+the wiring capacitors, a nodeset on the hold delay node, gminsteps, srcsteps, klu, pivrel and rshunt
+did not help. So the cause is numerical (the finger-split devices on the TOhm gate and summing
+nodes), not a wiring fault; not fixed yet, and the channel's benches keep the schematic core.
+
 ## Signoff
 
 **Kit diode refused in a leaf cell.** The sign-off tool's schematic check refused the kit's

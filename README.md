@@ -43,79 +43,80 @@ output (out) so that the stability bench can open every loop; `vierec` joins the
 
 ## Results
 
-Every row, on the schematic (the LNA core is drawn by `make layout` but not yet judged or
-extracted: signoff/pending), from `signoff run signoff/vierec.toml` run by `.ci/run` on a fresh
-clone of main at 2026-12-23 17:31 UTC, printed by `make results` from that run's
-`spec/values.csv` and `report.json`. Each cell is the least-margin figure at that corner; a number
+Every row, on the schematic, from `signoff run signoff/vierec.toml` run by `.ci/run` on a fresh
+clone of main at 2026-12-23 22:44 UTC, printed by `make results` from that run's
+`spec/values.csv` and `report.json`. The LNA core is drawn (`make layout`) and judged in its own
+configuration, signoff/lna_core.toml (DRC 0 errors, LVS match, 0.26 mm2), but on its extraction
+the lna_stab bench finds no Newton operating point, so the channel's rows are still the
+schematic's (signoff/pending). Each cell is the least-margin figure at that corner; a number
 in brackets counts the sweep points or samples behind it. An empty cell is a corner that the row
-does not run or that gave no figure (in this run the noise bench found no Newton operating point
-at ss_cold, which empties ap_noise; the run of 15:30 UTC gave 2.93 / 2.54 / 4.91 uVrms). The
-status is signoff's; "pending" rows stand in `signoff/pending` with their reasons.
+does not run or that gave no figure. The status is signoff's; "pending" rows stand in
+`signoff/pending` with their reasons.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ap_noise | <= 5 | uVrms |  |  |  |  | error, pending |
-| lfp_thd | <= -55 | dB | -70.37 | -71.47 | -57.18 | schematic | met |
-| gain_ap | 51 to 53 | dB | 52.08 | 52.14 | 51.83 | schematic | met |
-| gain_lfp | 33 to 35 | dB | 34.07 | 34.15 | 33.71 | schematic | met |
-| band_ap_low | <= 300 | Hz | 1.099 | 0.542 | 5.158 | schematic | met |
-| band_ap_high | >= 5000 | Hz | 1.308e+04 | 1.172e+04 | 1.473e+04 | schematic | met |
-| band_lfp_low | <= 5 | Hz | 0.822 | 0.2786 | 4.041 | schematic | met |
-| band_lfp_high | >= 200 | Hz | 2.734e+04 | 2.367e+04 | 3.281e+04 | schematic | met |
-| mains_cmrr | >= 55 | dB | 74.89 (20) |  |  | schematic | met |
-| power | <= 15 | uW | 8.91 |  |  | schematic | met |
-| pm_lna_dm | >= 55 | deg | 93.63 (2) | 96.71 (2) | 92.22 (2) | schematic | met |
-| pm_lna_cm | >= 55 | deg | 89.67 (2) | 98.35 (2) | 82.97 (2) | schematic | met |
-| pm_pga_dm | >= 55 | deg | 92.47 (2) | 92.75 (2) | 92.2 (2) | schematic | met |
+| ap_noise | <= 5 | uVrms | 2.196 | 2.067 | 3.244 | schematic | met |
+| lfp_thd | <= -55 | dB | -70.09 | -70.09 | -64.96 | schematic | met |
+| gain_ap | 51 to 53 | dB | 52 | 52.05 | 51.91 | schematic | met |
+| gain_lfp | 33 to 35 | dB | 33.99 | 34.05 | 33.91 | schematic | met |
+| band_ap_low | <= 300 | Hz | 0.5403 | 0.4742 | 2.272 | schematic | met |
+| band_ap_high | >= 5000 | Hz | 1.282e+04 | 1.145e+04 | 1.44e+04 | schematic | met |
+| band_lfp_low | <= 5 | Hz | 0.1962 | 0.2161 | 0.8353 | schematic | met |
+| band_lfp_high | >= 200 | Hz | 2.595e+04 | 2.242e+04 | 3.011e+04 | schematic | met |
+| mains_cmrr | >= 55 | dB | 74.3 (20) |  |  | schematic | met |
+| power | <= 15 | uW | 8.886 |  |  | schematic | met |
+| pm_lna_dm | >= 55 | deg | 93.68 (2) | 97.2 (2) | 91.84 (2) | schematic | met |
+| pm_lna_cm | >= 55 | deg | 91.21 (2) | 94.67 (2) | 85.49 (2) | schematic | met |
+| pm_pga_dm | >= 55 | deg | 92.98 (2) | 93.27 (2) | 92.66 (2) | schematic | met |
 | pm_pga_cm | >= 55 | deg | 80.36 (2) | 80.53 (2) | 80.12 (2) | schematic | met |
-| function_tt | 51 to 53 | dB | 52.09 |  |  | schematic | met |
-| function | 51 to 53 | dB | 52.09 | 52.15 | 51.84 | schematic | met |
-| startup | <= 2 | ms |  |  |  |  | missed, pending |
+| function_tt | 51 to 53 | dB | 52.01 |  |  | schematic | met |
+| function | 51 to 53 | dB | 52.01 | 52.06 | 51.92 | schematic | met |
+| startup | <= 2 | ms |  |  |  |  | error, pending |
 | model_gain_ap | <= 0.25 | dB |  |  |  |  | missed, pending |
 | model_gain_lfp | <= 0.25 | dB |  |  |  |  | missed, pending |
-| nef | <= 3 |  | 3.674 |  |  | schematic | missed, stretch |
+| nef | <= 3 |  | 2.694 |  |  | schematic | met, stretch |
 | lfp_dynamic_range | >= 66 | dB |  |  |  |  | not measured, stretch |
 | lna_core_area | reported | um2 |  |  |  |  | not measured, stretch |
-| gmin_shift | <= 5 | % | 0.2376 | 0.3772 | 0.01383 | schematic | met |
-| summing_node_lna_p | <= 50 | mV | 8.056 | 0.3577 | 9.955 | schematic | met |
-| summing_node_lna_n | <= 50 | mV | 8.053 | 0.3551 | 9.905 | schematic | met |
-| summing_node_pga_p | <= 50 | mV | 13.54 | 7.791 | 13.81 | schematic | met |
-| summing_node_pga_n | <= 50 | mV | 13.54 | 7.792 | 13.81 | schematic | met |
+| gmin_shift | <= 5 | % | 0.0988 | 0.07676 | 0.0116 | schematic | met |
+| summing_node_lna_p | <= 50 | mV | 2.068 | 3.19 | 19.7 | schematic | met |
+| summing_node_lna_n | <= 50 | mV | 2.046 | 3.189 | 19.71 | schematic | met |
+| summing_node_pga_p | <= 50 | mV | 13.55 | 7.791 | 13.81 | schematic | met |
+| summing_node_pga_n | <= 50 | mV | 13.54 | 7.79 | 13.81 | schematic | met |
 | startup_gain | 51 to 53 | dB |  |  |  |  | error, pending |
-| lna_output_offset | <= 20 | mV | 25.8 (20) |  |  | schematic | missed, pending |
-| summing_node_lna_samples | <= 50 | mV | 19.98 (20) |  |  | schematic | met |
-| summing_node_pga_samples | <= 50 | mV | 46.58 (20) |  |  | schematic | met |
-| lna_f_low | 0.1 to 0.5 | Hz | 0.8125 | 0.2664 | 4.177 | schematic | missed, pending |
-| lna_thd | <= -65 | dB | -87.2 | -81.67 | -58.15 | schematic | missed, pending |
-| lfp_dynamic_range_transistors | >= 66 | dB |  |  |  |  | not measured, stretch |
-| headroom_swing_pga | >= 200 | mV | 204.6 | 205.7 | 201.6 | schematic | met |
-| headroom_swing_lna | >= 60 | mV | 61.01 | 60.8 | 61.39 | schematic | met |
-| headroom_lna_in_p | >= 50 | mV | 165.1 | 265.3 | 9.186 | schematic | missed, pending |
-| headroom_lna_in_n | >= 50 | mV | 64.73 | 162.8 | 10.46 | schematic | missed, pending |
-| headroom_lna_casc_n | >= 50 | mV | 84.35 | 2.333 | 159.3 | schematic | missed, pending |
-| headroom_lna_tail_p | >= 50 | mV | 127.9 | -13.64 | 308.6 | schematic | missed, pending |
-| headroom_lna_tail_n | >= 50 | mV | 63.78 | 28.98 | 49.28 | schematic | missed, pending |
-| headroom_lna_cmfb | >= 50 | mV | 197.9 | 113.3 | 280.6 | schematic | met |
-| headroom_lna_bias | >= 50 | mV | 290.3 | 180.2 | 233.1 | schematic | met |
-| headroom_pga_in | >= 50 | mV | 420.8 | 442.7 | 400.2 | schematic | met |
+| lna_output_offset | <= 20 | mV | 9.883 (20) |  |  | schematic | met |
+| summing_node_lna_samples | <= 50 | mV | 6.974 (20) |  |  | schematic | met |
+| summing_node_pga_samples | <= 50 | mV | 52.78 (20) |  |  | schematic | missed, pending |
+| lna_f_low | 0.1 to 0.5 | Hz | 0.1772 | 0.2041 | 0.7464 | schematic | missed, pending |
+| lna_thd | <= -65 | dB | -84.65 | -78.12 | -73.38 | schematic | met |
+| lfp_dynamic_range_transistors | >= 66 | dB | 56.2 | 60.34 | 43.44 | schematic | missed, stretch |
+| headroom_swing_pga | >= 200 | mV | 204.5 | 205.7 | 201.3 | schematic | met |
+| headroom_swing_lna | >= 60 | mV | 60.76 | 60.85 | 61.01 | schematic | met |
+| headroom_lna_in_p | >= 50 | mV | 88.09 | 90.66 | 47.34 | schematic | missed, pending |
+| headroom_lna_in_n | >= 50 | mV | 64.73 | 163.4 | 10.56 | schematic | missed, pending |
+| headroom_lna_casc_n | >= 50 | mV | 87.41 | 16.38 | 160.6 | schematic | missed, pending |
+| headroom_lna_tail_p | >= 50 | mV | 186.3 | 135.7 | 248.6 | schematic | met |
+| headroom_lna_tail_n | >= 50 | mV | 63.88 | 28.8 | 49.29 | schematic | missed, pending |
+| headroom_lna_cmfb | >= 50 | mV | 198.6 | 117.1 | 281 | schematic | met |
+| headroom_lna_bias | >= 50 | mV | 48.29 | -91.88 | 167.6 | schematic | missed, pending |
+| headroom_pga_in | >= 50 | mV | 420.3 | 439.3 | 399.9 | schematic | met |
 | headroom_pga_tail | >= 50 | mV | -4.34 | -16.31 | 5.689 | schematic | missed, pending |
 | headroom_pga_sink | >= 50 | mV | 52.38 | 56.8 | 57.1 | schematic | met |
-| headroom_pga_casc_n | >= 50 | mV | 106.5 | 54.06 | 127.2 | schematic | met |
-| headroom_pga_casc_p | >= 50 | mV | 54.06 | 60.93 | 45.84 | schematic | missed, pending |
-| headroom_pga_cmfb | >= 50 | mV | 320 | 305 | 358.8 | schematic | met |
-| headroom_pga_bias | >= 50 | mV | 234.4 | 150.6 | 94.09 | schematic | met |
-| released_ac | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_from_hold | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_noise | <= 10 | % |  |  |  |  | error, pending |
-| released_lna | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_thd | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_cmrr | <= 10 | % | 0.002046 (20) |  |  | schematic | met |
-| released_power | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_stab | <= 10 | % | 0.001976 (2) | 0.0002817 (2) | 0.01499 (2) | schematic | met |
-| released_tone | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_overload | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| released_headroom | <= 10 | % | 0.001976 | 0.0002817 | 0.01499 | schematic | met |
-| spike_gain_under_lfp | 51 to 53 | dB | 48.85 (5) | 48.88 (5) | 48.32 (5) | schematic | missed, pending |
+| headroom_pga_casc_n | >= 50 | mV | 106.4 | 54.08 | 127.4 | schematic | met |
+| headroom_pga_casc_p | >= 50 | mV | 54.06 | 60.93 | 45.83 | schematic | missed, pending |
+| headroom_pga_cmfb | >= 50 | mV | 320 | 304.9 | 358.8 | schematic | met |
+| headroom_pga_bias | >= 50 | mV | 233.8 | 146.7 | 94.09 | schematic | met |
+| released_ac | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_from_hold | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_noise | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_lna | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_thd | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_cmrr | <= 10 | % | 0.002043 (20) |  |  | schematic | met |
+| released_power | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_stab | <= 10 | % | 0.001969 (2) | 0.000276 (2) | 0.01501 (2) | schematic | met |
+| released_tone | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_overload | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| released_headroom | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
+| spike_gain_under_lfp | 51 to 53 | dB | 48.79 (5) | 48.81 (5) | 48.42 (5) | schematic | missed, pending |
 
 ## Set-up
 

@@ -3,7 +3,8 @@
 These runs are too long for CI or cover cases that the specification's three corners do not.
 Each was run once by its make target on 2026-12-23 between 22:12 and 22:23 UTC, on the netlist of
 the commit that added the one-unit coupling capacitors and two-device gate elements (the same
-netlist as the whole sign-off run of 22:07 UTC), on the schematic. Figures are copied from the
+netlist as the whole sign-off run of 22:07 UTC, which still had four estimated 10 fF wire loads in
+lna_core; they left it when the core was drawn), on the schematic. Figures are copied from the
 targets' printed rows and from the run logs under build/ (not committed); failures are kept.
 
 ## Crossings (`make crossings`, configuration sweeps/crossings.toml)
@@ -29,7 +30,8 @@ signoff/pending), and they stand in signoff/pending under `corners`.
 ## Mismatch spreads (`make mismatch`, configuration sweeps/mismatch.toml)
 
 Benches ac and thd at tt over 20 mismatch samples (seeds 1 to 20). Sample 9 finds no Newton
-operating point in both benches, as in the cmrr bench; the other 19:
+operating point in both benches, as it did in the cmrr bench on that netlist (without the wire
+loads, the cmrr bench of the CI run of 22:44 UTC converged in all 20); the other 19:
 
 | figure | min | max | mean | standard deviation |
 |---|---|---|---|---|

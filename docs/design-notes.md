@@ -300,8 +300,10 @@ a whole run (21:53 UTC) then lost one cmrr sample (9), whose first operating poi
 copy with two-device elements in place of four, as did 26 other decks. With two-device elements
 in the netlist the whole run of 22:07 UTC still lost sample 9 (same devices, other instance and node
 names than in the copy), so the convergence of a sample depends on the netlist's order and names;
-the row stays listed with the other 19 samples' figures (RP-4). Kept: one 32 pF unit a gate,
-two-device elements.
+that run listed the row with the other 19 samples' figures (RP-4). Without the core's four
+estimated 10 fF wire loads, which left the schematic when the core was drawn, every one of the 20
+samples converged in the CI run of 22:44 UTC (74.3 dB worst, LNA offset 9.9 mV worst). Kept: one
+32 pF unit a gate, two-device elements.
 
 **Open: the gate followers' sinks at ss_cold.** The headroom bench at ss_cold (run of 22:07 UTC) puts
 the follower sinks xnfp/xnfn 26 mV and xnfg 92 mV below saturation (Vds - Vdsat): x sits at 0.54 V above vss

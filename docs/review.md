@@ -28,24 +28,24 @@ figure, the status says so. Nothing here is drawn or extracted yet.
 Findings FC-1 to FC-12 and RP-1 to RP-5 (in "vierec design review of the plan", sections "Review
 of the first channel" and "Review of the revised plan"). Figures are from the whole runs of
 `signoff run signoff/vierec.toml` of 2026-12-23 on the channel's schematic with the thick-oxide
-LNA input (22:07 UTC; the README's table names its own run), tt / ss_cold / ff_hot.
+LNA input (22:07 UTC, and the CI run of 22:44 UTC where it says so; the README's table names its own run), tt / ss_cold / ff_hot.
 
 | finding | covered by | status today |
 |---|---|---|
 | FC-1 AP noise is input-PMOS flicker | `noise` (in_ap_uvrms), `lna` (noise split: flicker, gate shot, bias elements, cascodes, rest) | met: 2.20 / 2.07 / 3.24 uVrms; the thin-oxide input PMOS's gate current (30 to 120 pA a side) is gone with a thick-oxide PMOS |
-| FC-2 CMRR lost to leakage mismatch | `cmrr` per sample; rows lna_output_offset, summing_node_*_samples | open: sample 9 finds no Newton operating point (pending); the other 19 give 74.4 dB worst and an LNA offset of 9.8 mV worst |
+| FC-2 CMRR lost to leakage mismatch | `cmrr` per sample; rows lna_output_offset, summing_node_*_samples | met in the CI run of 22:44 UTC: 74.3 dB worst of 20 samples, LNA offset 9.9 mV worst, all with a Newton point |
 | FC-3 LNA input pair leaves saturation at ff_hot | `headroom` bench rows | open: input NMOS 10.6 mV, input PMOS 47.3 mV at ff_hot with the swing (pending) |
 | FC-4 stack bias does not track the corners | row lna_f_low; replica-set stacks in both stages | open: 0.18 / 0.20 / 0.75 Hz; at ff_hot the stacks' replica current reads high |
 | FC-5 LNA THD | row lna_thd | met: -84.2 / -78.2 / -73.4 dB |
-| FC-6 ss_cold solver options | one option line in every deck; oplog check | every bench at every corner in the 22:07 run but cmrr sample 9; the cmim plates that converge are in the design notes (LNA) |
+| FC-6 ss_cold solver options | one option line in every deck; oplog check | every bench at every corner and every cmrr sample in the CI run of 22:44 UTC; the cmim plates that converge are in the design notes (LNA) |
 | FC-7 second DC state with the hold asserted | `dcstate` bench from the held state, row released_from_hold; released_* on every bench | met at every corner |
 | FC-8 shunt lifts the LFP edge at ff_hot | band_lfp_low, lna_f_low | band_lfp_low met: 0.20 / 0.22 / 0.84 Hz; the thin-oxide input's gate paths set it before (design notes) |
 | FC-9 PGA noise share | noise bench `--share` (in_ap_pga_uvrms) | 0.63 / 0.58 / 0.97 uVrms (pga2 noise runs) |
 | FC-10 NEF untested | tests/test_cli.py | fixed |
 | FC-11 documents | one docs/ folder | design notes name their runs; block runs not kept say so |
 | FC-12 first command ends in an error | README prerequisites; `make main` last line | fixed |
-| RP-1 stacks cannot carry the net gate current | split gates in both stages; rows summing_node_* | met at the three corners: LNA 19.7 mV, PGA 13.8 mV worst; over the samples, sample 9 gives no figure (pending) |
+| RP-1 stacks cannot carry the net gate current | split gates in both stages; rows summing_node_* | met at the three corners: LNA 19.7 mV, PGA 13.8 mV worst; over the samples LNA 7.0 mV, PGA 52.8 mV in sample 20 (pending) |
 | RP-2 stack does not fit 1.08 V | `headroom` bench | open: seven groups under 50 mV, among them the new gate followers' sinks at ss_cold (pending) |
 | RP-3 hold cannot settle 43 pF nodes | T-switch resets; `startup` | open: 1.92 ms at ff_hot; gate_lna not settled within 3 ms at tt and ss_cold (pending) |
-| RP-4 a stalled sample fails the mains row | a sample without a Newton point gives no value | applied: sample 9 gives no value and the mains row stays listed |
+| RP-4 a stalled sample fails the mains row | a sample without a Newton point gives no value | applied: a sample without a Newton point gives no value; none in the CI run of 22:44 UTC |
 | RP-5 noise shape, DR and NEF | stretch rows | printed: NEF 2.69 at tt (met); DR from the transistors 56.2 / 60.3 / 43.4 dB |

@@ -36,7 +36,8 @@ xnfn fon nfr vss vss sg13_lv_nmos w=3u l=4u ng=3
 * pmos gate bias elements: the thick-oxide input pmos draw no gate current, so each gate is tied
 * to its follower by a two-device pseudo-resistor like the stacks, its gate at the stack gate
 * shifted down by a follower equal to xfp: the same Vsg as the stacks, the same replica-set
-* conductance over the corners (a few pS for the two at tt), a gate-path corner near 0.02 Hz with 32 pF;
+* conductance (a few pS for the two at tt), a gate-path corner near 0.02 Hz with 32 pF; not at ss_cold,
+* where vg lies below the follower's Vgs and vgg sits on vss: 0.4 pS a device there (design notes);
 * during the hold vg is at vss, so vgg is too and the elements join each gate to its follower
 xfg tp vg vgg vss sg13_hv_nmos w=40u l=0.5u ng=8            ; as xfp: vgg sits below vg as fop below x
 xnfg vgg nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA, as xnfp

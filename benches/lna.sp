@@ -54,6 +54,7 @@ let vdsat_margin_in_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vds
 let vdsat_margin_casc_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vdss])
+* drop across each split gate's bias elements: pmos gate (xgpa, xgpb) to its follower, nmos gate (xenp, xenq) to gnr
 let v_epp_mv = 1000*(v(xdut.xopen.xlna.xcore.gpp) - v(xdut.xopen.xlna.xcore.fop))
 let v_enp_mv = 1000*(v(xdut.xopen.xlna.xcore.gnp) - v(xdut.xopen.xlna.xcore.gnr))
 let ig_n_p_pa = 1e12*@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige]

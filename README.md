@@ -46,7 +46,7 @@ output (out) so that the stability bench can open every loop; `vierec` joins the
 Every row, on the schematic, from `signoff run signoff/vierec.toml` run by `.ci/run` on a fresh
 clone of main at 2026-12-23 22:44 UTC, printed by `make results` from that run's
 `spec/values.csv` and `report.json`. The LNA core is drawn (`make layout`) and judged in its own
-configuration, signoff/lna_core.toml (DRC 0 errors, LVS match, 0.26 mm2), but on its extraction
+configuration, signoff/lna_core.toml (same CI run: DRC 0 errors, LVS match, 0.26 mm2), but on its extraction
 the lna_stab bench finds no Newton operating point, so the channel's rows are still the
 schematic's (signoff/pending). Each cell is the least-margin figure at that corner; a number
 in brackets counts the sweep points or samples behind it. An empty cell is a corner that the row

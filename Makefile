@@ -4,7 +4,7 @@ CONFIG := signoff/vierec.toml
 BENCHES := ac noise lna thd cmrr power stab startup tone
 MAIN := ac noise tone power
 
-.PHONY: test pytest signoff main headroom crossings mismatch drift results layout layout-png $(BENCHES)
+.PHONY: test pytest signoff main headroom crossings mismatch drift devices reversed results layout layout-png $(BENCHES)
 
 test: pytest signoff
 
@@ -51,6 +51,12 @@ mismatch:
 
 drift:
 	$(SIGNOFF) sim sweeps/long.toml drift --corner ss_cold --out build/drift
+
+# candidate lna input pmos alone: vsg, gate current and gate-drain conductance at three corners
+devices:
+	@status=0; $(SIGNOFF) sim sweeps/devices.toml devices --corner tt,ss_cold,ff_hot -j 2 --out build/devices || status=1; \
+	for c in tt ss_cold ff_hot; do echo "$$c"; sed -n '/^device /,/^100 GOhm/p' build/devices/spec/devices/$$c/run.log || status=1; done; \
+	exit $$status
 
 # the spike-under-lfp sweep
 include benches/overload.mk

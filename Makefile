@@ -58,6 +58,20 @@ devices:
 	for c in tt ss_cold ff_hot; do echo "$$c"; sed -n '/^device /,/^100 GOhm/p' build/devices/spec/devices/$$c/run.log || status=1; done; \
 	exit $$status
 
+# the ac bench on copies of the leaf cells whose subcircuits list their devices in reverse order,
+# beside the same bench on the originals; exits 1 when a run finds no newton operating point
+LEAF_CELLS := bias pr_bias pseudores lna_core pga_core
+REVERSED_FIGURES := gain_ap_db gain_lfp_db f_low_ap_hz f_high_ap_hz f_low_lfp_hz f_high_lfp_hz \
+	dx_lna_p_mv dx_lna_n_mv dx_pga_p_mv dx_pga_n_mv
+
+reversed:
+	rm -rf build/reversed
+	$(PYTHON) -m vierec.reverse $(LEAF_CELLS:%=ip/%.spice) --out build/reversed/ip
+	-$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_cold,ff_hot -j 2 --out build/reversed/original
+	-$(SIGNOFF) sim sweeps/reversed.toml ac --corner tt,ss_cold,ff_hot -j 2 --out build/reversed/copy
+	$(PYTHON) -m vierec.compare --bench ac $(REVERSED_FIGURES:%=--figure %) \
+		--run original $(CONFIG) build/reversed/original --run reversed sweeps/reversed.toml build/reversed/copy
+
 # the spike-under-lfp sweep
 include benches/overload.mk
 

@@ -1,17 +1,26 @@
 # vierec
 
 vierec is a two-range neural recording channel for one electrode pair of an implantable
-multichannel chip, built on IHP SG13G2 (sg13_lv and sg13_hv MOS, cap_cmim, rppd) for a 1.08 to
-1.32 V supply and 0 to 70 C. A capacitively coupled LNA with a current-reuse inverter OTA (thick-oxide
-input PMOS and thin-oxide input NMOS on split gates, each gate coupled from its summing node) and
-tail-current common-mode feedback gives 26 dB; a capacitive-feedback PGA on an NMOS-input folded
-cascode, also on split gates, gives another 26 dB in the AP range (52 dB, 300 Hz to 5 kHz) or 8 dB
-in the LFP range (34 dB, 5 to 200 Hz), selected by a static range pin. MOS-bipolar pseudo-resistors
-set both stages' DC points; a replica in the bias block sets their current, and their gates are
-held at vss from power-up until the bias and both loops have settled. A beta-multiplier with a
-start-up branch feeds every block. The channel meets its main rows at the three corners on the
-schematic; mismatch, layout and the real-number model are still partly open (see the pending list
-below).
+multichannel chip, built on IHP SG13G2 (sg13_lv MOS, cap_cmim and rppd, with five thick-oxide
+devices named below) for a 1.08 to 1.32 V supply and 0 to 70 C. A capacitively coupled LNA with a
+current-reuse inverter OTA (input PMOS and input NMOS on split gates, each gate coupled from its
+summing node) and tail-current common-mode feedback gives 26 dB; a capacitive-feedback PGA on an
+NMOS-input folded cascode, also on split gates, gives another 26 dB in the AP range (52 dB, 300 Hz
+to 5 kHz) or 8 dB in the LFP range (34 dB, 5 to 200 Hz), selected by a static range pin.
+MOS-bipolar pseudo-resistors set both stages' DC points; a replica in the bias block sets their
+current, and their gates are held at vss from power-up until the bias and both loops have settled.
+A beta-multiplier with a start-up branch feeds every block.
+
+Two departures from the specification stand on the pending list. Every MOS is sg13_lv except five
+thick-oxide sg13_hv devices in the LNA core: the input PMOS (xmpp, xmpn) and the followers that set
+their gate bias (xfp, xfn, xfg). An sg13_lv input PMOS with its gate on the summing node puts 55 pS
+(tt) to 315 pS (ff_hot) of gate-drain tunnelling conductance across the 2 pF feedback capacitor, an
+LNA lower edge of 4.4 and 25 Hz, and on split gates its gate current's shot noise needs more cmim
+than the kit recommends for a whole chip (`make devices`, docs/device-set.md; pending item
+`device_set`). The PGA's OTA still has an NMOS input where the specification names a PMOS input,
+and its range pin does not yet switch a load capacitor (pending rows of the PGA). The channel meets
+its main rows at the three corners on the schematic; mismatch, layout and the real-number model are
+still partly open (see the pending list below).
 
 ## Block diagram
 

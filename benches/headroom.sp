@@ -41,8 +41,8 @@ set lna_casc_n = ( xcnp xcnn )
 set lna_tail_p = ( xptf xptc )
 set lna_tail_n = ( xnt )
 set lna_cmfb_n = ( xcp1 xcp2 xcn1 xcn2 xncp xncn )
-set lna_bias_p = ( xpnr xpcr xpgr xpbn xpfr )
-set lna_bias_n = ( xnfp xnfn xnfg )
+set lna_bias_p = ( xpnr xpcr xpgr xpbn xpfr xpgf )
+set lna_bias_n = ( xnfp xnfn xnfg xnkd xnsf xnfv )
 * pga: nmos input pair, its tail (with its cascode), fold sinks, nmos cascodes, pmos cascodes with
 * the fold sources, cmfb pair; bias: the cascode-bias source and copy stack, the tail and sink
 * reference sources, the gate followers and their current sources

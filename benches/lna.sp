@@ -54,7 +54,7 @@ let vdsat_margin_in_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[vds
 let vdsat_margin_casc_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_n_mv = 1000*(@n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vds] - @n.xdut.xopen.xlna.xcore.xnt.nsg13_lv_nmos[vdss])
 let vdsat_margin_tail_p_mv = abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vds]) - abs(1000*@n.xdut.xopen.xlna.xcore.xptf.nsg13_lv_pmos[vdss])
-* drop across each split gate's bias elements: pmos gate (xgpa, xgpb) to its follower, nmos gate (xenp, xenq) to gnr
+* drop across each split gate's bias element: pmos gate (the xgpa chain) to its follower, nmos gate (xenp, xenq, xesp) to gnr
 let v_epp_mv = 1000*(v(xdut.xopen.xlna.xcore.gpp) - v(xdut.xopen.xlna.xcore.fop))
 let v_enp_mv = 1000*(v(xdut.xopen.xlna.xcore.gnp) - v(xdut.xopen.xlna.xcore.gnr))
 let ig_n_p_pa = 1e12*@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige]
@@ -76,7 +76,9 @@ let g2 = (onoise_spectrum/inoise_spectrum)^2
 let total = integ(inoise_spectrum^2)
 let flicker = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_flicker^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_flicker^2)/g2)
 let shot = integ((onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpp.nsg13_hv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmpn.nsg13_hv_pmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos_igig^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igs^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igd^2 + onoise_n.xdut.xopen.xlna.xcore.xmnn.nsg13_lv_nmos_igig^2)/g2)
-let elements = integ((onoise_n.xdut.xopen.xlna.xcore.xgpa.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgnb.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2)/g2)
+let elements_p = integ((onoise_n.xdut.xopen.xlna.xcore.xgpa1.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa2.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa3.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa4.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa5.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa6.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa7.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa8.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa9.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa10.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa11.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa12.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa13.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa14.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa15.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgpa16.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna1.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna2.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna3.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna4.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna5.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna6.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna7.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna8.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna9.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna10.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna11.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna12.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna13.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna14.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna15.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xgna16.nsg13_lv_nmos^2)/g2)
+let elements_n = integ((onoise_n.xdut.xopen.xlna.xcore.xenp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenq.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenn.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xenr.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xesp.nsg13_lv_pmos^2 + onoise_n.xdut.xopen.xlna.xcore.xesn.nsg13_lv_pmos^2)/g2)
+let elements = elements_p + elements_n
 let cascodes = integ((onoise_n.xdut.xopen.xlna.xcore.xcnp.nsg13_lv_nmos^2 + onoise_n.xdut.xopen.xlna.xcore.xcnn.nsg13_lv_nmos^2)/g2)
 let n_last = length(total) - 1
 let noise_total_uvrms = 1e6*sqrt(total[n_last])
@@ -84,8 +86,10 @@ let noise_flicker_uvrms = 1e6*sqrt(flicker[n_last])
 let noise_shot_uvrms = 1e6*sqrt(shot[n_last])
 let noise_cascode_uvrms = 1e6*sqrt(cascodes[n_last])
 let noise_elements_uvrms = 1e6*sqrt(elements[n_last])
+let noise_elements_p_uvrms = 1e6*sqrt(elements_p[n_last])
+let noise_elements_n_uvrms = 1e6*sqrt(elements_n[n_last])
 let noise_rest_uvrms = 1e6*sqrt(total[n_last] - flicker[n_last] - shot[n_last] - elements[n_last] - cascodes[n_last])
-print noise_total_uvrms noise_flicker_uvrms noise_shot_uvrms noise_elements_uvrms noise_cascode_uvrms noise_rest_uvrms
+print noise_total_uvrms noise_flicker_uvrms noise_shot_uvrms noise_elements_uvrms noise_elements_p_uvrms noise_elements_n_uvrms noise_cascode_uvrms noise_rest_uvrms
 
 noise v(xdut.lout_p,xdut.lout_n) vin dec 20 100 10k
 setplot noise3

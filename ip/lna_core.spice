@@ -18,37 +18,82 @@ xncn cn ncr vss vss sg13_lv_nmos w=2u l=4u ng=2               ; 200 nA tail of c
 
 * input gate and cascode references
 xpgr gnr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the nmos gate reference
-xngr gnr gnr tr vss sg13_lv_nmos w=10u l=0.5u                 ; input nmos at 1/40 of its width: same Vgs
-xntr tr tr vss vss sg13_lv_nmos w=1u l=2u                     ; tail stand-in: puts tn near 0.2 V
+xngr gnr gnr tr vss sg13_lv_nmos w=5u l=1u                    ; input nmos at 1/40 of its width: same Vgs
+xntr tr gnr vss vss sg13_lv_nmos w=0.3u l=3.5u                   ; self-cascode with xngr: tr is UT ln(1 + K), so tn rises with temperature as the
+*                                                                tail's Vdsat does (0.15 / 0.17 / 0.21 V at ss_cold / tt / ff_hot)
 xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the cascode bias
-xnbc vbn vbn kb vss sg13_lv_nmos w=0.3u l=12u                  ; cascode replica at about 60 times its current density: about 150 mV above tn
-xnbk kb kb vss vss sg13_lv_nmos w=2u l=2u                      ; tail stand-in as xntr at twice the current: kb follows tn over the corners
+xnbc vbn vbn tr vss sg13_lv_nmos w=0.3u l=18u                  ; cascode replica at high current density on tr: dnn about 180 mV above tn
 
 * followers: each pmos gate bias tracks its summing node at dc, one thick-oxide Vgs below it, so that the
 * tail node sits a thick-oxide pmos Vsg minus a thick-oxide nmos Vgs (about 0.26 V at every corner) above x
-xfp tp xp fop vss sg13_hv_nmos w=40u l=0.5u ng=8            ; thick oxide: no gate current into x; 10 nA, wide and short for a low Vgs
-xfn tp xn fon vss sg13_hv_nmos w=40u l=0.5u ng=8
+xfp tp xp fop vss sg13_hv_nmos w=80u l=0.5u ng=16           ; thick oxide: no gate current into x; 6.7 nA, wide and short for a low Vgs
+xfn tp xn fon vss sg13_hv_nmos w=80u l=0.5u ng=16
 xpfr nfr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the follower sink reference
 xnfr nfr nfr vss vss sg13_lv_nmos w=15u l=4u ng=15
-xnfp fop nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA follower sink
-xnfn fon nfr vss vss sg13_lv_nmos w=3u l=4u ng=3
+xnfp fop nfr vss vss sg13_lv_nmos w=2u l=4u ng=2              ; 6.7 nA follower sink
+xnfn fon nfr vss vss sg13_lv_nmos w=2u l=4u ng=2
 
-* pmos gate bias elements: the thick-oxide input pmos draw no gate current, so each gate is tied
-* to its follower by a two-device pseudo-resistor like the stacks, its gate at the stack gate
-* shifted down by a follower equal to xfp: the same Vsg as the stacks, the same replica-set
-* conductance (a few pS for the two at tt), a gate-path corner near 0.02 Hz with 32 pF; not at ss_cold,
-* where vg lies below the follower's Vgs and vgg sits on vss: 0.4 pS a device there (design notes);
-* during the hold vg is at vss, so vgg is too and the elements join each gate to its follower
-xfg tp vg vgg vss sg13_hv_nmos w=40u l=0.5u ng=8            ; as xfp: vgg sits below vg as fop below x
-xnfg vgg nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA, as xnfp
-xgpa gpp vgg mgp gpp sg13_lv_pmos w=0.3u l=10u                ; stack devices, two in series, each end's device with its well on that end;
-xgpb mgp vgg fop fop sg13_lv_pmos w=0.3u l=10u                 ; four in series lost the Newton operating point in one cmrr sample
-xgna gpn vgg mgn gpn sg13_lv_pmos w=0.3u l=10u
-xgnb mgn vgg fon fon sg13_lv_pmos w=0.3u l=10u
-xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u                ; one each way: the nmos gate current changes sign over the corners
-xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that their noise stays near 2qI (about 2 pA at ff_hot)
+* split-gate bias elements. The pmos gates draw no current, so their elements only need a conductance
+* that is neither below 1 pS nor above a few tens of pS (element noise grows with it) at any corner;
+* the nmos gates must also pass their gate current (0.1 pA at ss_cold, 10 pA at ff_hot) with a small drop
+
+* nmos gates: a diode pair carries the gate current (its noise stays near 2qI), and a pmos with its gate
+* on tn holds the node where the pair's zero-bias conductance fails (0.02 pS at ss_cold, design notes):
+* gnr - tn follows the nmos threshold, so it conducts about 10 / 30 / 100 pS at ss_cold / tt / ff_hot
+xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u
+xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
 xenr gnr gnn gnn gnr sg13_lv_pmos w=0.15u l=20u
+xesp gnp tn gnr gnr sg13_lv_pmos w=0.15u l=20u
+xesn gnn tn gnr gnr sg13_lv_pmos w=0.15u l=20u
+
+* pmos gates: each tied to its follower by sixteen nmos in series, held at the Vgs of a replica whose
+* current (13 pA a finger) sets their conductance whatever the corner: about 40 / 60 / 80 pS for the
+* chain at tt / ss_cold / ff_hot (stack-biased pairs gave 0.3 pS at ss_cold, a single element 1 nS
+* and 2.7 uVrms of noise at ff_hot). The replica stands on vgg, the output of a third follower on vcm
+* equal to xfp, and the follower xnsf keeps it saturated, since its Vgs falls below zero at ff_hot.
+xfg tp vcm vgg vss sg13_hv_nmos w=80u l=0.5u ng=16           ; as xfp
+xnfg vgg nfr vss vss sg13_lv_nmos w=2u l=4u ng=2              ; as xnfp
+xnkd kd ncr vss vss sg13_lv_nmos w=1u l=4u                    ; 100 nA into the replica reference
+xpkd kd kd vdd_lna vdd_lna sg13_lv_pmos w=50u l=4u ng=50
+xpgf rd kd vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u             ; 2 nA, one fiftieth
+xngf rd vgf vgg vss sg13_lv_nmos w=22.5u l=20u ng=150         ; fingers as the elements
+xnsf vdd_lna rd vgf vss sg13_lv_nmos w=0.15u l=40u            ; narrow and long, for a Vgs that keeps xngf saturated
+xnfv vgf nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA
+xcrd rd vss cap_cmim w=25.8u l=25.8u                          ; dominant pole of the replica loop
+xhgf vgf holdb tp tp sg13_lv_pmos w=0.3u l=0.5u               ; during the hold the elements are driven hard on, so the gates settle with it
+xgpa1 gpp vgf ep1 vss sg13_lv_nmos w=0.15u l=20u
+xgpa2 ep1 vgf ep2 vss sg13_lv_nmos w=0.15u l=20u
+xgpa3 ep2 vgf ep3 vss sg13_lv_nmos w=0.15u l=20u
+xgpa4 ep3 vgf ep4 vss sg13_lv_nmos w=0.15u l=20u
+xgpa5 ep4 vgf ep5 vss sg13_lv_nmos w=0.15u l=20u
+xgpa6 ep5 vgf ep6 vss sg13_lv_nmos w=0.15u l=20u
+xgpa7 ep6 vgf ep7 vss sg13_lv_nmos w=0.15u l=20u
+xgpa8 ep7 vgf ep8 vss sg13_lv_nmos w=0.15u l=20u
+xgpa9 ep8 vgf ep9 vss sg13_lv_nmos w=0.15u l=20u
+xgpa10 ep9 vgf ep10 vss sg13_lv_nmos w=0.15u l=20u
+xgpa11 ep10 vgf ep11 vss sg13_lv_nmos w=0.15u l=20u
+xgpa12 ep11 vgf ep12 vss sg13_lv_nmos w=0.15u l=20u
+xgpa13 ep12 vgf ep13 vss sg13_lv_nmos w=0.15u l=20u
+xgpa14 ep13 vgf ep14 vss sg13_lv_nmos w=0.15u l=20u
+xgpa15 ep14 vgf ep15 vss sg13_lv_nmos w=0.15u l=20u
+xgpa16 ep15 vgf fop vss sg13_lv_nmos w=0.15u l=20u
+xgna1 gpn vgf en1 vss sg13_lv_nmos w=0.15u l=20u
+xgna2 en1 vgf en2 vss sg13_lv_nmos w=0.15u l=20u
+xgna3 en2 vgf en3 vss sg13_lv_nmos w=0.15u l=20u
+xgna4 en3 vgf en4 vss sg13_lv_nmos w=0.15u l=20u
+xgna5 en4 vgf en5 vss sg13_lv_nmos w=0.15u l=20u
+xgna6 en5 vgf en6 vss sg13_lv_nmos w=0.15u l=20u
+xgna7 en6 vgf en7 vss sg13_lv_nmos w=0.15u l=20u
+xgna8 en7 vgf en8 vss sg13_lv_nmos w=0.15u l=20u
+xgna9 en8 vgf en9 vss sg13_lv_nmos w=0.15u l=20u
+xgna10 en9 vgf en10 vss sg13_lv_nmos w=0.15u l=20u
+xgna11 en10 vgf en11 vss sg13_lv_nmos w=0.15u l=20u
+xgna12 en11 vgf en12 vss sg13_lv_nmos w=0.15u l=20u
+xgna13 en12 vgf en13 vss sg13_lv_nmos w=0.15u l=20u
+xgna14 en13 vgf en14 vss sg13_lv_nmos w=0.15u l=20u
+xgna15 en14 vgf en15 vss sg13_lv_nmos w=0.15u l=20u
+xgna16 en15 vgf fon vss sg13_lv_nmos w=0.15u l=20u
 
 * power-up reset: summing nodes to their outputs, nmos split gates to their bias (the pmos gates through their elements)
 * the summing-node switches are pmos with the well on the output, so their junctions see no bias;
@@ -67,17 +112,18 @@ xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
 * current-reuse inverters, nmos side cascoded
 xmpp odn gpp tp tp sg13_hv_pmos w=75u l=4u ng=15             ; 300 um2 on flicker (thick oxide flickers less than thin here); L=4u raises its Vsg to track the follower's Vgs
 xcnp odn vbn dnn vss sg13_lv_nmos w=40u l=1u ng=4
-xmnp dnn gnp tn vss sg13_lv_nmos w=400u l=0.5u ng=40          ; 200 um2: nmos flickers a third as much per um2
+xmnp dnn gnp tn vss sg13_lv_nmos w=200u l=1u ng=20            ; 200 um2: nmos flickers a third as much per um2; 400u/0.5u drew twice the
+*                                                               gate-drain overlap current (10 pA at ff_hot), which dropped 46 mV across the gate elements
 xmpn odp gpn tp tp sg13_hv_pmos w=75u l=4u ng=15
 
 * neutralisation: the nmos dummies cancel the Cgd to the cascode sources, which follow the outputs
 * at 1/35. The thick-oxide pmos gates have none: their 12.8 fF gate-drain overlap (tt) against
 * 32 pF of coupling costs little, and a cmim from each gate to the opposite output (either plate
 * on the gate) cost the Newton operating point of the ac bench at ss_cold
-xzq dnp gnp dnp vss sg13_lv_nmos w=200u l=0.13u ng=20
-xzr dnn gnn dnn vss sg13_lv_nmos w=200u l=0.13u ng=20
+xzq dnp gnp dnp vss sg13_lv_nmos w=100u l=0.13u ng=10
+xzr dnn gnn dnn vss sg13_lv_nmos w=100u l=0.13u ng=10
 xcnn odp vbn dnp vss sg13_lv_nmos w=40u l=1u ng=4
-xmnn dnp gnn tn vss sg13_lv_nmos w=400u l=0.5u ng=40
+xmnn dnp gnn tn vss sg13_lv_nmos w=200u l=1u ng=20
 
 * tail-current cmfb on the pmos tail
 xcp1 s1 outp cp vss sg13_lv_nmos w=1u l=4u                    ; each output against vcm in its own pair, so dm cancels

@@ -59,6 +59,34 @@ let v_epp_mv = 1000*(v(xdut.xopen.xlna.xcore.gpp) - v(xdut.xopen.xlna.xcore.fop)
 let v_enp_mv = 1000*(v(xdut.xopen.xlna.xcore.gnp) - v(xdut.xopen.xlna.xcore.gnr))
 let ig_n_p_pa = 1e12*@n.xdut.xopen.xlna.xcore.xmnp.nsg13_lv_nmos[ige]
 print v_epp_mv v_enp_mv ig_n_p_pa
+
+* dc conductance of the high-impedance nodes at the operating point, pS: each is the sum of the gds of
+* the elements on it at their near-zero Vds (gate tunnelling and junctions add femtosiemens and are left out)
+set lc = xdut.xopen.xlna.xcore
+let g_gpp_ps = 1e12*@n.{$lc}.xgpa1.nsg13_lv_nmos[gds]
+let g_gpn_ps = 1e12*@n.{$lc}.xgna1.nsg13_lv_nmos[gds]
+let g_chain = unitvec(32)
+let k = 0
+foreach d xgpa xgna
+  foreach m 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let g_chain[k] = @n.{$lc}.{$d}{$m}.nsg13_lv_nmos[gds]
+    let k = k + 1
+  end
+end
+let g_chain_min_ps = 1e12*vecmin(g_chain)
+let g_gnp_ps = 1e12*(@n.{$lc}.xenp.nsg13_lv_pmos[gds] + @n.{$lc}.xenq.nsg13_lv_pmos[gds] + @n.{$lc}.xesp.nsg13_lv_pmos[gds])
+let g_gnn_ps = 1e12*(@n.{$lc}.xenn.nsg13_lv_pmos[gds] + @n.{$lc}.xenr.nsg13_lv_pmos[gds] + @n.{$lc}.xesn.nsg13_lv_pmos[gds])
+let g_stack = unitvec(8)
+let k = 0
+foreach r xrp xrn
+  foreach d xa1 xa2 xb2 xb1
+    let g_stack[k] = @n.xdut.xopen.xlna.{$r}.{$d}.nsg13_lv_pmos[gds]
+    let k = k + 1
+  end
+end
+let g_stack_min_ps = 1e12*vecmin(g_stack)
+print g_gpp_ps g_gpn_ps g_chain_min_ps g_gnp_ps g_gnn_ps g_stack_min_ps
+
 print vdsat_margin_in_p_mv vdsat_margin_in_n_mv vdsat_margin_casc_n_mv vdsat_margin_tail_n_mv vdsat_margin_tail_p_mv
 
 ac dec 20 1m 1meg

@@ -60,7 +60,7 @@ xpgf rd kd vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u             ; 2 nA, one fiftie
 xngf rd vgf vgg vss sg13_lv_nmos w=22.5u l=20u ng=150         ; fingers as the elements
 xnsf vdd_lna rd vgf vss sg13_lv_nmos w=0.15u l=40u            ; narrow and long, for a Vgs that keeps xngf saturated
 xnfv vgf nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA
-xcrd rd vss cap_cmim w=25.8u l=25.8u                          ; dominant pole of the replica loop
+xcrd vss rd cap_cmim w=25.8u l=25.8u                          ; dominant pole of the replica loop; top plate on vss
 xhgf vgf holdb tp tp sg13_lv_pmos w=0.3u l=0.5u               ; during the hold the elements are driven hard on, so the gates settle with it
 xgpa1 gpp vgf ep1 vss sg13_lv_nmos w=0.15u l=20u
 xgpa2 ep1 vgf ep2 vss sg13_lv_nmos w=0.15u l=20u

@@ -38,14 +38,14 @@ xnfn fon nfr vss vss sg13_lv_nmos w=2u l=4u ng=2
 * the nmos gates must also pass their gate current (0.1 pA at ss_cold, 10 pA at ff_hot) with a small drop
 
 * nmos gates: a diode pair carries the gate current (its noise stays near 2qI), and a pmos with its gate
-* on tn holds the node where the pair's zero-bias conductance fails (0.02 pS at ss_cold, design notes):
-* gnr - tn follows the nmos threshold, so it conducts about 10 / 30 / 100 pS at ss_cold / tt / ff_hot
+* on tr holds the node where the pair's zero-bias conductance fails (0.02 pS at ss_cold, design notes):
+* gnr - tr follows the nmos threshold, so it conducts about 10 / 30 / 100 pS at ss_cold / tt / ff_hot.
 xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u
 xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
 xenr gnr gnn gnn gnr sg13_lv_pmos w=0.15u l=20u
-xesp gnp tn gnr gnr sg13_lv_pmos w=0.15u l=20u
-xesn gnn tn gnr gnr sg13_lv_pmos w=0.15u l=20u
+xesp gnp tr gnr gnr sg13_lv_pmos w=0.6u l=80u                ; 48 um2 for matching: at 0.15u/20u its mismatch cost 15 dB of cmrr
+xesn gnn tr gnr gnr sg13_lv_pmos w=0.6u l=80u
 
 * pmos gates: each tied to its follower by sixteen nmos in series, held at the Vgs of a replica whose
 * current (13 pA a finger) sets their conductance whatever the corner: about 40 / 60 / 80 pS for the
@@ -61,7 +61,6 @@ xngf rd vgf vgg vss sg13_lv_nmos w=22.5u l=20u ng=150         ; fingers as the e
 xnsf vdd_lna rd vgf vss sg13_lv_nmos w=0.15u l=40u            ; narrow and long, for a Vgs that keeps xngf saturated
 xnfv vgf nfr vss vss sg13_lv_nmos w=3u l=4u ng=3              ; 10 nA
 xcrd vss rd cap_cmim w=25.8u l=25.8u                          ; dominant pole of the replica loop; top plate on vss
-xhgf vgf holdb tp tp sg13_lv_pmos w=0.3u l=0.5u               ; during the hold the elements are driven hard on, so the gates settle with it
 xgpa1 gpp vgf ep1 vss sg13_lv_nmos w=0.15u l=20u
 xgpa2 ep1 vgf ep2 vss sg13_lv_nmos w=0.15u l=20u
 xgpa3 ep2 vgf ep3 vss sg13_lv_nmos w=0.15u l=20u

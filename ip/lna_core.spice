@@ -63,6 +63,12 @@ xrxr mxn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
 xrxo mxn hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u
 xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u
 xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
+xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=2u
+xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=2u
+xbg bgate hold nfr vss sg13_lv_nmos w=0.15u l=10u
+xbz bgate holdb vss vss sg13_lv_nmos w=0.15u l=10u
+xbfp fop bgate holdb vss sg13_lv_nmos w=9u l=4u ng=9
+xbfn fon bgate holdb vss sg13_lv_nmos w=9u l=4u ng=9
 
 * current-reuse inverters, nmos side cascoded
 xmpp odn gpp tp tp sg13_hv_pmos w=75u l=4u ng=15             ; 300 um2 on flicker (thick oxide flickers less than thin here); L=4u raises its Vsg to track the follower's Vgs

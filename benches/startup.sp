@@ -18,7 +18,7 @@ vlna vdd_lna vss dc {vdd} pwl(0 0 10u {vdd})
 vrange range_drive vss dc {vdd} pwl(0 0 10u {vdd})
 rrange range_drive range 10k
 
-* electrodes: the tone starts at 3 ms, a whole number of periods
+* electrodes: the tone starts at 3 ms, where the settling criteria stop reading, a whole number of periods
 vsp sp vss dc 0 sin(0 100u 1k 3m)
 vsn sn vss dc 0 sin(0 -100u 1k 3m)
 rep sp inp 100k
@@ -47,7 +47,7 @@ save v(vss) i(vdd) i(vlna) v(outp) v(outn) v(sp) v(sn) v(xdut.lout_p) v(xdut.lou
 * the operating point takes the default tolerances; the transient needs tighter ones to pass the
 * well diodes of the summing nodes at the release of the hold, with a 5 us step limit
 option reltol=1e-4 abstol=1e-15 chgtol=1e-17
-tran 2u 18m 0 5u uic
+tran 2u 14m 0 5u uic
 let supply = i(vdd) + i(vlna)
 let out_cm = (v(outp) + v(outn))/2 - v(vss)
 let x_lna_p = v(xdut.xopen.xlna.xp) - v(xdut.lout_n)

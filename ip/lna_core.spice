@@ -50,12 +50,12 @@ xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u                ; weak, so that t
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
 xenr gnr gnn gnn gnr sg13_lv_pmos w=0.15u l=20u
 
-* power-up reset: summing nodes to their outputs, nmos split gates to their bias (the pmos gates through their elements)
+* power-up reset: summing nodes to their outputs, each split gate to its bias
 * the summing-node switches are pmos with the well on the output, so their junctions see no bias;
 * their gate swings only up to tp, since at vdd it tunnels half a picoampere into x at ff_hot
 xhi holdb hold tp tp sg13_lv_pmos w=0.3u l=0.5u
 xhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.5u
-xrxp xp holdb mxp mxp sg13_lv_pmos w=0.3u l=0.5u                ; a T-switch: two in series, about 2 MOhm at ss_cold, and when open
+xrxp xp holdb mxp mxp sg13_lv_pmos w=0.3u l=0.5u                ; a T-switch: two in series, about 0.3 MOhm at ss_cold, and when open
 xrxq mxp holdb outn outn sg13_lv_pmos w=0.3u l=0.5u             ; the middle node is held at vcm, so their leakage goes to an ac ground
 xrxm mxp hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u                ; (harmless at the virtual ground) instead of across Cf, where it set f_L at ff_hot
 xrxn xn holdb mxn mxn sg13_lv_pmos w=0.3u l=0.5u
@@ -63,11 +63,13 @@ xrxr mxn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
 xrxo mxn hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u
 xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u
 xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
-xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=2u
-xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=2u
-xbg bgate hold nfr vss sg13_lv_nmos w=0.15u l=10u
-xbz bgate holdb vss vss sg13_lv_nmos w=0.15u l=10u
-xbfp fop bgate holdb vss sg13_lv_nmos w=9u l=4u ng=9
+xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=2u                 ; pmos gates to their followers: their elements alone left them 0.3 V high at ss_cold
+xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=2u                 ; and starved the pmos
+* follower sinks boosted during the hold: the coupling units need 11 to 17 pC from the sinks, 1.7 ms at 10 nA.
+* off, each boost device has its gate at vss and its source at holdb, so it passes nothing into fop
+xbg bgate hold nfr vss sg13_lv_nmos w=0.15u l=10u               ; boost gate: the sink reference's during the hold (a pmos pass did not conduct at ss_cold)
+xbz bgate holdb vss vss sg13_lv_nmos w=0.15u l=10u              ; vss after it
+xbfp fop bgate holdb vss sg13_lv_nmos w=9u l=4u ng=9            ; 30 nA, three times xnfp
 xbfn fon bgate holdb vss sg13_lv_nmos w=9u l=4u ng=9
 
 * current-reuse inverters, nmos side cascoded

@@ -7,16 +7,16 @@
 * current mirrors
 xpi ib ib vdd vdd sg13_lv_pmos w=1u l=4u                     ; 100 nA reference
 xpsk sink ib vdd vdd sg13_lv_pmos w=1u l=20u                 ; about 20 nA into the sink reference
-xnsk sink sink vss vss sg13_lv_nmos w=2u l=40u ng=10         ; ten fingers of 0.2 um; 40 um long keeps Vgs near 0.1 V at ff_hot (55 mV at 10 um)
+xnsk sink sink vss vss sg13_lv_nmos w=2u l=40u ng=10         ; ten fingers of 0.2 um, 40 um long: Vgs 0.1 V at ff_hot (55 mV at 10 um)
 
 * lna cm reference: half the supply, centred between the tail limits of the core
 xcl1 vdd vcm_lna vcm_lna vdd sg13_lv_pmos w=1u l=5u          ; two equal diode pmos, each well on its own source: vcm at vdd/2;
 xcl2 vcm_lna vss vss vcm_lna sg13_lv_pmos w=1u l=5u          ; 0.6 uA at tt: with 0.15u/20u a mismatch sample held vcm at 0.34 V and the stack gates at vss
 
 * lna stack current: a ptat fraction of ib forced through a replica of 500 stack devices
-* every ratio is built from equal fingers, since narrow devices do not scale with W. The 80 pA pair
-* is a series stack of short devices: at ff_hot a 0.2u/40u nmos carries 310 pA at zero Vgs, sixteen
-* 0.2u/0.13u in series (higher threshold) about 11 pA
+* every ratio is built from equal fingers, since narrow devices do not scale with W. the 80 pA pair
+* is two stacks of short devices, whose threshold is higher: at ff_hot and zero Vgs a 0.2u/40u nmos
+* carries 310 pA, sixteen 0.15u/0.13u in series 8 pA
 xnl1 pl1 sink vss vss sg13_lv_nmos w=0.2u l=40u              ; 2 nA, one finger of the sink reference
 xpl1 pl1 pl1 vdd vdd sg13_lv_pmos w=5u l=10u ng=25
 xpl2 nl2 pl1 vdd vdd sg13_lv_pmos w=0.2u l=10u               ; 80 pA
@@ -53,8 +53,8 @@ xnl3n nl313 nl2 nl314 vss sg13_lv_nmos w=0.2u l=0.13u
 xnl3o nl314 nl2 nl315 vss sg13_lv_nmos w=0.2u l=0.13u
 xnl3p nl315 nl2 vss vss sg13_lv_nmos w=0.2u l=0.13u
 xrl ql vgl vcm_lna vcm_lna sg13_lv_pmos w=150u l=10u ng=500  ; 0.3 um fingers as in the stack
-xfl vss ql vgl vgl sg13_lv_pmos w=4u l=1u                    ; follower closes the loop: ql high lifts vgl; wide, so ql keeps 0.1 V at ss_cold
-xpfl vgl ib vdd vdd sg13_lv_pmos w=1u l=20u                  ; 20 nA follower current: slews the replica's 10 pF gate at 2 mV/us
+xfl vss ql vgl vgl sg13_lv_pmos w=4u l=1u                    ; follower closes the loop: ql high lifts vgl; wide for a low Vsg, so ql stays clear of vss at ss_cold
+xpfl vgl ib vdd vdd sg13_lv_pmos w=1u l=20u                  ; 20 nA: slews the replica's 10 pF gate at 2 mV/us
 xcql ql vss cap_cmim w=18.2u l=18.2u                         ; dominant pole of the replica loop
 
 * pga cm reference: half the supply, the middle of the folded cascode's output window
@@ -118,20 +118,19 @@ xi3n hold hc vss vss sg13_lv_nmos w=0.15u l=4u
 xi4p holdn hold vdd vdd sg13_lv_pmos w=0.15u l=4u
 xi4n holdn hold vss vss sg13_lv_nmos w=0.15u l=4u
 
-* stack gates at vss during the hold; each replica loop runs behind its pass switch meanwhile.
-* the pass switches close one inverter after the clamps open: hb itself falls slowly with dly, and a
-* clamp on hb still conducted when the pass switch closed and pulled vgl to 0.08 V (tt)
+* stack gates at vss during the hold, each replica loop running behind its pass switch meanwhile;
+* the pass switches close one inverter after the clamps open (clamps on hb, which falls slowly with
+* dly, still conducted then and pulled vgl to 0.08 V)
 xhl vg_lna hold vss vss sg13_lv_nmos w=0.15u l=2u            ; holds the lna stack gates at vss
 xhp vg_pga hold vss vss sg13_lv_nmos w=0.15u l=2u            ; holds the pga stack gates at vss
-xsl vg_lna holdn vgl vss sg13_lv_nmos w=0.3u l=0.5u          ; pass switches: the stack gates load each loop with only 0.2 pF at the release
-xsp vg_pga holdn vgp vss sg13_lv_nmos w=0.3u l=0.5u
+xsl vg_lna holdn vgl vss sg13_lv_nmos w=0.15u l=2u           ; pass switch: the stack gates' 0.2 pF against the loop's 10 pF at the release;
+xsp vg_pga holdn vgp vss sg13_lv_nmos w=0.15u l=2u           ; long, so that little of the loop leaks into the held gates
 
-* loop boost during the hold: the power-up leaves ql and qp at their cm reference (vgl and vgp start
-* at vss), and 80 pA alone takes 2 ms to pull them down; about 0.5 nA more sinks each during the hold.
-* Off, each boost device has its gate at vss and its source at vdd: an nmos switch at zero Vgs passed
-* 0.48 nA into ql at ff_hot
-xbg bgate hold sink vss sg13_lv_nmos w=0.15u l=40u             ; gives the boost devices the sink reference's gate during the hold
-xbz bgate holdn vss vss sg13_lv_nmos w=0.15u l=40u            ; and vss after it
-xbl ql bgate holdn vss sg13_lv_nmos w=0.2u l=160u             ; a quarter of one sink finger
+* loop boost during the hold: the power-up leaves ql and qp at their cm reference, and 80 pA alone
+* takes milliseconds to pull them down. off, each boost device has its gate at vss and its source at
+* vdd, since an nmos switch at zero Vgs passed 0.48 nA into ql at ff_hot
+xbg bgate hold sink vss sg13_lv_nmos w=0.15u l=40u           ; boost gate: the sink reference's during the hold
+xbz bgate holdn vss vss sg13_lv_nmos w=0.15u l=40u           ; vss after it
+xbl ql bgate holdn vss sg13_lv_nmos w=0.2u l=160u            ; a quarter of one sink finger: about six times the replica current
 xbp qp bgate holdn vss sg13_lv_nmos w=0.2u l=160u
 .ends pr_bias

@@ -31,10 +31,88 @@ a sub-nanoampere copy of the bias current crosses the threshold of a long-channe
 chain.
 
 **Replica current floored at ff_hot.** A 54 pA copy made by 0.15 um devices of unequal width came
-out at 0.94 nA at ff_hot: a long NMOS at tens of picoamperes conducts more at zero Vgs than the copy
-asks for when hot. The copy is now built from equal 0.2 um fingers with the last pair 40 um long,
-into a replica of 500 stack devices at 133 pA (tt). At ff_hot it still reads high (the lna bench
-prints i_replica_pa).
+out at 0.94 nA at ff_hot. Rebuilt from equal 0.2 um fingers with the last pair 0.2u/40u, the LNA's
+replica still read 381 pA at ff_hot against 96 pA at tt, and lna_f_low was 0.75 Hz (lna bench,
+ff_hot, 2026-12-24 00:39 UTC). An operating-point print of every pr_bias device in a copy of that
+deck (not kept) showed where the current came from: the diode xnl2 sat at Vgs = Vds = 15 mV and
+carried 157 pA, while its saturated copy xnl3 at the same Vgs carried 459 pA; the sink reference
+sat at 55 mV, and its one-finger copy gave 3.86 nA against 2.6 nA a finger. A device deck (not
+kept) gave 310 pA for a 0.2u/40u NMOS at zero Vgs and 0.5 V at ff_hot, and still 65 pA for six
+0.15u/40u in series, so no long NMOS of a practical size is off at 80 pA when hot: the diode works
+in triode and its copy does not. Short devices have a higher threshold in this kit: eight 0.15u/0.13u
+in series carried 16 pA at zero Vgs and needed 78 mV for 100 pA at ff_hot, sixteen carried 8 pA and
+needed 107 mV. Fix: each 80 pA or 133 pA pair is two stacks of sixteen 0.2u/0.13u, the sink
+reference and its copies are 40 um long (97 mV at ff_hot), and the followers are 4u/1u at 20 nA,
+so that ql keeps the stack under it above 4 UT at ss_cold. Attempt 10 on lna_f_low, with the
+start-up changes below and a boost switch that leaked: 1.00 Hz at ff_hot (next entry). Attempt 11:
+i_replica_pa 78.8 / 66.8 / 77.5 and f_low_hz 0.146 / 0.196 / 0.284 at tt / ss_cold / ff_hot (lna
+bench, 01:14 UTC), 0.292 at ff_hot_low and 0.223 at ff_passive_high (`signoff sim
+sweeps/crossings.toml lna`, 01:33 UTC).
+
+**Stack gates overshot after the hold (RC-4).** A copy of the startup deck at ss_cold with more
+nodes saved (00:37 UTC, not kept) showed the replica node ql at vcm_lna (0.54 V) through the whole
+hold: the clamp held vg_lna at vss, and the replica, its gate at vss, pulled ql up to its source. At
+the release the follower lifted vg_lna to ql plus its own Vsg, 0.905 V at 2.5 ms against 0.42 V at
+the operating point, and the 60 pA sink needed milliseconds to bring ql down; the replica's 10 pF
+gate was slewed by the follower's 10 nA only. Fix: each replica loop runs on its own node (vgl,
+vgp) behind an NMOS pass switch, and the clamp holds only the stack gates (0.2 pF) at vss. The
+power-up winds the loop up as well, since vgl starts at vss, so during the hold a boost device
+sinks about 0.5 nA more from ql and qp; vgl then settles about 60 mV below its final value within
+0.5 ms at ss_cold, and after the release it rises without overshoot, since the replica's excess
+current stays below what the 20 nA follower can follow (copy of the startup deck at ss_cold, 01:05,
+not kept). Two failures on the way: with the clamps on hb, which falls slowly with dly, the pass
+switch closed while the clamp still conducted and pulled vgl to 0.08 V (tt copy, 00:55), so the
+clamps now take hold and the pass switches holdn, one inverter later; and the first boost, through
+an NMOS switch, passed 0.48 nA into ql at ff_hot with the switch off at zero Vgs (replica 543 pA,
+lna f_low 1.00 Hz; lna bench, ff_hot, 01:01), so each boost device now has its gate at vss and its
+source at vdd when off.
+
+**Summing-node reset without effect at ss_cold (RC-4).** The same ss_cold copy (00:37) showed the
+LNA output at 0.03 to 0.045 V and x at 0.30 V through the hold, so the T-switch devices had about
+0.3 V of Vsg (9 nS and 64 pS). The core was away from its operating point: the power-up had carried
+the thick-oxide PMOS gates up to 0.3 V, their only DC path is their elements (0.4 pS a device at
+ss_cold), and the starved PMOS let the NMOS side pull the outputs to vss. The switch itself is
+adequate: one 0.3u/0.5u PMOS with its gate at vss and both ends at 0.54 V measured 142 kOhm at
+ss_cold and 43 kOhm at ff_hot (device deck, not kept), so the T-switch is about 0.3 MOhm and its
+time constant with about 100 pF on x near 30 us. Fix: an NMOS switch joins each PMOS gate to its
+follower output during the hold (xrpp, xrpn). The gate must then take Cc times the follower's Vgs,
+11 to 17 pC, through the follower sink alone (gpp fell from 0.43 to 0.20 V between 0.2 and 1.1 ms
+at tt with its 10 nA; copy of 00:46), so during the hold a boost device adds 30 nA to each sink.
+Its gate is passed by an NMOS: a PMOS pass at 0.25 V of Vsg did not conduct at ss_cold, and gpp was
+still at 0.23 V after 1 ms (copy of 01:05). The cost is a common-mode step on both PMOS gates: the
+boost and the gate reset end together, so the gates leave the hold about nUT ln 4 low and return
+through their elements over seconds. At tt gpp was 0.139 V from 0.6 to 3 ms after the start
+against 0.183 V at the operating point, and tp 43 mV low (copy of 01:34, not kept); the start-up
+criteria do not see it.
+
+**Hold timing.** With the pass switches and boosts the hold must cover the replica loops' recovery
+from the power-up (about 0.5 ms at ss_cold) and the PMOS gates' slew (the LNA summing nodes are
+within 50 mV from 0.25 ms at ss_cold); three time constants of the summing-node reset are under 0.1 ms. The delay capacitor is two
+cmim units (about 1 pF): the hold releases at 0.53, 0.98 and 0.26 ms at tt, ss_cold and ff_hot, and
+the channel settles in 0.754 ms (tt) and 0.404 ms (ff_hot), with gain_after_start_db 51.98 and
+51.90 dB (startup, 01:12 UTC).
+
+**Start-up at ss_cold: the supply current settles 7 % away (open).** After the release at ss_cold
+the supply current settles at 5.76 uA against 5.39 uA at the operating point (limit 5 %) and stays
+there to the end of the record (startup, ss_cold, 01:12 UTC); the other criteria settle by 1.43 ms,
+the PGA's output common mode last. The cause is the operating point of the LNA's NMOS split gates:
+the lna bench prints v_enp_mv -145.6 at ss_cold, each gate sitting 145 mV under its reference gnr
+because its 0.12 pA of gate current flows through elements of about 0.8 pS. The reset puts each
+gate at gnr, and with 32 pF the element would take about 40 s to let it down. An operating-point
+copy with each NMOS gate joined to gnr (not kept, 01:08) gives an LNA supply current of 4.282 uA,
+the value after the start (4.283 uA), against 3.906 uA with the elements. A reset cannot reproduce
+an element's drop; NMOS-gate elements that keep the drop small at ss_cold (about 1.2 pS or more for
+5 %, scaled from the 0.38 uA) would. The PGA's split gates show the same at a smaller scale (pga
+bench gate_drop_mv -200 at ss_cold, 01:20), which is the guess, not measured, for the PGA's output
+common mode staying 20 to 30 mV low until 1.43 ms.
+
+**Hold state at ss_cold without a Newton operating point.** With pass switches of 0.3u/0.5u the
+dcstate bench at ss_cold found no Newton operating point from the held state (01:10 UTC). Removing
+any one of the short stacks, the boosts or the pass switches, or changing one device's size
+(boost devices 40 um long, the boost gate's pull-down 10 um long, the pass switches 0.15u/2u),
+each converged (copies of the deck, not kept): the margin is numerical and thin, as in the
+entries under Simulation. The pass switches are now 0.15u/2u, which also leak less into the held
+gates, and dcstate converges at every corner (01:11 UTC).
 
 **CM reference spread of 0.3 V.** A ground-referenced diode stack of narrow NMOS gave vcm_lna 0.67 V
 at ss_cold and 0.38 V at ff_hot, which left the PMOS tail at 30 mV of margin cold and the inputs in
@@ -453,6 +531,9 @@ were still 65 mV below their outputs and then crept back with a time constant of
 the start-up criterion was never met. The gates at vss conduct only nanoamps into the 5.5 pF
 of each summing node, which needs a few hundred microseconds. The hold now lasts about 1 ms at
 tt (two 0.15/40 um PMOS in series charge four cmim units), and the channel settles in 1.10 ms.
+That hold left the stack gates 0.25 V above their operating point after the release and the LNA
+summing nodes unreset at ss_cold (RC-4); 'Pseudo-resistor bias and hold' gives the causes and the
+present hold of 0.53 ms at tt.
 
 **Start-up transient stopped at the release.** The transient stopped with 'timestep too small'
 in a well diode at the moment of release with a 20 us step limit; a 5 us limit carries it

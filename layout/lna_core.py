@@ -2,16 +2,20 @@
 
 Hand-placed and hand-wired with the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, the thick-oxide
 sg13_hv_nmos and sg13_hv_pmos, cmim).
-Plan, bottom to top: two transistor rows (NMOS, then PMOS), each group of devices in its guard
-ring, with drains and sources wired down to Metal3 tracks in the channel below the row and gates
-up to Metal3 tracks in the channel above it; Metal4 trunks on the left join the tracks of one net
+The tables are checked against the netlist before anything is drawn.
+Plan, bottom to top: transistor rows (the OTA's NMOS, the bias and reset devices, the two PMOS-gate
+chains, the shares of the chains' replica, the PMOS), each group of devices in its guard ring,
+with drains and sources wired down to Metal3 tracks in the channel below the row and gates up to
+Metal3 tracks in the channel above it; Metal4 trunks on the left join the tracks of one net
 and carry the ports; TopMetal1 buses for the capacitor nets; on top, the 1 pF input and feedback
 array (common centroid, ring of narrow dummies) between the two 32 pF coupling blocks, the xp
-side's on the left and the xn side's on the right.
+side's on the left and the xn side's on the right. The replica loop's capacitor stands right of
+the rows.
 Run: $PYTHON_EXE layout/lna_core.py [out.gds]
 """
 
 import os
+import re
 import sys
 from collections import defaultdict
 
@@ -24,63 +28,104 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the PCell library SG13_d
 # Device table: one line per schematic device, named and sized as in ip/lna_core.spice.
 # MOS: PCell (nmos, pmos, nmosHV, pmosHV), total w (um), l (um), fingers, drain, gate, source, bulk.
 MOS = {
-    "xpb":  ("pmos", 3, 4, 1, "ib", "ib", "vdd_lna", "vdd_lna"),
-    "xptf": ("pmos", 36, 4, 12, "tp", "ib", "vdd_lna", "vdd_lna"),
-    "xpnr": ("pmos", 3, 4, 1, "nr", "ib", "vdd_lna", "vdd_lna"),
-    "xnr":  ("nmos", 2, 2, 1, "nr", "nr", "vss", "vss"),
-    "xnt":  ("nmos", 40, 2, 20, "tn", "nr", "vss", "vss"),
-    "xpc":  ("pmos", 1, 4, 1, "ibcm", "ibcm", "vdd_lna", "vdd_lna"),
-    "xpcr": ("pmos", 1, 4, 1, "ncr", "ibcm", "vdd_lna", "vdd_lna"),
-    "xncr": ("nmos", 1, 4, 1, "ncr", "ncr", "vss", "vss"),
-    "xncp": ("nmos", 2, 4, 2, "cp", "ncr", "vss", "vss"),
-    "xncn": ("nmos", 2, 4, 2, "cn", "ncr", "vss", "vss"),
-    "xpgr": ("pmos", 0.5, 4, 1, "gnr", "ibcm", "vdd_lna", "vdd_lna"),
-    "xngr": ("nmos", 10, 0.5, 1, "gnr", "gnr", "tr", "vss"),
-    "xntr": ("nmos", 1, 2, 1, "tr", "tr", "vss", "vss"),
-    "xpbn": ("pmos", 1, 4, 1, "vbn", "ibcm", "vdd_lna", "vdd_lna"),
-    "xnbc": ("nmos", 0.3, 12, 1, "vbn", "vbn", "kb", "vss"),
-    "xnbk": ("nmos", 2, 2, 1, "kb", "kb", "vss", "vss"),
-    "xfp":  ("nmosHV", 40, 0.5, 8, "tp", "xp", "fop", "vss"),
-    "xfn":  ("nmosHV", 40, 0.5, 8, "tp", "xn", "fon", "vss"),
-    "xpfr": ("pmos", 0.5, 4, 1, "nfr", "ibcm", "vdd_lna", "vdd_lna"),
-    "xnfr": ("nmos", 15, 4, 15, "nfr", "nfr", "vss", "vss"),
-    "xnfp": ("nmos", 3, 4, 3, "fop", "nfr", "vss", "vss"),
-    "xnfn": ("nmos", 3, 4, 3, "fon", "nfr", "vss", "vss"),
-    "xfg":  ("nmosHV", 40, 0.5, 8, "tp", "vg", "vgg", "vss"),
-    "xnfg": ("nmos", 3, 4, 3, "vgg", "nfr", "vss", "vss"),
-    "xgpa": ("pmos", 0.3, 10, 1, "gpp", "vgg", "mgp", "gpp"),
-    "xgpb": ("pmos", 0.3, 10, 1, "mgp", "vgg", "fop", "fop"),
-    "xgna": ("pmos", 0.3, 10, 1, "gpn", "vgg", "mgn", "gpn"),
-    "xgnb": ("pmos", 0.3, 10, 1, "mgn", "vgg", "fon", "fon"),
-    "xenp": ("pmos", 0.15, 20, 1, "gnp", "gnr", "gnr", "gnp"),
-    "xenq": ("pmos", 0.15, 20, 1, "gnr", "gnp", "gnp", "gnr"),
-    "xenn": ("pmos", 0.15, 20, 1, "gnn", "gnr", "gnr", "gnn"),
-    "xenr": ("pmos", 0.15, 20, 1, "gnr", "gnn", "gnn", "gnr"),
-    "xhi":  ("pmos", 0.3, 0.5, 1, "holdb", "hold", "tp", "tp"),
-    "xhn":  ("nmos", 0.3, 0.5, 1, "holdb", "hold", "vss", "vss"),
-    "xrxp": ("pmos", 0.3, 0.5, 1, "xp", "holdb", "mxp", "mxp"),
-    "xrxq": ("pmos", 0.3, 0.5, 1, "mxp", "holdb", "outn", "outn"),
-    "xrxm": ("pmos", 0.3, 0.5, 1, "mxp", "hold", "vcm", "vcm"),
-    "xrxn": ("pmos", 0.3, 0.5, 1, "xn", "holdb", "mxn", "mxn"),
-    "xrxr": ("pmos", 0.3, 0.5, 1, "mxn", "holdb", "outp", "outp"),
-    "xrxo": ("pmos", 0.3, 0.5, 1, "mxn", "hold", "vcm", "vcm"),
-    "xrnp": ("nmos", 0.15, 5, 1, "gnp", "hold", "gnr", "vss"),
-    "xrnn": ("nmos", 0.15, 5, 1, "gnn", "hold", "gnr", "vss"),
-    "xmpp": ("pmosHV", 75, 4, 15, "odn", "gpp", "tp", "tp"),
-    "xcnp": ("nmos", 40, 1, 4, "odn", "vbn", "dnn", "vss"),
-    "xmnp": ("nmos", 400, 0.5, 40, "dnn", "gnp", "tn", "vss"),
-    "xmpn": ("pmosHV", 75, 4, 15, "odp", "gpn", "tp", "tp"),
-    "xzq":  ("nmos", 200, 0.13, 20, "dnp", "gnp", "dnp", "vss"),
-    "xzr":  ("nmos", 200, 0.13, 20, "dnn", "gnn", "dnn", "vss"),
-    "xcnn": ("nmos", 40, 1, 4, "odp", "vbn", "dnp", "vss"),
-    "xmnn": ("nmos", 400, 0.5, 40, "dnp", "gnn", "tn", "vss"),
-    "xcp1": ("nmos", 1, 4, 1, "s1", "outp", "cp", "vss"),
-    "xcp2": ("nmos", 1, 4, 1, "s2", "vcm", "cp", "vss"),
-    "xcn1": ("nmos", 1, 4, 1, "s1", "outn", "cn", "vss"),
-    "xcn2": ("nmos", 1, 4, 1, "s2", "vcm", "cn", "vss"),
-    "xcd1": ("pmos", 1, 2, 1, "s1", "s1", "vdd_lna", "vdd_lna"),
-    "xcd2": ("pmos", 1, 2, 1, "s2", "s2", "vdd_lna", "vdd_lna"),
-    "xptc": ("pmos", 8, 2, 8, "tp", "s2", "vdd_lna", "vdd_lna"),
+    "xpb":    ("pmos", 3, 4, 1, "ib", "ib", "vdd_lna", "vdd_lna"),
+    "xptf":   ("pmos", 36, 4, 12, "tp", "ib", "vdd_lna", "vdd_lna"),
+    "xpnr":   ("pmos", 3, 4, 1, "nr", "ib", "vdd_lna", "vdd_lna"),
+    "xnr":    ("nmos", 2, 2, 1, "nr", "nr", "vss", "vss"),
+    "xnt":    ("nmos", 40, 2, 20, "tn", "nr", "vss", "vss"),
+    "xpc":    ("pmos", 1, 4, 1, "ibcm", "ibcm", "vdd_lna", "vdd_lna"),
+    "xpcr":   ("pmos", 1, 4, 1, "ncr", "ibcm", "vdd_lna", "vdd_lna"),
+    "xncr":   ("nmos", 1, 4, 1, "ncr", "ncr", "vss", "vss"),
+    "xncp":   ("nmos", 2, 4, 2, "cp", "ncr", "vss", "vss"),
+    "xncn":   ("nmos", 2, 4, 2, "cn", "ncr", "vss", "vss"),
+    "xpgr":   ("pmos", 0.5, 4, 1, "gnr", "ibcm", "vdd_lna", "vdd_lna"),
+    "xngr":   ("nmos", 5, 1, 1, "gnr", "gnr", "tr", "vss"),
+    "xntr":   ("nmos", 0.3, 3.5, 1, "tr", "gnr", "vss", "vss"),
+    "xpbn":   ("pmos", 1, 4, 1, "vbn", "ibcm", "vdd_lna", "vdd_lna"),
+    "xnbc":   ("nmos", 0.3, 18, 1, "vbn", "vbn", "tr", "vss"),
+    "xfp":    ("nmosHV", 80, 0.5, 16, "tp", "xp", "fop", "vss"),
+    "xfn":    ("nmosHV", 80, 0.5, 16, "tp", "xn", "fon", "vss"),
+    "xpfr":   ("pmos", 0.5, 4, 1, "nfr", "ibcm", "vdd_lna", "vdd_lna"),
+    "xnfr":   ("nmos", 15, 4, 15, "nfr", "nfr", "vss", "vss"),
+    "xnfp":   ("nmos", 2, 4, 2, "fop", "nfr", "vss", "vss"),
+    "xnfn":   ("nmos", 2, 4, 2, "fon", "nfr", "vss", "vss"),
+    "xenp":   ("pmos", 0.15, 20, 1, "gnp", "gnr", "gnr", "gnp"),
+    "xenq":   ("pmos", 0.15, 20, 1, "gnr", "gnp", "gnp", "gnr"),
+    "xenn":   ("pmos", 0.15, 20, 1, "gnn", "gnr", "gnr", "gnn"),
+    "xenr":   ("pmos", 0.15, 20, 1, "gnr", "gnn", "gnn", "gnr"),
+    "xesp":   ("pmos", 0.6, 80, 1, "gnp", "tr", "gnr", "gnr"),
+    "xesn":   ("pmos", 0.6, 80, 1, "gnn", "tr", "gnr", "gnr"),
+    "xfg":    ("nmosHV", 80, 0.5, 16, "tp", "vcm", "vgg", "vss"),
+    "xnfg":   ("nmos", 2, 4, 2, "vgg", "nfr", "vss", "vss"),
+    "xnkd":   ("nmos", 1, 4, 1, "kd", "ncr", "vss", "vss"),
+    "xpkd":   ("pmos", 50, 4, 50, "kd", "kd", "vdd_lna", "vdd_lna"),
+    "xpgf":   ("pmos", 1, 4, 1, "rd", "kd", "vdd_lna", "vdd_lna"),
+    "xngf":   ("nmos", 22.5, 20, 150, "rd", "vgf", "vgg", "vss"),
+    "xnsf":   ("nmos", 0.15, 40, 1, "vdd_lna", "rd", "vgf", "vss"),
+    "xnfv":   ("nmos", 3, 4, 3, "vgf", "nfr", "vss", "vss"),
+    "xgpa1":  ("nmos", 0.15, 20, 1, "gpp", "vgf", "ep1", "vss"),
+    "xgpa2":  ("nmos", 0.15, 20, 1, "ep1", "vgf", "ep2", "vss"),
+    "xgpa3":  ("nmos", 0.15, 20, 1, "ep2", "vgf", "ep3", "vss"),
+    "xgpa4":  ("nmos", 0.15, 20, 1, "ep3", "vgf", "ep4", "vss"),
+    "xgpa5":  ("nmos", 0.15, 20, 1, "ep4", "vgf", "ep5", "vss"),
+    "xgpa6":  ("nmos", 0.15, 20, 1, "ep5", "vgf", "ep6", "vss"),
+    "xgpa7":  ("nmos", 0.15, 20, 1, "ep6", "vgf", "ep7", "vss"),
+    "xgpa8":  ("nmos", 0.15, 20, 1, "ep7", "vgf", "ep8", "vss"),
+    "xgpa9":  ("nmos", 0.15, 20, 1, "ep8", "vgf", "ep9", "vss"),
+    "xgpa10": ("nmos", 0.15, 20, 1, "ep9", "vgf", "ep10", "vss"),
+    "xgpa11": ("nmos", 0.15, 20, 1, "ep10", "vgf", "ep11", "vss"),
+    "xgpa12": ("nmos", 0.15, 20, 1, "ep11", "vgf", "ep12", "vss"),
+    "xgpa13": ("nmos", 0.15, 20, 1, "ep12", "vgf", "ep13", "vss"),
+    "xgpa14": ("nmos", 0.15, 20, 1, "ep13", "vgf", "ep14", "vss"),
+    "xgpa15": ("nmos", 0.15, 20, 1, "ep14", "vgf", "ep15", "vss"),
+    "xgpa16": ("nmos", 0.15, 20, 1, "ep15", "vgf", "fop", "vss"),
+    "xgna1":  ("nmos", 0.15, 20, 1, "gpn", "vgf", "en1", "vss"),
+    "xgna2":  ("nmos", 0.15, 20, 1, "en1", "vgf", "en2", "vss"),
+    "xgna3":  ("nmos", 0.15, 20, 1, "en2", "vgf", "en3", "vss"),
+    "xgna4":  ("nmos", 0.15, 20, 1, "en3", "vgf", "en4", "vss"),
+    "xgna5":  ("nmos", 0.15, 20, 1, "en4", "vgf", "en5", "vss"),
+    "xgna6":  ("nmos", 0.15, 20, 1, "en5", "vgf", "en6", "vss"),
+    "xgna7":  ("nmos", 0.15, 20, 1, "en6", "vgf", "en7", "vss"),
+    "xgna8":  ("nmos", 0.15, 20, 1, "en7", "vgf", "en8", "vss"),
+    "xgna9":  ("nmos", 0.15, 20, 1, "en8", "vgf", "en9", "vss"),
+    "xgna10": ("nmos", 0.15, 20, 1, "en9", "vgf", "en10", "vss"),
+    "xgna11": ("nmos", 0.15, 20, 1, "en10", "vgf", "en11", "vss"),
+    "xgna12": ("nmos", 0.15, 20, 1, "en11", "vgf", "en12", "vss"),
+    "xgna13": ("nmos", 0.15, 20, 1, "en12", "vgf", "en13", "vss"),
+    "xgna14": ("nmos", 0.15, 20, 1, "en13", "vgf", "en14", "vss"),
+    "xgna15": ("nmos", 0.15, 20, 1, "en14", "vgf", "en15", "vss"),
+    "xgna16": ("nmos", 0.15, 20, 1, "en15", "vgf", "fon", "vss"),
+    "xhi":    ("pmos", 0.3, 0.5, 1, "holdb", "hold", "tp", "tp"),
+    "xhn":    ("nmos", 0.3, 0.5, 1, "holdb", "hold", "vss", "vss"),
+    "xrxp":   ("pmos", 0.3, 0.5, 1, "xp", "holdb", "mxp", "mxp"),
+    "xrxq":   ("pmos", 0.3, 0.5, 1, "mxp", "holdb", "outn", "outn"),
+    "xrxm":   ("pmos", 0.3, 0.5, 1, "mxp", "hold", "vcm", "vcm"),
+    "xrxn":   ("pmos", 0.3, 0.5, 1, "xn", "holdb", "mxn", "mxn"),
+    "xrxr":   ("pmos", 0.3, 0.5, 1, "mxn", "holdb", "outp", "outp"),
+    "xrxo":   ("pmos", 0.3, 0.5, 1, "mxn", "hold", "vcm", "vcm"),
+    "xrnp":   ("nmos", 0.15, 5, 1, "gnp", "hold", "gnr", "vss"),
+    "xrnn":   ("nmos", 0.15, 5, 1, "gnn", "hold", "gnr", "vss"),
+    "xrpp":   ("nmos", 0.15, 2, 1, "gpp", "hold", "fop", "vss"),
+    "xrpn":   ("nmos", 0.15, 2, 1, "gpn", "hold", "fon", "vss"),
+    "xbg":    ("nmos", 0.15, 10, 1, "bgate", "hold", "nfr", "vss"),
+    "xbz":    ("nmos", 0.15, 10, 1, "bgate", "holdb", "vss", "vss"),
+    "xbfp":   ("nmos", 9, 4, 9, "fop", "bgate", "holdb", "vss"),
+    "xbfn":   ("nmos", 9, 4, 9, "fon", "bgate", "holdb", "vss"),
+    "xmpp":   ("pmosHV", 75, 4, 15, "odn", "gpp", "tp", "tp"),
+    "xcnp":   ("nmos", 40, 1, 4, "odn", "vbn", "dnn", "vss"),
+    "xmnp":   ("nmos", 200, 1, 20, "dnn", "gnp", "tn", "vss"),
+    "xmpn":   ("pmosHV", 75, 4, 15, "odp", "gpn", "tp", "tp"),
+    "xzq":    ("nmos", 100, 0.13, 10, "dnp", "gnp", "dnp", "vss"),
+    "xzr":    ("nmos", 100, 0.13, 10, "dnn", "gnn", "dnn", "vss"),
+    "xcnn":   ("nmos", 40, 1, 4, "odp", "vbn", "dnp", "vss"),
+    "xmnn":   ("nmos", 200, 1, 20, "dnp", "gnn", "tn", "vss"),
+    "xcp1":   ("nmos", 1, 4, 1, "s1", "outp", "cp", "vss"),
+    "xcp2":   ("nmos", 1, 4, 1, "s2", "vcm", "cp", "vss"),
+    "xcn1":   ("nmos", 1, 4, 1, "s1", "outn", "cn", "vss"),
+    "xcn2":   ("nmos", 1, 4, 1, "s2", "vcm", "cn", "vss"),
+    "xcd1":   ("pmos", 1, 2, 1, "s1", "s1", "vdd_lna", "vdd_lna"),
+    "xcd2":   ("pmos", 1, 2, 1, "s2", "s2", "vdd_lna", "vdd_lna"),
+    "xptc":   ("pmos", 8, 2, 8, "tp", "s2", "vdd_lna", "vdd_lna"),
 }
 # cmim groups: unit w, l (um), units, top plate (PLUS, TopMetal1), bottom plate (MINUS, Metal5).
 CAP = {
@@ -92,9 +137,43 @@ CAP = {
     "xcinn": (25.8, 25.8, 42, "inn", "xn"),
     "xcfp":  (25.8, 25.8, 2, "outn", "xp"),
     "xcfn":  (25.8, 25.8, 2, "outp", "xn"),
+    "xcrd":  (25.8, 25.8, 1, "vss", "rd"),
 }
 PORTS = "inp inn xp xn odp odn outp outn vcm vg ib ibcm hold vdd_lna vss".split()
 MIM_MAX = 5625.0  # um2: the deck's largest MIM device (MIM.g); a larger unit is drawn as equal pieces in parallel
+
+
+def netlist():
+    """Ports, MOS and cmim groups of ip/lna_core.spice, in the tables' form."""
+    models = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "lna_core.spice")
+    text = re.sub(r"\n\+", " ", open(path).read())
+    ports, mos, cap = None, {}, {}
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", "lna_core"]:
+            ports = words[2:]
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        size = {k.lower(): float(v.lower().rstrip("u")) for k, v in (w.split("=") for w in words if "=" in w)}
+        nodes = [w for w in words[1:] if "=" not in w]
+        if nodes[-1] in models:
+            mos[words[0]] = (models[nodes[-1]], size["w"], size["l"], int(size.get("ng", 1)), *nodes[:4])
+        elif nodes[-1] == "cap_cmim":
+            group = re.sub(r"\d+$", "", words[0])
+            w, l, n, top_net, bottom_net = cap.get(group, (size["w"], size["l"], 0, nodes[0], nodes[1]))
+            assert (w, l, top_net, bottom_net) == (size["w"], size["l"], nodes[0], nodes[1]), f"{words[0]} differs from its group"
+            cap[group] = (w, l, n + 1, top_net, bottom_net)
+        else:
+            raise ValueError(f"{words[0]}: no PCell for {nodes[-1]}")
+    return ports, mos, cap
+
+
+# the tables follow the netlist exactly
+spice_ports, spice_mos, spice_cap = netlist()
+assert spice_ports == PORTS, (spice_ports, PORTS)
+assert spice_mos == MOS, sorted(set(spice_mos.items()) ^ set(MOS.items()))
+assert spice_cap == CAP, sorted(set(spice_cap.items()) ^ set(CAP.items()))
 
 # ---------------------------------------------------------------------------------------------
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "TGO": (44, 0), "M1": (8, 0),
@@ -175,6 +254,8 @@ def transistor(kind, x, y, w_finger, l, strips, gates, channels):
         sx = x + strip.center().x / 1000
         vy = y + strip.bottom / 1000 + min(0.2, strip.height() / 2000)
         sq("M1", sx, vy, 0.24, 0.42)
+        if net is None:  # a chain's inner strip: Metal1 for its area (M1.d), no via
+            continue
         sq("V1", sx, vy, 0.19)
         stubs[channels[0]].append((net, sx, vy))
     g_top = y + max(p.top for p in poly) / 1000
@@ -225,6 +306,36 @@ def common_centroid(a, b):
     return kind, w / ng, l, strips, gates
 
 
+def chain(prefix):
+    """A series chain prefix1..prefixN as one PCell: its inner strips are shared and left unwired."""
+    names = sorted((n for n in MOS if re.fullmatch(prefix + r"\d+", n)), key=lambda n: int(n[len(prefix):]))
+    kind, w, l, ng, d, g, s, bulk = MOS[names[0]]
+    strips = [d]
+    for name in names:
+        k, wk, lk, ngk, dk, gk, sk, bk = MOS[name]
+        assert (k, wk, lk, ngk, dk, gk, bk) == (kind, w, l, 1, strips[-1], g, bulk), name
+        strips.append(sk)
+    return tuple(names), (kind, w, l, [strips[0]] + [None] * (len(names) - 1) + [strips[-1]], [g] * len(names))
+
+
+def share(name, fingers):
+    """Some of the fingers of a many-finger device; its shares are placed apart and wired in parallel."""
+    kind, w, l, ng, d, g, s, bulk = MOS[name]
+    return kind, w / ng, l, [s if i % 2 == 0 else d for i in range(fingers + 1)], [g] * fingers
+
+
+def expand(dev):
+    """(names, (PCell, finger w, l, strips, gates)) of a placed item: a device name, a common-centroid
+    pair (a, b), a share (name, fingers) or a chain ("chain", prefix)."""
+    if isinstance(dev, str):
+        return (dev,), simple(dev)
+    if dev[0] == "chain":
+        return chain(dev[1])
+    if isinstance(dev[1], int):
+        return ((dev[0], dev[1]),), share(*dev)
+    return dev, common_centroid(*dev)
+
+
 RING_W, RING_GAP = 0.5, 1.0
 
 
@@ -263,7 +374,7 @@ def row(name, y, groups, x=0.0):
         gx = x + RING_GAP + RING_W
         tops, lefts, thick = [], gx, db.Box()
         for dev in devices:
-            k, wf, l, strips, gates = common_centroid(*dev) if isinstance(dev, tuple) else simple(dev)
+            k, wf, l, strips, gates = expand(dev)[1]
             right, bar_top, tgo = transistor(k, gx, y, wf, l, strips, gates, channels)
             tops.append(bar_top)
             gx = right + 1.2
@@ -279,8 +390,10 @@ def row(name, y, groups, x=0.0):
 
 # ---------------------------------------------------------------------------------------------
 # Rows, from the bottom up. Each row's y is its actives' lower edge; channels sit below and above.
-# The thick-oxide followers stand together, as do the two elements of each PMOS gate, each in
-# the well of its own end; the input pairs are common centroid with dummy fingers at the ends.
+# The thick-oxide followers stand together; the input pairs are common centroid with dummy fingers
+# at the ends. Each sixteen-device chain is one PCell, and the replica's 150 fingers are shares of
+# about 22 in seven rows: the extraction splits every device into fingers of one, and the match
+# merges parallel ones.
 TRACK = 0.8  # Metal3 track pitch
 
 
@@ -290,15 +403,24 @@ def channel_height(n):
 
 ROWS = [
     ("n", [("vss", "nmos", [("xmnp", "xmnn"), "xzq", "xzr", "xcnp", "xcnn", "xnt", "xnr", "xncr", "xncp", "xncn", "xngr",
-                            "xntr", "xnbc", "xnbk", "xfp", "xfn", "xfg", "xnfr", "xnfp", "xnfn", "xnfg", "xhn", "xrnp",
+                            "xntr", "xnbc", "xfp", "xfn", "xfg", "xnfr", "xnfp", "xnfn", "xnfg", "xhn", "xrnp",
                             "xrnn", "xcp1", "xcp2", "xcn1", "xcn2"]),
            ("gnp", "pmos", ["xenp"]), ("gnn", "pmos", ["xenn"])]),
+    ("b", [("vss", "nmos", ["xnkd", "xnfv", "xnsf", "xrpp", "xrpn", "xbg", "xbz", "xbfp", "xbfn"]),
+           ("vdd_lna", "pmos", ["xpkd", "xpgf"])]),
+    ("c1", [("vss", "nmos", [("chain", "xgpa")]), ("gnr", "pmos", ["xesp"])]),
+    ("c2", [("vss", "nmos", [("chain", "xgna")]), ("gnr", "pmos", ["xesn"])]),
+    ("f1", [("vss", "nmos", [("xngf", 22)])]),
+    ("f2", [("vss", "nmos", [("xngf", 22)])]),
+    ("f3", [("vss", "nmos", [("xngf", 22)])]),
+    ("f4", [("vss", "nmos", [("xngf", 21)])]),
+    ("f5", [("vss", "nmos", [("xngf", 21)])]),
+    ("f6", [("vss", "nmos", [("xngf", 21)])]),
+    ("f7", [("vss", "nmos", [("xngf", 21)])]),
     ("p", [("tp", "pmos", [("xmpp", "xmpn"), "xhi"]),
            ("vdd_lna", "pmos", ["xpb", "xptf", "xpnr", "xpc", "xpcr", "xpgr", "xpbn", "xpfr", "xcd1", "xcd2", "xptc"]),
            ("mxp", "pmos", ["xrxp"]), ("outn", "pmos", ["xrxq"]), ("vcm", "pmos", ["xrxm", "xrxo"]), ("outp", "pmos", ["xrxr"]),
-           ("mxn", "pmos", ["xrxn"]), ("gpp", "pmos", ["xgpa"]), ("fop", "pmos", ["xgpb"]),
-           ("fon", "pmos", ["xgnb"]), ("gpn", "pmos", ["xgna"]),
-           ("gnr", "pmos", ["xenq", "xenr"])]),
+           ("mxn", "pmos", ["xrxn"]), ("gnr", "pmos", ["xenq", "xenr"])]),
 ]
 
 
@@ -307,12 +429,18 @@ def nets_of(groups, gate):
     for bulk, _, devices in groups:
         found += [] if gate else [bulk]
         for dev in devices:
-            _, _, _, strips, gates = common_centroid(*dev) if isinstance(dev, tuple) else simple(dev)
+            _, _, _, strips, gates = expand(dev)[1]
             found += gates if gate else strips
-    return list(dict.fromkeys(found))
+    return [n for n in dict.fromkeys(found) if n is not None]
 
 
-drawn = [part for _, groups in ROWS for _, _, devices in groups for dev in devices for part in (dev if isinstance(dev, tuple) else (dev,))]
+drawn = [name for _, groups in ROWS for _, _, devices in groups for dev in devices for name in expand(dev)[0]]
+fingers = defaultdict(int)
+for name in drawn:
+    if isinstance(name, tuple):
+        fingers[name[0]] += name[1]
+drawn = [name for name in drawn if isinstance(name, str)] + list(fingers)
+assert all(fingers[name] == MOS[name][3] for name in fingers), dict(fingers)
 assert sorted(drawn) == sorted(MOS), set(drawn) ^ set(MOS)
 channel_y = {}  # channel -> (y of its first track, direction)
 y, rows_right = 0.0, 0.0
@@ -336,6 +464,7 @@ for ch, items in stubs.items():
     for net, _, _ in items:
         seen[net].add(ch)
 trunk_nets = [n for n in BUSES if n in seen] + [n for n in seen if n not in BUSES and (len(seen[n]) > 1 or n in PORTS)]
+trunk_nets += [n for n in PORTS if n not in trunk_nets and n not in BUSES]
 trunk_x = {net: -3.0 - k * 1.2 for k, net in enumerate(trunk_nets)}
 bus_trunks = (min(trunk_x[n] for n in BUSES if n in trunk_x) - 1.5, max(trunk_x.values()) + 1.5)
 bus_y = {net: rows_top + 3.0 + BUS_W / 2 + (len(BUSES) - 1 - k) * BUS_PITCH for k, net in enumerate(BUSES)}
@@ -475,6 +604,13 @@ bus_x["vss"].append(fx0 + 2.0)
 # ---------------------------------------------------------------------------------------------
 # Wiring: Metal2 stubs to Metal3 tracks in each channel, Metal4 trunks on the left, TopMetal1 buses.
 reach = defaultdict(list)  # net -> y where its trunk is joined
+
+# the replica loop's capacitor stands right of the rows, tapped from its nets' tracks below row b
+RD_CAP, RD_CHANNEL = "xcrd", "b.sd"
+rd_w, rd_l, rd_n, rd_top, rd_bottom = CAP[RD_CAP]
+rd_x = rows_right + 3.0
+rd_taps, rd_track = {rd_bottom: rd_x - 1.5, rd_top: rd_x + rd_w + 2.0}, {}
+assert rd_n == 1
 for ch, items in stubs.items():
     y0, step = channel_y[ch]
     order = list(dict.fromkeys(n for n, _, _ in items))
@@ -485,12 +621,24 @@ for ch, items in stubs.items():
             if n == net:
                 box("M2", x - STUB_W / 2, min(sy, ty) - 0.15, x + STUB_W / 2, max(sy, ty) + 0.15)
                 sq("V2", x, ty, 0.19)
+        if ch == RD_CHANNEL and net in rd_taps:
+            xs.append(rd_taps[net])
+            rd_track[net] = ty
         left = min(xs)
         if net in trunk_x:
             left = trunk_x[net]
             sq("V3", left, ty, 0.19)
             reach[net].append(ty)
         box("M3", left - 0.25, ty - 0.2, max(xs) + 0.25, ty + 0.2)
+y_cap = rd_track[rd_bottom] - rd_l / 2
+pcell("cmim", rd_x, y_cap, w=f"{rd_w:g}u", l=f"{rd_l:g}u")
+for net, x in rd_taps.items():
+    sq("M4", x, rd_track[net], 0.5)  # M4.d
+stack(rd_taps[rd_bottom], rd_track[rd_bottom], 3, 5)
+box("M5", rd_taps[rd_bottom] - 0.4, rd_track[rd_bottom] - 0.5, rd_x + 1.0, rd_track[rd_bottom] + 0.5)
+stack(rd_taps[rd_top], rd_track[rd_top], 3, 6)
+box("TM1", rd_x + rd_w - 1.0, rd_track[rd_top] - 1.0, rd_taps[rd_top] + 1.0, rd_track[rd_top] + 1.0)
+
 for net in BUSES:
     xs = bus_x[net]
     if net in trunk_x:
@@ -501,7 +649,7 @@ for net in BUSES:
         label("TM1", net, min(xs) - 1.0, bus_y[net])
     box("TM1", min(xs) - 1.5, bus_y[net] - BUS_W / 2, max(xs) + 1.5, bus_y[net] + BUS_W / 2)
 for net, x in trunk_x.items():
-    ys = reach[net]
+    ys = reach[net] or [0.0]  # a port that no device uses: a labelled stub
     box("M4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
     if net in PORTS:
         label("M4", net, x, min(ys))

@@ -242,7 +242,9 @@ STUB_W = 0.28
 stubs = defaultdict(list)  # channel -> [(net, x, y)]
 
 
-def transistor(kind, x, y, w_finger, l, strips, gates, channels):
+def transistor(kind, x, y, w_finger, l, strips, gates, channels, on_finger=False):
+    """One PCell; with on_finger each gate contact sits over a finger, never over a strip, so that
+    the strips' stubs of a device stacked above pass it by."""
     ng = len(gates)
     cell = pcell(kind, x, y, w=f"{w_finger * ng:.4g}u", l=f"{l:g}u", ng=ng)
     m1 = [b for b in shapes_of(cell, "M1")]
@@ -267,6 +269,8 @@ def transistor(kind, x, y, w_finger, l, strips, gates, channels):
             j += 1
         left, right = x + poly[i].left / 1000, x + poly[j].right / 1000
         cx = (left + right) / 2
+        if on_finger:
+            cx = x + poly[i + (j - i) // 2].center().x / 1000
         left, right = min(left, cx - 0.17), max(right, cx + 0.17)
         box("GatPoly", left, bar0, right, bar0 + 0.6)
         cy = bar0 + 0.35
@@ -336,7 +340,28 @@ def expand(dev):
     return dev, common_centroid(*dev)
 
 
+def placements(dev):
+    """(names, [(x offset, item, on_finger)]) of a placed item or of a stack ("stack", [(x offset, item)]),
+    whose items stand one above the other in one ring, their strips' stubs passing the items below
+    where those have the same net or no via."""
+    if dev[0] != "stack":
+        names, item = expand(dev)
+        return names, [(0.0, item, False)]
+    found = [(expand(d), dx) for dx, d in dev[1]]
+    return tuple(n for (names, _), _ in found for n in names), [(dx, item, True) for (_, item), dx in found]
+
+
+def strip_pitch(kind, l):
+    """Distance between neighbouring strips of a PCell of gate length l."""
+    scratch = db.Layout()
+    scratch.dbu = ly.dbu
+    cell = scratch.create_cell(kind, "SG13_dev", {"w": "0.3u", "l": f"{l:g}u", "ng": "2"})
+    m1 = sorted(db.Region(cell.begin_shapes_rec(scratch.layer(*L["M1"]))).merged().each(), key=lambda p: p.bbox().left)
+    return (m1[1].bbox().center().x - m1[0].bbox().center().x) / 1000
+
+
 RING_W, RING_GAP = 0.5, 1.0
+STACK_GAP = 0.6  # from a gate bar to the active of the device stacked above
 
 
 def ring(x0, y0, x1, y1, net, kind, channel):
@@ -374,9 +399,11 @@ def row(name, y, groups, x=0.0):
         gx = x + RING_GAP + RING_W
         tops, lefts, thick = [], gx, db.Box()
         for dev in devices:
-            k, wf, l, strips, gates = expand(dev)[1]
-            right, bar_top, tgo = transistor(k, gx, y, wf, l, strips, gates, channels)
-            tops.append(bar_top)
+            level, right = y, gx
+            for dx, (k, wf, l, strips, gates), on_finger in placements(dev)[1]:
+                end, bar_top, tgo = transistor(k, gx + dx, level, wf, l, strips, gates, channels, on_finger)
+                tops.append(bar_top)
+                level, right = bar_top + STACK_GAP, max(right, end)
             gx = right + 1.2
             thick += tgo  # neighbouring thick-oxide devices share one ThickGateOx (TGO.e)
             if not tgo.empty() and thick != tgo:
@@ -408,15 +435,9 @@ ROWS = [
            ("gnp", "pmos", ["xenp"]), ("gnn", "pmos", ["xenn"])]),
     ("b", [("vss", "nmos", ["xnkd", "xnfv", "xnsf", "xrpp", "xrpn", "xbg", "xbz", "xbfp", "xbfn"]),
            ("vdd_lna", "pmos", ["xpkd", "xpgf"])]),
-    ("c1", [("vss", "nmos", [("chain", "xgpa")]), ("gnr", "pmos", ["xesp"])]),
-    ("c2", [("vss", "nmos", [("chain", "xgna")]), ("gnr", "pmos", ["xesn"])]),
-    ("f1", [("vss", "nmos", [("xngf", 22)])]),
-    ("f2", [("vss", "nmos", [("xngf", 22)])]),
-    ("f3", [("vss", "nmos", [("xngf", 22)])]),
-    ("f4", [("vss", "nmos", [("xngf", 21)])]),
-    ("f5", [("vss", "nmos", [("xngf", 21)])]),
-    ("f6", [("vss", "nmos", [("xngf", 21)])]),
-    ("f7", [("vss", "nmos", [("xngf", 21)])]),
+    ("c", [("vss", "nmos", [("stack", [(0.0, ("chain", "xgna")), (strip_pitch("nmos", 20), ("chain", "xgpa"))])]),
+           ("gnr", "pmos", [("stack", [(0.0, "xesn"), (1.0, "xesp")])])]),
+    ("f", [("vss", "nmos", [("stack", [(0.0, ("xngf", n)) for n in (22, 22, 22, 21, 21, 21, 21)])])]),
     ("p", [("tp", "pmos", [("xmpp", "xmpn"), "xhi"]),
            ("vdd_lna", "pmos", ["xpb", "xptf", "xpnr", "xpc", "xpcr", "xpgr", "xpbn", "xpfr", "xcd1", "xcd2", "xptc"]),
            ("mxp", "pmos", ["xrxp"]), ("outn", "pmos", ["xrxq"]), ("vcm", "pmos", ["xrxm", "xrxo"]), ("outp", "pmos", ["xrxr"]),
@@ -429,12 +450,12 @@ def nets_of(groups, gate):
     for bulk, _, devices in groups:
         found += [] if gate else [bulk]
         for dev in devices:
-            _, _, _, strips, gates = expand(dev)[1]
-            found += gates if gate else strips
+            for _, (_, _, _, strips, gates), _ in placements(dev)[1]:
+                found += gates if gate else strips
     return [n for n in dict.fromkeys(found) if n is not None]
 
 
-drawn = [name for _, groups in ROWS for _, _, devices in groups for dev in devices for name in expand(dev)[0]]
+drawn = [name for _, groups in ROWS for _, _, devices in groups for dev in devices for name in placements(dev)[0]]
 fingers = defaultdict(int)
 for name in drawn:
     if isinstance(name, tuple):

@@ -614,6 +614,32 @@ the wiring capacitors, a nodeset on the hold delay node, gminsteps, srcsteps, kl
 did not help. So the cause is numerical (the finger-split devices on the TOhm gate and summing
 nodes), not a wiring fault; not fixed yet, and the channel's benches keep the schematic core.
 
+**Long devices of the split-gate elements.** The PMOS gates' elements are two chains of sixteen
+0.15u/20u NMOS in series (xgpa, xgna) held by a 150-finger 0.15u/20u replica (xngf); drawn one
+device after another they would be rows of 327 um and 3,070 um. Each chain is one PCell of sixteen
+fingers whose inner diffusion strips are shared and carry no wire, so the extraction finds the
+sixteen devices in series that the netlist has. The replica is seven PCells of 21 or 22 fingers
+wired in parallel: the extraction splits every device into fingers of one and the LVS match merges
+parallel devices of one size, so the shares compare as the netlist's single device. Both chains
+stand in one ring, one above the other and one strip pitch apart, so that no end strip's via lies
+under a wired strip of the other chain; the seven shares stand in one ring with their strips in
+columns of one net each, and their gate contacts sit over fingers, never over strips. Stacked so,
+the drawing is 531.3 x 545.9 um (290,031 um2) against 531.3 x 605.4 um (321,642 um2) with a row for
+each chain and each share (`signoff run signoff/lna_core.toml --only drc,lvs,pex,faults`, 01:54
+UTC, and the whole run of 01:43 to 01:53 UTC on the row-per-share drawing; both DRC 0 errors, LVS
+match, the planted layout fault caught by LVS). The replica loop's 1 pF unit (xcrd) stands right of
+the transistor rows, tapped from the rd and vss tracks of the channel below them. The script
+compares its device and capacitor tables with the netlist before it draws, and stops on any
+difference in a device, its PCell, w, l, ng or nets, or in a capacitor group.
+
+**Failures while following the netlist** (`signoff run signoff/lna_core.toml --only drc,lvs`, 01:40
+to 01:43 UTC). DRC reported 30 M1.d errors: the PCell's Metal1 on an inner strip of a 0.15 um chain
+device is under the 0.09 um2 minimum area, so every inner strip gets a Metal1 pad and no via. LVS
+found no label for the port vg, which no device of the netlist uses any more; it is drawn as a
+labelled Metal4 stub. LVS then found 8 cap_cmim groups against the netlist's 9, since the replica
+loop's capacitor was not yet drawn, and after it was drawn DRC reported two M4.d errors on its tap
+vias' Metal4 pads (under 0.144 um2), which are now 0.5 um squares.
+
 ## Signoff
 
 **Kit diode refused in a leaf cell.** The sign-off tool's schematic check refused the kit's

@@ -521,7 +521,8 @@ yb = fy0 + EDGE  # lower edge of the lower dummies
 CGX, CGY, GAP = 3.0, 4.0, 6.0
 blocks = {}
 for side_net in ("xp", "xn"):
-    cols = [(name, tnet, bnet, w * l * n) for name, (w, l, n, tnet, bnet) in CAP.items() if side_net in (tnet, bnet) and w * l > MIM_MAX]
+    cols = [(name, tnet, bnet, w * l * n) for name, (w, l, n, tnet, bnet) in CAP.items()
+            if side_net in (tnet, bnet) and not name.startswith(("xcin", "xcf"))]
     cols.sort(key=lambda c: not {"gpp", "gpn"} & {c[1], c[2]})  # PMOS gate outermost
     blocks[side_net] = cols
 pieces = int(-(-max(c[3] for cs in blocks.values() for c in cs) // MIM_MAX))  # pieces a column

@@ -305,7 +305,7 @@ estimated 10 fF wire loads, which left the schematic when the core was drawn, ev
 samples converged in the CI run of 22:44 UTC (74.3 dB worst, LNA offset 9.9 mV worst). Kept: one
 32 pF unit a gate, two-device elements.
 
-**Open: the gate followers' sinks at ss_cold.** The headroom bench at ss_cold (run of 22:07 UTC) puts
+**The gate followers' sinks at ss_cold (first thick-oxide cut; see the entries below).** The headroom bench at ss_cold (run of 22:07 UTC) puts
 the follower sinks xnfp/xnfn 26 mV and xnfg 92 mV below saturation (Vds - Vdsat): x sits at 0.54 V above vss
 and the thick-oxide follower takes 0.54 V of it, and vg_lna (0.42 V) lies below the follower's Vgs,
 so vgg sits on vss. The PMOS-gate elements then conduct 0.4 pS a device against 10.7 pS for a
@@ -313,6 +313,132 @@ stack device (operating-point print of the lna deck at ss_cold, not kept). Not f
 Vgs at ss_cold needs a PMOS of higher Vsg to keep the tail node where it is.
 Sinks of one finger (3.3 nA, so a lower follower Vgs) lost the Newton operating point of the ac,
 thd and headroom benches at ff_hot in a whole run (22:23 UTC) and were put back.
+
+**DC conductance of every node (RC-5).** Measured on 2026-12-24 at the operating point of the headroom
+bench, which carries the ac bench's circuit and sources, in each range (`signoff sim signoff/vierec.toml
+headroom`, 00:36 UTC at tt and ss_cold, 00:39 UTC at ff_hot). Each MOS's gds, gm, gmb and junction
+conductances, each well diode's conductance and each rppd's were read at the operating point and summed
+per node (drain gds, source gm + gds + gmb, bulk the junctions), with the nodes of the kit's cmim series
+resistor joined. Gate tunnelling is not counted, so every figure is a lower bound. ngspice's `mdump` was
+tried first and is not usable here: after `op` its matrix holds only the linear elements, because the
+kit's OSDI devices do not load it in the small-signal pass. The reduction script was run outside the
+project and is not kept; the lna bench prints the conductance of the core's own high-impedance nodes
+(`g_*_ps`) at every corner. Nodes below 10 pS (pS; both ranges agree within 1 %; every other node of
+the channel, pr_bias and bias included, lies above 10 pS at every corner):
+
+| node | devices on it | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| LNA nmos split gates gnp, gnn | xenp, xenq (xenn, xenr), xrnp (xrnn), xmnp (xmnn) gate, xzq (xzr) | 0.87 | 0.019 | above 10 |
+| LNA pmos split gates gpp, gpn | xgpa (xgna), thick-oxide gate of xmpp (xmpn) | 7.5 | 0.75 | above 10 |
+| LNA element middle nodes mgp, mgn | xgpa, xgpb (xgna, xgnb) | above 10 | 1.55 | above 10 |
+| PGA split gates gp, gn | xgpa, xgpb, xrgp (xgna, xgnb, xrgn), xmp (xmn) gate | 0.21 | 0.029 | above 10 |
+| PGA cm sense nodes cm, cmref | xman, xmap, xmbn, xmbp; xmar, xmbr, xmcr, xmdr | 5.7 | 0.09 | above 10 |
+| PGA summing nodes and stack inner nodes | pseudores xa1 to xb1 | 3.3 to 7.6 | 1.8 to 4.0 | above 10 |
+
+The same runs showed what the weak LNA elements did to the bias: the nmos gate current (0.12 pA at
+ss_cold, 4.7 pA at ff_hot) dropped 146 mV across the diode pairs at ss_cold (gnp 0.311 V against gnr
+0.457 V) and 40 mV the other way at ff_hot, which moved the nmos tail node and the input nmos drain:
+that is the cause of the headroom_lna_tail_n (ss_cold) and headroom_lna_in_n (ff_hot) misses. At
+ss_cold the pmos-gate elements sat at 0.039 V of Vsg, because vgg (vg_lna less a follower's Vgs) sat on
+vss. With the fixes below every node of the LNA holds at least 8 pS at every corner and in both ranges
+(the same survey on the headroom runs of 01:37 UTC; lowest the summing nodes, 8.05 pS at ss_cold). The
+lna bench of 01:37 UTC prints g_gnp_ps 66.9 / 33.1 / 331, g_gpp_ps 685 / 651 / 2602 (the first device of
+a chain of sixteen) and g_stack_min_ps 9.8 / 8.0 / 15.5 at tt / ss_cold / ff_hot. What stays below 1 pS
+lies in the PGA: its split gates gp, gn (0.21 pS at tt, 0.029 pS at ss_cold) and its cm sense nodes cm,
+cmref (0.09 pS at ss_cold).
+
+**Split-gate elements that hold at every corner.** The elements must conduct at least 1 pS at ss_cold,
+and their noise, which at 300 Hz to 5 kHz grows with their conductance over the coupling capacitance
+squared, must stay small at ff_hot. Attempts (headroom and lna benches, 2026-12-24):
+
+| attempt | change | element conductance tt / ss_cold / ff_hot | result |
+|---|---|---|---|
+| 1 | nmos gates: an nmos element at the Vgs of a 60u/5u replica diode at 20 nA (00:42) | 0.21 nS at ss_cold, 11 nS at ff_hot | the replica sits at 2 mV of Vgs at ff_hot and is not saturated |
+| 2 | elements and replicas of equal 0.15u/20u fingers; pmos replica diode on gnr for the nmos gates, nmos replica in a follower loop for the pmos gates (00:48) | 0.54 / 0.54 / 1.16 nS and 0.72 / 1.0 / 1.3 nS | the replica's sink below gnr (0.16 V at ff_hot) leaves saturation; LNA noise 3.17 / 2.42 / 8.77 uVrms, elements 2.40 / 1.34 / 8.31 (lna, 00:56) |
+| 3 | pmos-gate elements a 29th of the replica through a follower at 29 times the current density (00:59) | 21 / 50 / 57 pS | the third follower's sink leaves saturation at tt |
+| 4 | pmos gates: sixteen replica-held nmos elements in series; nmos gates: the diode pair plus a 0.15u/20u pmos with its gate on tn (01:04) | chain about 42 / 38 / 140 pS; nmos gate 32 / 8.1 / 211 pS | LNA noise 2.24 / 2.12 / 3.38 uVrms (lna, 01:08); mains_cmrr 59.3 dB worst and sample 7 without a Newton operating point (cmrr, 01:15) |
+| 5 (kept) | as 4, the nmos-gate pmos on tr and 0.6u/80u, no hold pull-up on the replica (01:35) | chain about 43 / 41 / 140 pS; nmos gate 67 / 33 / 331 pS | every cmrr sample converges, 69.9 dB worst (cmrr, 01:35); LNA noise 2.32 / 2.17 / 3.65 uVrms (lna, 01:37) |
+
+gnr - tr follows the nmos threshold, so the pmos on tr conducts about 8 pS at ss_cold, where the diode
+pair fails, and little more than the pair at ff_hot. At tt its conductance is still 30 times the
+pair's, and what matters for the mains row is its mismatch: an element of conductance G against the
+32 pF coupling unit (10 nS at 50 Hz) passes the summing node's common mode to its gate with an error
+of G / 10 nS, and the two sides' difference of that error is a differential input. A mismatch-sample
+copy of the cmrr deck (sample 10, not kept) gave 56.5 dB with the 0.15u/20u device, 87.2 dB without it
+and 71.7 dB at 0.6u/80u (same W/L, 16 times the area). With attempt 4 sample 7 of the cmrr bench fell
+back to a transient operating point, as did copies with the replica loop's current or the tail
+references changed; copies without the hold pull-up on vgf (xhgf, 0.3u/0.5u from holdb) or with a
+diode-connected replica converged, so the pull-up was removed. The pmos gates now settle through
+their elements only, which at about 40 pS on 32 pF takes about a second; the start-up row was not run.
+The nmos elements of the pmos-gate chains leak to the substrate: at ff_hot gpp sits 11 mV below its
+follower (lna, 01:37 UTC). A 0.6u/160u holding element (half the conductance) lost the Newton operating
+point of cmrr sample 15 (01:44 UTC) and was put back: the margin of the operating point to the netlist is
+still thin. The noise split of the lna bench (01:37 UTC) is flicker 1.73 / 1.70 / 1.82, gate shot 0.68 /
+0.64 / 1.08, elements 0.96 / 0.63 / 2.67 (pmos gates 0.39 / 0.33 / 0.86, nmos gates 0.88 / 0.54 / 2.53)
+uVrms at tt / ss_cold / ff_hot, against 2.07 / 1.95 / 3.10 uVrms in all before (elements 0.19 / 0.10 /
+1.49; lna, 00:41 UTC). At ff_hot the nmos gates' elements carry their gate current forward, so their
+noise stays near that current's shot noise; the LFP dynamic range (stretch) falls to 50.4 / 54.0 / 41.5
+dB (noise, 01:36 UTC), since the elements' corners now lie near 0.3 to 2 Hz.
+
+**Headroom of the nmos half.** The tail stand-in diode (xntr) put the tail node tn at a diode's Vgs,
+0.254 V at ss_cold and 0.126 V at ff_hot, while the tail's Vdsat rises with temperature (0.102 to
+0.130 V), and the cascode reference followed a second stand-in (headroom probe of the netlist of 00:48,
+operating-point prints not kept). With the gate elements fixed the headroom bench gave tail_n 150 / 85 /
+25 and casc_n -18 / 82 / 167 mV at ss_cold / tt / ff_hot (00:48, 00:50 UTC). Fix: xntr takes its gate
+from gnr (a self-cascode with xngr), so tr is UT ln(1 + K) and rises with temperature, and the cascode
+replica stands on tr. Its length and the replica's were set on operating-point copies of the headroom
+deck at the three corners (not kept); 0.3u/4u at tt and 0.3u/14u for the replica converged on other
+states (a transient operating point, and one with vg_lna on vss), 0.3u/3u with 0.3u/15u did not
+(headroom, 00:55 UTC: every nmos row met). The kept pair is 0.3u/3.5u and 0.3u/18u. A cascode reference
+on a node of its own (kb, from a second self-cascode device) or on tn converged in the cmrr sample that
+attempt 4 lost, but put the cascodes 157 mV below saturation at ff_hot or left the tail short at ss_cold
+(operating-point copies, 01:25 to 01:33 UTC, not kept). The
+input nmos then drew 10 pA of gate-drain overlap current at ff_hot (lna, 00:56 UTC), which dropped
+46 mV across the kept gate elements (headroom, 00:59 UTC); at 200u/1u (same area) it draws 2.2 pA. Headroom bench of the kept
+netlist (01:37 UTC), least Vds - Vdsat at rest and at 60 mV of swing, mV:
+
+| group | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| input pmos | 131.7 | 120.1 | 67.3 |
+| input nmos | 61.5 | 70.8 | 68.5 |
+| nmos cascodes | 73.6 | 89.2 | 69.1 |
+| pmos tail | 103.9 | 153.1 | 232.9 |
+| nmos tail | 62.8 | 59.1 | 78.0 |
+| cmfb | 114.0 | 199.0 | 279.4 |
+| bias | -5.4 | 106.6 | 155.2 |
+
+The input pmos row at ff_hot (47.3 mV before) was met by the followers below: at twice the width and
+two thirds of the current their Vgs falls, fop and with it the tail node rise, and so does the input
+pmos's Vsd.
+
+Channel figures of the kept netlist (`signoff sim` at tt, ss_cold and ff_hot, 01:36 to 01:41 UTC; cmrr
+01:35 UTC): ap_noise 2.43 / 2.27 / 3.77 uVrms, gain_ap 52.06 / 52.09 / 51.99 dB, gain_lfp 34.06 / 34.09 /
+33.98 dB, band_lfp_low 0.22 / 0.18 / 0.82 Hz, lna_f_low 0.199 / 0.165 / 0.736 Hz, lfp_thd -69.6 / -71.2 /
+-65.5 dB, lna_thd -83.4 / -82.0 / -77.8 dB, phase margins at least 80 deg, power 9.03 uW at tt; mains_cmrr
+69.9 dB, LNA output offset 11.4 mV and summing-node drops 7.2 mV (LNA) and 44.8 mV (PGA) worst of 20
+samples, every sample a Newton operating point.
+
+**Open: the follower sinks at ss_cold (headroom_lna_bias).** At ss_cold the summing nodes sit at half
+the supply, 0.54 V, and the thick-oxide input pmos needs 0.77 V of Vsg. The pmos tail needs tp at most
+1.08 - 0.113 - 0.05 = 0.917 V and the follower sinks need fop at least 0.098 + 0.05 = 0.148 V, so the
+input pmos may take at most 0.769 V between them: there is no margin for both. Attempts (headroom
+bench at ss_cold): the first thick-oxide cut, -91.9 mV (22:44 UTC CI run); the elements of attempt 4
+above, which took vgg off vss, -29.8 mV (01:02 UTC); followers of twice the width at two thirds of the
+current, -3.8 mV (01:04 UTC), kept (-5.4 mV with the final elements, 01:37 UTC); four times the width
+at a third of the current (an operating-point copy of the 01:04 deck, not kept) gave the sinks 30 mV at
+rest and left the pmos tail 72 mV. The row stays missed at -5.4 mV. It needs the LNA's cm reference above half the supply at ss_cold or an input pmos
+of lower Vsg, which the ff_hot input-pmos headroom then limits.
+
+**Coupling units and the core's cmim.** The core holds 88 units of 1 pF, four coupling units of 32 pF
+and one 1 pF unit for the replica loop: about 144,000 um2 of plate against the plan's 0.1 mm2. Copies of
+the lna deck of 01:37 UTC (not kept) measured what smaller coupling units cost: with 16 pF on each pmos
+gate the LNA noise was 2.36 / 3.74 uVrms at tt / ff_hot (2.32 / 3.65 with 32 pF; pmos-gate elements 0.51 /
+1.11 against 0.39 / 0.86 uVrms), and with all four units at 15 pF 2.62 / 5.02 uVrms (nmos-gate elements
+1.36 / 3.92, gate shot 0.77 / 1.52). The nmos gates' units carry their gate current's shot noise and
+their elements' noise, which both grow as the unit shrinks, so they cannot shrink. A netlist with 16 pF
+on the pmos gates (122,900 um2) passed the cmrr bench (20 samples, 69.9 dB worst, 01:48 UTC) and the
+noise row (3.86 uVrms at ff_hot), but raised the LNA's lower edge at ff_hot to 0.763 Hz against
+0.746 Hz before (lna, 01:49 UTC), so the 32 pF units were kept.
 
 ## PGA
 

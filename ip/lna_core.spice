@@ -25,7 +25,8 @@ xpbn vbn ibcm vdd_lna vdd_lna sg13_lv_pmos w=1u l=4u          ; 100 nA into the 
 xnbc vbn vbn tr vss sg13_lv_nmos w=0.3u l=18u                  ; cascode replica at high current density on tr: dnn about 180 mV above tn
 
 * followers: each pmos gate bias tracks its summing node at dc, one thick-oxide Vgs below it, so that the
-* tail node sits a thick-oxide pmos Vsg minus a thick-oxide nmos Vgs (about 0.26 V at every corner) above x
+* tail node sits a thick-oxide pmos Vsg minus a thick-oxide nmos Vgs above x; at ss_cold their sinks
+* are left 5 mV short of saturation, since x sits at 0.54 V (design notes)
 xfp tp xp fop vss sg13_hv_nmos w=80u l=0.5u ng=16           ; thick oxide: no gate current into x; 6.7 nA, wide and short for a low Vgs
 xfn tp xn fon vss sg13_hv_nmos w=80u l=0.5u ng=16
 xpfr nfr ibcm vdd_lna vdd_lna sg13_lv_pmos w=0.5u l=4u        ; 50 nA into the follower sink reference
@@ -35,11 +36,11 @@ xnfn fon nfr vss vss sg13_lv_nmos w=2u l=4u ng=2
 
 * split-gate bias elements. The pmos gates draw no current, so their elements only need a conductance
 * that is neither below 1 pS nor above a few tens of pS (element noise grows with it) at any corner;
-* the nmos gates must also pass their gate current (0.1 pA at ss_cold, 10 pA at ff_hot) with a small drop
+* the nmos gates must also pass their gate current (0.24 pA at ss_cold, 2.5 pA at ff_hot) with a small drop
 
 * nmos gates: a diode pair carries the gate current (its noise stays near 2qI), and a pmos with its gate
 * on tr holds the node where the pair's zero-bias conductance fails (0.02 pS at ss_cold, design notes):
-* gnr - tr follows the nmos threshold, so it conducts about 10 / 30 / 100 pS at ss_cold / tt / ff_hot.
+* gnr - tr follows the nmos threshold, so the node holds about 33 / 67 / 331 pS at ss_cold / tt / ff_hot
 xenp gnp gnr gnr gnp sg13_lv_pmos w=0.15u l=20u
 xenq gnr gnp gnp gnr sg13_lv_pmos w=0.15u l=20u
 xenn gnn gnr gnr gnn sg13_lv_pmos w=0.15u l=20u
@@ -48,10 +49,11 @@ xesp gnp tr gnr gnr sg13_lv_pmos w=0.6u l=80u                ; 48 um2 for matchi
 xesn gnn tr gnr gnr sg13_lv_pmos w=0.6u l=80u
 
 * pmos gates: each tied to its follower by sixteen nmos in series, held at the Vgs of a replica whose
-* current (13 pA a finger) sets their conductance whatever the corner: about 40 / 60 / 80 pS for the
+* current (13 pA a finger) sets their conductance whatever the corner: about 43 / 41 / 140 pS for the
 * chain at tt / ss_cold / ff_hot (stack-biased pairs gave 0.3 pS at ss_cold, a single element 1 nS
 * and 2.7 uVrms of noise at ff_hot). The replica stands on vgg, the output of a third follower on vcm
 * equal to xfp, and the follower xnsf keeps it saturated, since its Vgs falls below zero at ff_hot.
+* vg is no longer used in the core. A hold pull-up on vgf cost a cmrr sample its Newton operating point.
 xfg tp vcm vgg vss sg13_hv_nmos w=80u l=0.5u ng=16           ; as xfp
 xnfg vgg nfr vss vss sg13_lv_nmos w=2u l=4u ng=2              ; as xnfp
 xnkd kd ncr vss vss sg13_lv_nmos w=1u l=4u                    ; 100 nA into the replica reference

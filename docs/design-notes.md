@@ -416,7 +416,9 @@ Channel figures of the kept netlist (`signoff sim` at tt, ss_cold and ff_hot, 01
 33.98 dB, band_lfp_low 0.22 / 0.18 / 0.82 Hz, lna_f_low 0.199 / 0.165 / 0.736 Hz, lfp_thd -69.6 / -71.2 /
 -65.5 dB, lna_thd -83.4 / -82.0 / -77.8 dB, phase margins at least 80 deg, power 9.03 uW at tt; mains_cmrr
 69.9 dB, LNA output offset 11.4 mV and summing-node drops 7.2 mV (LNA) and 44.8 mV (PGA) worst of 20
-samples, every sample a Newton operating point.
+samples, every sample a Newton operating point. The NEF (stretch) is 3.04 at tt against 2.69 before (lna,
+01:53 UTC): the LNA noise at tt rose from 2.07 to 2.32 uVrms, 0.88 uVrms of it from the nmos gates'
+elements, and the replica references add about 0.1 uA to the LNA's supply current.
 
 **Open: the follower sinks at ss_cold (headroom_lna_bias).** At ss_cold the summing nodes sit at half
 the supply, 0.54 V, and the thick-oxide input pmos needs 0.77 V of Vsg. The pmos tail needs tp at most

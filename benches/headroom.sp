@@ -33,7 +33,7 @@ set pga = xdut.xopen.xpga.xcore
 * lna: input pmos, input nmos, nmos cascodes, pmos tail (fixed and cmfb-controlled shares),
 * nmos tail, cmfb sense pairs and their tails; bias: the pmos sources that feed the tail,
 * cmfb, gate and cascode references, the gate followers and their sinks, and the sources, follower
-* and sink of the gate elements' replica (the elements and the replica itself sit near zero Vds)
+* and sink of the gate elements' replica (the elements sit at zero Vds and are not listed)
 set lna_in_p = ( xmpp xmpn )
 * thick-oxide devices of the lna (their own model name): the input pmos above and the gate followers
 set lna_bias_hv = ( xfp xfn xfg )

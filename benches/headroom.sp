@@ -32,7 +32,8 @@ set lna = xdut.xopen.xlna.xcore
 set pga = xdut.xopen.xpga.xcore
 * lna: input pmos, input nmos, nmos cascodes, pmos tail (fixed and cmfb-controlled shares),
 * nmos tail, cmfb sense pairs and their tails; bias: the pmos sources that feed the tail,
-* cmfb, gate and cascode references, the gate followers and their sinks
+* cmfb, gate and cascode references, the gate followers and their sinks, and the sources, follower
+* and sink of the gate elements' replica (the elements sit at zero Vds and are not listed)
 set lna_in_p = ( xmpp xmpn )
 * thick-oxide devices of the lna (their own model name): the input pmos above and the gate followers
 set lna_bias_hv = ( xfp xfn xfg )
@@ -41,8 +42,8 @@ set lna_casc_n = ( xcnp xcnn )
 set lna_tail_p = ( xptf xptc )
 set lna_tail_n = ( xnt )
 set lna_cmfb_n = ( xcp1 xcp2 xcn1 xcn2 xncp xncn )
-set lna_bias_p = ( xpnr xpcr xpgr xpbn xpfr )
-set lna_bias_n = ( xnfp xnfn xnfg )
+set lna_bias_p = ( xpnr xpcr xpgr xpbn xpfr xpgf )
+set lna_bias_n = ( xnfp xnfn xnfg xnkd xnsf xnfv )
 * pga: nmos input pair, its tail (with its cascode), fold sinks, nmos cascodes, pmos cascodes with
 * the fold sources, cmfb pair; bias: the cascode-bias source and copy stack, the tail and sink
 * reference sources, the gate followers and their current sources

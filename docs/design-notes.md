@@ -106,6 +106,22 @@ an element's drop; NMOS-gate elements that keep the drop small at ss_cold (about
 bench gate_drop_mv -200 at ss_cold, 01:20), which is the guess, not measured, for the PGA's output
 common mode staying 20 to 30 mV low until 1.43 ms.
 
+**Attempts on the startup row.** Each run with `signoff sim signoff/vierec.toml startup` on
+2026-12-24 (t_start_ms, or the criterion that did not settle within the 3 ms that the post reads):
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | as found (00:35) | gate_lna | gate_lna (x_lna 0.25 V off) | 1.92 ms (CI run of 2026-12-23 22:44 UTC) |
+| 1 | PMOS gates reset to their followers (00:42) | not run | gate_lna (x_lna settled) | not run |
+| 2 | replica loops behind pass switches, clamps on hb, loop and follower boosts (00:49, 00:55) | gate_lna (0.85 V) | gate_lna | not run |
+| 3 | clamps on hold, pass switches on holdn (00:57 to 01:00) | 1.169 ms | supply | 0.558 ms |
+| 4 | boosts off by gate and source; four delay units (01:03, 01:04) | 1.264 ms | supply | 0.688 ms |
+| 5 | NMOS pass for the follower boost; two delay units (01:06 to 01:09) | 0.757 ms | supply | 0.402 ms |
+| 6 | pass switches 0.15u/2u (01:12, kept) | 0.754 ms | supply (other criteria 1.43 ms) | 0.404 ms |
+
+Attempts 2 and 3 still had the leaking loop boost ('Stack gates overshot after the hold'). The row
+stays missed at ss_cold for the cause in 'Start-up at ss_cold', which lies outside the hold.
+
 **Hold state at ss_cold without a Newton operating point.** With pass switches of 0.3u/0.5u the
 dcstate bench at ss_cold found no Newton operating point from the held state (01:10 UTC). Removing
 any one of the short stacks, the boosts or the pass switches, or changing one device's size
@@ -113,6 +129,26 @@ any one of the short stacks, the boosts or the pass switches, or changing one de
 each converged (copies of the deck, not kept): the margin is numerical and thin, as in the
 entries under Simulation. The pass switches are now 0.15u/2u, which also leak less into the held
 gates, and dcstate converges at every corner (01:11 UTC).
+
+**Mismatch samples without a Newton operating point (open).** With the start-up changes the cmrr
+bench at tt (20 samples) lost the Newton operating point in samples 8, 12 and 16 (01:49 UTC); the
+CI run of 2026-12-23 22:44 UTC had converged in all 20, and the run of 22:07 UTC had lost sample 9.
+Operating-point copies of the failing samples (not kept) converged or failed on changes that leave
+the circuit's function alone: the previous pr_bias converged in all three, and so did stacks of
+eight in place of sixteen; but with stacks of eight the whole cmrr run lost samples 1 and 5 (02:01)
+and the ac bench lost tt (02:08), so the stacks stay sixteen long. In samples 1 and 5 one pass switch
+resized from 0.15u/2u to 0.3u/0.5u converged sample 1 but not 5, the sink reference at 10 um sample
+5 but not 1, and tying the boost devices off or the previous followers changed nothing. Each change
+to the netlist also redraws the mismatch of every later instance. No kept run shows a cause in
+pr_bias, whose every node has at least 2.4 nS (next entry); the sub-picosiemens nodes of the LNA
+core (RC-5) are the guess.
+
+**DC conductance of the pr_bias nodes.** A copy of the lna deck (not kept) with an AC current
+source on each of the 81 nodes of pr_bias, driven one at a time at 1 uHz after the operating point,
+gave each node's conductance to the rest of the circuit: the least is 2.4 nS (the stack diode's top
+node nl2, ss_cold), against the 1 pS of the architecture's DC conditioning, at tt, ss_cold and
+ff_hot (2026-12-24, 01:31 to 01:40 UTC). With the hold released every switch node is driven: the
+boost gate and the clamped ports by conducting devices, dly by its charging device.
 
 **CM reference spread of 0.3 V.** A ground-referenced diode stack of narrow NMOS gave vcm_lna 0.67 V
 at ss_cold and 0.38 V at ff_hot, which left the PMOS tail at 30 mV of margin cold and the inputs in

@@ -43,7 +43,8 @@ in triode and its copy does not. Short devices have a higher threshold in this k
 in series carried 16 pA at zero Vgs and needed 78 mV for 100 pA at ff_hot, sixteen carried 8 pA and
 needed 107 mV. Fix: each 80 pA or 133 pA pair is two stacks of sixteen 0.2u/0.13u, the sink
 reference and its copies are 40 um long (97 mV at ff_hot), and the followers are 4u/1u at 20 nA,
-so that ql keeps the stack under it above 4 UT at ss_cold. Attempt 10 on lna_f_low, with the
+so that ql keeps the stack under it above 4 UT at ss_cold (ql 0.103 V against 0.07 V before; copy of
+the lna deck, 02:18, not kept). Attempt 10 on lna_f_low, with the
 start-up changes below and a boost switch that leaked: 1.00 Hz at ff_hot (next entry). Attempt 11:
 i_replica_pa 78.8 / 66.8 / 77.5 and f_low_hz 0.146 / 0.196 / 0.284 at tt / ss_cold / ff_hot (lna
 bench, 01:14 UTC), 0.292 at ff_hot_low and 0.223 at ff_passive_high (`signoff sim
@@ -87,8 +88,8 @@ criteria do not see it.
 
 **Hold timing.** With the pass switches and boosts the hold must cover the replica loops' recovery
 from the power-up (about 0.5 ms at ss_cold) and the PMOS gates' slew (the LNA summing nodes are
-within 50 mV from 0.25 ms at ss_cold); three time constants of the summing-node reset are under 0.1 ms. The delay capacitor is two
-cmim units (about 1 pF): the hold releases at 0.53, 0.98 and 0.26 ms at tt, ss_cold and ff_hot, and
+within 50 mV from 0.25 ms at ss_cold); three time constants of the summing-node reset take under
+0.1 ms. The delay capacitor is two cmim units (about 1 pF): the hold releases at 0.53, 0.98 and 0.26 ms at tt, ss_cold and ff_hot, and
 the channel settles in 0.754 ms (tt) and 0.404 ms (ff_hot), with gain_after_start_db 51.98 and
 51.90 dB (startup, 01:12 UTC).
 
@@ -132,7 +133,8 @@ gates, and dcstate converges at every corner (01:11 UTC).
 
 **Mismatch samples without a Newton operating point (open).** With the start-up changes the cmrr
 bench at tt (20 samples) lost the Newton operating point in samples 8, 12 and 16 (01:49 UTC); the
-CI run of 2026-12-23 22:44 UTC had converged in all 20, and the run of 22:07 UTC had lost sample 9.
+other 17 gave at worst 74.8 dB of CMRR, 10.7 mV of LNA output offset and 12.7 and 40.5 mV on the
+LNA and PGA summing nodes. The CI run of 2026-12-23 22:44 UTC had converged in all 20, and the run of 22:07 UTC had lost sample 9.
 Operating-point copies of the failing samples (not kept) converged or failed on changes that leave
 the circuit's function alone: the previous pr_bias converged in all three, and so did stacks of
 eight in place of sixteen; but with stacks of eight the whole cmrr run lost samples 1 and 5 (02:01)

@@ -44,7 +44,7 @@ in series carried 16 pA at zero Vgs and needed 78 mV for 100 pA at ff_hot, sixte
 needed 107 mV. Fix: each 80 pA or 133 pA pair is two stacks of sixteen 0.2u/0.13u, the sink
 reference and its copies are 40 um long (97 mV at ff_hot), and the followers are 4u/1u at 20 nA,
 so that ql keeps the stack under it above 4 UT at ss_cold (ql 0.103 V against 0.07 V before; copy of
-the lna deck, 02:18, not kept). Attempt 10 on lna_f_low, with the
+the lna deck, 02:17, not kept). Attempt 10 on lna_f_low, with the
 start-up changes below and a boost switch that leaked: 1.00 Hz at ff_hot (next entry). Attempt 11:
 i_replica_pa 78.8 / 66.8 / 77.5 and f_low_hz 0.146 / 0.196 / 0.284 at tt / ss_cold / ff_hot (lna
 bench, 01:14 UTC), 0.292 at ff_hot_low and 0.223 at ff_passive_high (`signoff sim

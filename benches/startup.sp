@@ -8,9 +8,10 @@ vierec startup: 10 us supply ramp from 0 V, then a 1 kHz tone through the starte
 * transient's ramp starts from 0 V everywhere with the ground back on node 0. The datum is a
 * current through a resistor, not a voltage source: a source's branch current is nearly zero
 * here and must converge to abstol (1e-15 A) while it sums every device current on vss, and the
-* transient stopped on it (timestep too small on vdatum#branch) at every corner.
-rdatum vss 0 1k
-idatum vss 0 dc {0.5m*vdd} pwl(0 0 1 0)
+* transient stopped on it (timestep too small on vdatum#branch) at every corner. The resistor is
+* 1 ohm, as stiff as a source: with 1 kohm the operating point at ss_cold found no Newton solution.
+rdatum vss 0 1
+idatum vss 0 dc {0.5*vdd} pwl(0 0 1 0)
 
 * supplies: dc value for the operating point, ramp from 0 V for the transient
 vdd vdd vss dc {vdd} pwl(0 0 10u {vdd})

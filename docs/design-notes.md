@@ -778,7 +778,9 @@ with the extracted capacitors converged; the extracted transistors finger by fin
 or without diffusion areas, and the outcome changed with the order of the netlist's lines; removing
 the wiring capacitors, a nodeset on the hold delay node, gminsteps, srcsteps, klu, pivrel and rshunt
 did not help. So the cause is numerical (the finger-split devices on the TOhm gate and summing
-nodes), not a wiring fault; not fixed yet, and the channel's benches keep the schematic core.
+nodes), not a wiring fault; not fixed yet, and the channel's benches keep the schematic core. On
+the drawing of the replica-held gate elements (run of 02:41 UTC) lna_stab finds a Newton operating
+point at ss_cold, after gmin stepping, with pm_lna_cm at 78.9 deg, and still none at tt and ff_hot.
 
 **Long devices of the split-gate elements.** The PMOS gates' elements are two chains of sixteen
 0.15u/20u NMOS in series (xgpa, xgna) held by a 150-finger 0.15u/20u replica (xngf); drawn one
@@ -790,10 +792,11 @@ parallel devices of one size, so the shares compare as the netlist's single devi
 stand in one ring, one above the other and one strip pitch apart, so that no end strip's via lies
 under a wired strip of the other chain; the seven shares stand in one ring with their strips in
 columns of one net each, and their gate contacts sit over fingers, never over strips. Stacked so,
-the drawing is 531.3 x 545.9 um (290,031 um2) against 531.3 x 605.4 um (321,642 um2) with a row for
-each chain and each share (`signoff run signoff/lna_core.toml --only drc,lvs,pex,faults`, 01:54
-UTC, and the whole run of 01:43 to 01:53 UTC on the row-per-share drawing; both DRC 0 errors, LVS
-match, the planted layout fault caught by LVS). The replica loop's 1 pF unit (xcrd) stands right of
+the drawing is 531.3 x 545.9 um (290,031 um2, 149,919 um2 of MIM) against 531.3 x 605.4 um
+(321,642 um2) with a row for each chain and each share. Both drawings were judged by the whole
+`signoff run signoff/lna_core.toml`: the row-per-share one from 01:43 to 01:53 UTC, the stacked one
+from 02:41 to 02:50 UTC on the netlist as merged at 02:41 (DRC 0 errors, LVS match, 6,665 fF of
+wiring capacitance, the planted layout fault caught by LVS). The replica loop's 1 pF unit (xcrd) stands right of
 the transistor rows, tapped from the rd and vss tracks of the channel below them. The script
 compares its device and capacitor tables with the netlist before it draws, and stops on any
 difference in a device, its PCell, w, l, ng or nets, or in a capacitor group.

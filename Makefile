@@ -4,7 +4,7 @@ CONFIG := signoff/vierec.toml
 BENCHES := ac noise lna thd cmrr power stab startup tone
 MAIN := ac noise tone power
 
-.PHONY: test pytest signoff main headroom crossings mismatch drift devices reversed results layout layout-png $(BENCHES)
+.PHONY: test pytest signoff main headroom conductance crossings mismatch drift devices reversed results layout layout-png $(BENCHES)
 
 test: pytest signoff
 
@@ -34,6 +34,13 @@ main:
 headroom:
 	@test -f benches/headroom.sp || { echo "make headroom: benches/headroom.sp is not written yet (signoff/pending: headroom_bench)"; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) headroom --corner tt,ss_cold,ff_hot -j 3 --out build/headroom
+
+# nodes under 10 pS of dc conductance at the ac bench's operating point, both ranges, three corners
+conductance:
+	@status=0; $(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_cold,ff_hot -j 2 --out build/conductance || status=1; \
+	for c in tt ss_cold ff_hot; do echo "corner $$c"; \
+	  $(PYTHON) -m vierec.conductance build/conductance/spec/ac/$$c --state ap= --state 'lfp=alter vrange dc=0' || status=1; \
+	done; exit $$status
 
 # records too long for CI, failures too: crossings, mismatch spreads, the 10 s drift
 CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_low,ff_passive_high

@@ -60,20 +60,30 @@ xkp kp nk vss vss sg13_lv_nmos w=2u l=16u ng=2
 xqrn fn s2 vdd vdd sg13_lv_pmos w=4u l=16u                    ; 50 nA controlled share of the fold source: the cm loop sets it
 xqrp fp s2 vdd vdd sg13_lv_pmos w=4u l=16u
 
-* cm sense: diode-connected pmos pairs from each output meet at the dc mean of the outputs and
-* capacitors carry it above a few hertz; the reference gate gets the same pairs and capacitors from
-* vcm, so the gate currents and the capacitive division of both cmfb inputs match
-xmap cm cm outp outp sg13_lv_pmos w=0.15u l=8u                 ; tens of gigaohms and more near 0 V: little load on the swing; wells on the outputs
-xmbp outp outp cm outp sg13_lv_pmos w=0.15u l=8u
-xman cm cm outn outn sg13_lv_pmos w=0.15u l=8u
-xmbn outn outn cm outn sg13_lv_pmos w=0.15u l=8u
-xmar cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u
-xmbr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
-xmcr cmref cmref vcm vcm sg13_lv_pmos w=0.15u l=8u             ; second pair: cmref sees what cm sees from both outputs
-xmdr vcm vcm cmref vcm sg13_lv_pmos w=0.15u l=8u
+* cm sense: from each output two diode-connected pmos pairs in series meet at the dc mean of the
+* outputs, and capacitors carry it above a few hertz; the reference gate gets the same from vcm, so
+* the gate currents and the capacitive division of both cmfb inputs match
+* 1u/2u pairs, as a zero-bias 0.15u/8u pair held cm with only 0.17 pS at ss_cold; two in series halve each
+* pair's swing, so a string loads its output with about 1.7 nS at ff_hot (0.05 dB of ap gain)
+xmap mp mp outp outp sg13_lv_pmos w=1u l=2u                   ; wells on the output side of each pair
+xmbp outp outp mp outp sg13_lv_pmos w=1u l=2u
+xmcp cm cm mp mp sg13_lv_pmos w=1u l=2u
+xmdp mp mp cm mp sg13_lv_pmos w=1u l=2u
+xman mn mn outn outn sg13_lv_pmos w=1u l=2u
+xmbn outn outn mn outn sg13_lv_pmos w=1u l=2u
+xmcn cm cm mn mn sg13_lv_pmos w=1u l=2u
+xmdn mn mn cm mn sg13_lv_pmos w=1u l=2u
+xmar mr mr vcm vcm sg13_lv_pmos w=1u l=2u                     ; two strings from vcm: cmref sees what cm sees from both outputs
+xmbr vcm vcm mr vcm sg13_lv_pmos w=1u l=2u
+xmcr cmref cmref mr mr sg13_lv_pmos w=1u l=2u
+xmdr mr mr cmref mr sg13_lv_pmos w=1u l=2u
+xmer ms ms vcm vcm sg13_lv_pmos w=1u l=2u
+xmfr vcm vcm ms vcm sg13_lv_pmos w=1u l=2u
+xmgr cmref cmref ms ms sg13_lv_pmos w=1u l=2u
+xmhr ms ms cmref ms sg13_lv_pmos w=1u l=2u
 
-* cmfb: sensed output cm against vcm in an nmos pair, whose gate current is a few fA and so offsets
-* the sense pairs little; the vcm side's diode sets the controlled share of the fold sources
+* cmfb: sensed output cm against vcm in an nmos pair, whose gate current is a few fA and so drops
+* about 2 mV across the sense strings at ss_cold; the vcm side's diode sets the controlled share of the fold sources
 * its tail is the bias block's 100 nA sink on ibcm (flat down to 0.21 V on the pin)
 xca s1 cm ibcm vss sg13_lv_nmos w=2u l=1u                     ; weak inversion, 2 um2
 xcb s2 cmref ibcm vss sg13_lv_nmos w=2u l=1u

@@ -547,6 +547,68 @@ reltol (7.2 us) or a 0.1 us step (6.2 us) all stopped too; with the final netlis
 and band_lfp_low 12.06 Hz; the lna bench prints the LNA's own lower edge at 22 Hz there, while the
 PGA bench gives the PGA 7.95 dB and an LFP edge of 0.25 Hz at ff_hot.
 
+**CM sense nodes held by 0.17 pS at ss_cold (RC-5).** The node survey (`python3 -m vierec.conductance`,
+at the ac bench's operating point in both ranges, 2026-12-24: tt 01:58 UTC, ss_cold and ff_hot 02:01
+UTC) found two PGA nodes under 1 pS, cm at 0.171 pS and cmref at 0.197 pS at ss_cold (5.77 and 5.74 pS
+at tt, above 10 pS at ff_hot), in both ranges. Each was held only by two zero-bias 0.15u/8u diode pairs
+(0.068 pS for a device's gm and gds, 0.018 pS for its twin), since the cmfb pair's gate draws femtoamperes.
+A zero-bias pair's conductance spreads by about 5000 from ss_cold to ff_hot (0.049 / 2.8 / 258 pS at
+ss_cold / tt / ff_hot for 0.15u/8u, 3.3 / 93 / 3400 pS for 1u/2u; single-pair deck at 0.55 V, not kept),
+so a wider pair that holds 1 pS cold would load the swing hot: at 100 mV a 1u/2u pair passes 1.4 nA at
+ff_hot against 106 pA for 0.15u/8u. The weak sense also set the output cm at ss_cold: the cmfb pair's
+gate currents (4.9 and 6.1 fA) dropped 32 mV across the cm sense and 38 mV across the reference's
+(operating-point print of a copy of the ac deck at ss_cold, not kept), and their difference left the
+output cm 10.9 mV under vcm_pga (pga bench, 02:12 UTC).
+
+Fix (one attempt): each output reaches cm through two 1u/2u pairs in series, and vcm reaches cmref
+through two such strings, so each pair sees half of the output's swing. The survey (`make conductance`,
+02:10 to 02:11 UTC) gives cm 6.70 pS, cmref 6.69 pS and the strings' middle nodes 6.69 pS at ss_cold,
+in both ranges. No PGA or channel node is below 2.2 pS at any corner; the least are the PGA's summing
+nodes (2.20 / 4.28 / 13.2 pS at ss_cold / tt / ff_hot), held by one stack device each. The same sense
+drops 1.7 and 2.0 mV, and the output cm error at ss_cold falls to 5.6 mV. Figures of the same benches
+on the netlist before the change (ac 01:58 and 02:01 UTC, the others 02:12 to 02:21 UTC) and after it
+(02:04 to 02:08 UTC), each at tt / ss_cold / ff_hot:
+
+| figure | before | after |
+|---|---|---|
+| gain_ap_db (ac) | 52.064 / 52.087 / 51.987 | 52.063 / 52.087 / 51.943 |
+| gain_lfp_db (ac) | 34.060 / 34.092 / 33.979 | 34.060 / 34.092 / 33.974 |
+| f_low_ap_hz, f_low_lfp_hz (ac) | 0.556 / 0.449 / 2.29, 0.218 / 0.178 / 0.823 | 0.575 / 0.528 / 2.32, 0.219 / 0.184 / 0.827 |
+| f_high_ap_hz, f_high_lfp_hz (ac) | 12811 / 11492 / 14426, 25891 / 22582 / 30228 | 12811 / 11487 / 14479, 25890 / 22580 / 30233 |
+| dx_pga_p_mv (ac) | 13.54 / 7.79 / 13.81 | 12.82 / 7.27 / 13.72 |
+| f_low_gmin_shift_pct (ac) | 0.093 / 0.132 / 0.035 | 0.087 / 0.103 / 0.037 |
+| in_ap_uvrms, in_ap_pga_uvrms (noise) | 2.428 / 2.275 / 3.774, 0.634 / 0.587 / 0.898 | 2.428 / 2.275 / 3.774, 0.634 / 0.587 / 0.898 |
+| thd_lfp_db (thd) | -69.60 / -71.24 / -65.54 | -69.45 / -67.19 / -65.52 |
+| pm_pga_dm_deg, LFP and AP (stab) | 92.8, 93.3 / 93.1, 93.8 / 92.5, 92.8 | 92.8, 93.3 / 93.1, 93.8 / 92.5, 93.1 |
+| pm_pga_cm_deg, LFP and AP (stab) | 84.3, 80.4 / 84.6, 80.5 / 83.8, 80.1 | 84.2, 80.3 / 84.7, 80.6 / 82.6, 79.2 |
+| gain_ap_db (tone) | 52.076 / 52.102 / 51.994 | 52.074 / 52.102 / 51.949 |
+| cm_error_mv, swing_mv (pga) | -10.3, 205.9 / -10.9, 205.6 / -17.4, 200.6 | -9.0, 206.2 / -5.6, 206.1 / -17.2, 202.0 |
+| PGA lfp edge (pga) | 0.061 / 0.050 / 0.245 Hz | 0.063 / 0.061 / 0.246 Hz |
+
+The cmrr bench (20 samples at tt, 02:08 to 02:10 UTC, every sample a Newton operating point) gives
+mains_cmrr 70.5 dB, LNA output offset 11.3 mV and PGA summing-node drop 40.2 mV worst, against 69.9 dB,
+11.4 mV and 44.8 mV before (01:35 UTC). The headroom bench (02:11 to 02:12 UTC) misses only the rows
+that were missed before, with the same figures (lna_bias -5.4 mV, pga_tail -16.2 mV, pga_casc_p 45.8 mV);
+pga_casc_n is 59.9 mV at ss_cold.
+
+Two figures moved. The AP gain at ff_hot lost 0.045 dB: there each string loads its output with about
+1.7 nS. The LFP THD at ss_cold rose from -71.2 to -67.2 dB, all of it in the third harmonic (-71.3 to
+-67.2 dB of the fundamental; tt and ff_hot within 0.2 dB). With the sense's offset gone the output cm at
+ss_cold sits 5.3 mV higher against the fixed vg_pga, which raises the PGA stacks' conductance (the PGA's
+LFP edge 0.050 to 0.061 Hz, dx_pga 7.8 to 7.3 mV), and the stacks set the PGA's distortion (entry 'PGA
+distortion at full-scale LFP from its stacks' above). That this is the whole cause of the 4 dB is not
+shown by a kept run. The row stays met by 12 dB; the channel's -67.2 dB at ss_cold lies 0.8 dB above the
+PGA's own budget of -68 dB, with the LNA at -82 dB.
+
+**Split gates gp, gn (RC-5): no change.** The survey puts gp and gn at 7.29 pS at ss_cold, 22.5 pS at tt
+and above 10 pS at ff_hot (02:10 to 02:11 UTC), both ranges. Nearly all of it is the gm of xgpa (xgna), the
+element that runs forward with the input's gate current (0.21 pA at ss_cold, pga bench): a
+diode-connected device holds its node with gm + gds, 7.27 pS here. The earlier figures of 0.21 and 0.029
+pS (entry 'DC conductance of every node' in the LNA section) counted only each device's gds at its drain
+and nothing at its gate, so they missed that gm; the same reduction run on the kept operating-point print
+of the ac bench at ss_cold (02:01 UTC) gives 0.029 pS again. An injection of 10 fA into gp in a copy of
+that deck (not kept) moved it by 0.61 mV, 16.4 pS seen from the node. The elements stay as they are.
+
 ## Simulation
 
 **No Newton operating point for the whole channel.** On the first channel the ac, tone and
@@ -608,6 +670,24 @@ those of reltol 1e-4 wherever both ran (`signoff sim signoff/vierec.toml thd --c
 tt,ss_cold,ff_hot`, likewise tone and power, 2026-12-23): thd_lfp_db -66.957 against -66.949 at
 tt and -41.291 against -41.301 at ff_hot, thd_lna_db -71.360 against -71.369 and -43.718 against
 -43.729, gain_ap_db 50.958 against 50.957 and p_uw 11.593 against 11.593 at ff_hot.
+
+**Node conductance survey.** `python3 -m vierec.conductance RUN` reads a signoff run folder of a bench
+(cells.spice and run.sp), writes a probe deck that is run.sp with its control block replaced by an
+operating point for each state asked for (`--state lfp='alter vrange dc=0'`) and a print of every
+device's small-signal conductances, runs it and sums each device's terminal matrix on its nodes: for a
+MOS gm, gds, gmb and both junctions (source and drain swapped where the model reports them swapped), for
+the well diodes their conductance, for rppd its resistance, for bench resistors theirs. Nodes joined by
+more than 1 mS (the cmim's 55 mOhm series resistor, voltage sources) count as one. Gate tunnelling is
+not counted, so each figure is a lower bound. It prints every node under 10 pS with each device's
+share and terminals, and fails on a missing or unreadable parameter, an element it does not know, or an
+operating point that Newton did not find. `make conductance` runs the ac bench at tt, ss_cold and
+ff_hot and the survey in both ranges (about a minute). A scratch reduction before it counted a device's
+gds at its drain and nothing at its gate, which drops the gm of a diode-connected device; the figures in
+the LNA section's table that rest on that reduction are lower bounds only (see 'Split gates gp, gn' in
+the PGA section). The survey of 02:10 UTC lists no node under 1 pS; under 10 pS at ss_cold it lists the
+PGA's summing nodes (2.20 pS), its stacks' inner nodes (4.36 to 4.88 pS), its cm sense nodes (6.69 to
+6.70 pS), its split gates (7.29 pS) and the LNA's summing nodes (8.05 pS); at tt only the PGA's summing
+nodes (4.28 pS) and stack inner nodes (6.71 to 7.81 pS); at ff_hot none (least 13.2 pS).
 
 ## Channel
 

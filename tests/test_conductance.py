@@ -104,6 +104,11 @@ def test_relative_include_fails(tmp_path):
         conductance.elements(rundir)
 
 
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        conductance.elements(tmp_path / "none")
+
+
 def test_probe_deck_replaces_the_control_block():
     deck = conductance.probe_deck(CASE, [("ap", ""), ("lfp", "alter vrange dc=0")])
     assert deck.count(".control") == 1 and deck.count(".endc") == 1

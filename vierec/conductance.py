@@ -58,7 +58,11 @@ def read_netlist(cells_path, deck_path):
     cells, top, current, control = {}, [], None, False
     for path, title in ((cells_path, False), (deck_path, True)):
         where = Path(path).name
-        for line_number, words in logical_lines(Path(path).read_text(errors="replace"), where, title):
+        try:
+            text = Path(path).read_text(errors="replace")
+        except OSError as e:
+            raise ValueError(f"cannot read {path}: {e.strerror}") from None
+        for line_number, words in logical_lines(text, where, title):
             key = words[0].lower()
             if key in (".include", ".inc", ".lib") and not control:
                 target = words[1].strip("\"'") if len(words) > 1 else ""

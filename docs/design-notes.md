@@ -589,7 +589,9 @@ The cmrr bench (20 samples at tt, 02:08 to 02:10 UTC, every sample a Newton oper
 mains_cmrr 70.5 dB, LNA output offset 11.3 mV and PGA summing-node drop 40.2 mV worst, against 69.9 dB,
 11.4 mV and 44.8 mV before (01:35 UTC). The headroom bench (02:11 to 02:12 UTC) misses only the rows
 that were missed before, with the same figures (lna_bias -5.4 mV, pga_tail -16.2 mV, pga_casc_p 45.8 mV);
-pga_casc_n is 59.9 mV at ss_cold.
+pga_casc_n is 59.9 mV at ss_cold. The reversed-order run (`make reversed`, 02:27 to 02:29 UTC) finds a Newton
+operating point at every corner on both orders, with equal figures, and the ac bench over 20 mismatch
+samples at tt (`sweeps/mismatch.toml`, 02:26 to 02:30 UTC) finds one in every sample.
 
 Two figures moved. The AP gain at ff_hot lost 0.045 dB: there each string loads its output with about
 1.7 nS. The LFP THD at ss_cold rose from -71.2 to -67.2 dB, all of it in the third harmonic (-71.3 to
@@ -600,8 +602,8 @@ distortion at full-scale LFP from its stacks' above). That this is the whole cau
 shown by a kept run. The row stays met by 12 dB; the channel's -67.2 dB at ss_cold lies 0.8 dB above the
 PGA's own budget of -68 dB, with the LNA at -82 dB.
 
-**Split gates gp, gn (RC-5): no change.** The survey puts gp and gn at 7.29 pS at ss_cold, 22.5 pS at tt
-and above 10 pS at ff_hot (02:10 to 02:11 UTC), both ranges. Nearly all of it is the gm of xgpa (xgna), the
+**Split gates gp, gn (RC-5): no change.** The survey puts gp and gn at 7.29 pS at ss_cold and above 10 pS
+at tt and ff_hot (02:10 to 02:11 UTC; 7.20 and 22.5 pS at ss_cold and tt before the change), both ranges. Nearly all of it is the gm of xgpa (xgna), the
 element that runs forward with the input's gate current (0.21 pA at ss_cold, pga bench): a
 diode-connected device holds its node with gm + gds, 7.27 pS here. The earlier figures of 0.21 and 0.029
 pS (entry 'DC conductance of every node' in the LNA section) counted only each device's gds at its drain

@@ -591,7 +591,9 @@ mains_cmrr 70.5 dB, LNA output offset 11.3 mV and PGA summing-node drop 40.2 mV 
 that were missed before, with the same figures (lna_bias -5.4 mV, pga_tail -16.2 mV, pga_casc_p 45.8 mV);
 pga_casc_n is 59.9 mV at ss_cold. The reversed-order run (`make reversed`, 02:27 to 02:29 UTC) finds a Newton
 operating point at every corner on both orders, with equal figures, and the ac bench over 20 mismatch
-samples at tt (`sweeps/mismatch.toml`, 02:26 to 02:30 UTC) finds one in every sample.
+samples at tt (`sweeps/mismatch.toml`, 02:26 to 02:30 UTC) finds one in every sample. Over the same 20
+samples the thd bench gives thd_lfp -61.3 dB worst (sample 13; 02:31 to 02:36 UTC), against -62.5 dB
+for the same sample before the change (02:38 to 02:42 UTC), every sample a Newton operating point.
 
 Two figures moved. The AP gain at ff_hot lost 0.045 dB: there each string loads its output with about
 1.7 nS. The LFP THD at ss_cold rose from -71.2 to -67.2 dB, all of it in the third harmonic (-71.3 to

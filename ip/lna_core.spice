@@ -109,8 +109,10 @@ xrxr mxn holdb outp outp sg13_lv_pmos w=0.3u l=0.5u
 xrxo mxn hold vcm vcm sg13_lv_pmos w=0.3u l=0.5u
 xrnp gnp hold gnr vss sg13_lv_nmos w=0.15u l=5u
 xrnn gnn hold gnr vss sg13_lv_nmos w=0.15u l=5u
-xrpp gpp hold fop vss sg13_lv_nmos w=0.15u l=2u                 ; pmos gates to their followers: their elements alone left them 0.3 V high at ss_cold
-xrpn gpn hold fon vss sg13_lv_nmos w=0.15u l=2u                 ; and starved the pmos
+* pmos gates to their followers: during the hold the gate chains are driven hard on, since their 40 pS
+* alone left the gates 0.3 V high at ss_cold; switches of their own on each gate cost the newton
+* operating point of every bench at ff_hot (design notes)
+xhgf vgf holdb tp tp sg13_lv_pmos w=0.3u l=0.5u
 * follower sinks boosted during the hold: the coupling units need 11 to 17 pC from the sinks, 1.7 ms at 10 nA.
 * off, each boost device has its gate at vss and its source at holdb, so it passes nothing into fop
 xbg bgate hold nfr vss sg13_lv_nmos w=0.15u l=10u               ; boost gate: the sink reference's during the hold (a pmos pass did not conduct at ss_cold)

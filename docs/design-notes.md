@@ -461,7 +461,9 @@ vss. With the fixes below every node of the LNA holds at least 8 pS at every cor
 lna bench of 01:37 UTC prints g_gnp_ps 66.9 / 33.1 / 331, g_gpp_ps 685 / 651 / 2602 (the first device of
 a chain of sixteen) and g_stack_min_ps 9.8 / 8.0 / 15.5 at tt / ss_cold / ff_hot. What stays below 1 pS
 lies in the PGA: its split gates gp, gn (0.21 pS at tt, 0.029 pS at ss_cold) and its cm sense nodes cm,
-cmref (0.09 pS at ss_cold).
+cmref (0.09 pS at ss_cold). The script counted only gds at a drain and no gm at a diode-connected device's
+gate, so its figures are lower bounds that can read far low: for the PGA's split gates the kept survey
+(`make conductance`, PGA section) gives 7.2 pS at ss_cold, and only cm and cmref were below 1 pS.
 
 **Split-gate elements that hold at every corner.** The elements must conduct at least 1 pS at ss_cold,
 and their noise, which at 300 Hz to 5 kHz grows with their conductance over the coupling capacitance

@@ -49,6 +49,12 @@ xhi holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xhn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.5u
 xrgp gp holdb fwp fwp sg13_lv_pmos w=0.15u l=0.5u
 xrgn gn holdb fwn fwn sg13_lv_pmos w=0.15u l=0.5u
+* cm sense bypassed during the hold, cm on both outputs and cmref on vcm: their strings alone charge
+* them with 6.7 pS at ss_cold, a time constant near 0.2 s; wells on the sense nodes, so their
+* junctions see no bias (nmos switches cost newton operating points, design notes)
+xrcp cm holdb outp cm sg13_lv_pmos w=0.15u l=0.5u
+xrcn cm holdb outn cm sg13_lv_pmos w=0.15u l=0.5u
+xrcr cmref holdb vcm cmref sg13_lv_pmos w=0.15u l=0.5u
 
 * folded cascode
 xcpn odn vbs fn vdd sg13_lv_pmos w=2u l=2u                    ; 50 nA pmos cascode

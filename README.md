@@ -25,13 +25,14 @@ still partly open (see the pending list below).
 ## Block diagram
 
 ```
-            100k   Cin 21 x 0.25 pF              Cin 20 x 200 fF
+            100k   Cin 42 x 1 pF                 Cin 20 x 200 fF
  inp  o---/\/\/---||--+------------------+ lout_p --||--+-----------------+-----o outp
                       | xp  lna_core     |              | xp  pga_core    |
                       +---- current-reuse|              +---- nmos-input  |  2 pF
                       | xn  inverter OTA,|              | xn  fold. casc.,|
  inn  o---/\/\/---||--+---- tail CMFB ---+ lout_n --||--+---- own CMFB ---+-----o outn
-                  Cf 0.25 pF || pseudores           Cf 1 (AP) or 8 (LFP) x 200 fF || pseudores
+                  Cf 2 x 1 pF || pseudores          Cf 1 (AP) or 8 (LFP) x 200 fF || pseudores
+          each input gate coupled from its summing node by 32 pF
  range o-----------------------------------------------> range switches and inverter in pga_core
  bias:    beta multiplier (rppd) with start-up  ->  ib_lna, ib_lcm, ib_pga, ib_pcm, ib_pr (sinks)
  pr_bias: vcm_lna, vcm_pga, and vg_lna, vg_pga from replicas of the stacks; power-up hold
@@ -40,7 +41,7 @@ still partly open (see the pending list below).
 | cell | file | ports |
 |---|---|---|
 | bias | `ip/bias.spice` | `ib_lna ib_lcm ib_pga ib_pcm ib_pr vdd vss` |
-| pr_bias | `ip/pr_bias.spice` | `ib vg_lna vg_pga vcm_lna vcm_pga vdd vss` |
+| pr_bias | `ip/pr_bias.spice` | `ib vg_lna vg_pga vcm_lna vcm_pga hold vdd vss` |
 | pseudores | `ip/pseudores.spice` | `a b vg` |
 | lna_core | `ip/lna_core.spice` | `inp inn xp xn odp odn outp outn vcm vg ib ibcm hold vdd_lna vss` |
 | pga_core | `ip/pga_core.spice` | `inp inn xp xn odp odn outp outn vcm range hold ib ibcm vdd vss` |
@@ -140,9 +141,18 @@ tables above that line show which row.
     make results  # the results table of the last whole sign-off run of the channel
 
 `.ci/run` installs what it needs (numpy and pytest from PyPI) and runs `make test`. Each
-bench alone runs at tt with `make ac`, `make noise` and so on; `make headroom` waits for its
-bench deck (listed as pending); `make overload` sweeps a 100 Hz LFP
-under a 1.25 kHz spike tone in the AP range at tt and prints the spike gain.
+bench alone runs at tt with `make ac`, `make noise` and so on. These targets run outside CI and
+their results are recorded in the documents:
+
+    make headroom     # least Vds - Vdsat of each device group at the three corners
+    make overload     # spike gain under a 100 Hz LFP in the AP range, at three corners
+    make devices      # candidate LNA input PMOS alone: Vsg, gate current, gate-drain conductance
+    make conductance  # every node's DC conductance at the ac bench's operating point
+    make reversed     # the ac bench on copies of the leaf cells with their devices in reverse order
+    make crossings    # ac, lna and startup at the four crossings of the specification's ranges
+    make mismatch     # ac and thd over 20 mismatch samples
+    make drift        # a 10 s full-scale LFP transient at ss_cold
+    make layout       # the drawn LNA core, build/layout/lna_core.gds
 
 ## Sign-off
 
@@ -156,4 +166,5 @@ on the pending list, `signoff/pending`, with its reason and best figure.
 The design notes (`docs/design-notes.md`) keep each design failure with its cause and fix; the
 review table (`docs/review.md`) lists each review finding with the test that covers it; the
 design review record is `docs/design_review.rst`; the runs too long for CI (crossings, mismatch
-spreads, the 10 s drift) are recorded in `docs/corners.md`.
+spreads, the 10 s drift, the reversed-order run) are recorded in `docs/corners.md`, and the
+departure from the specification's device set with its device bench in `docs/device-set.md`.

@@ -93,7 +93,7 @@ within 50 mV from 0.25 ms at ss_cold); three time constants of the summing-node 
 the channel settles in 0.754 ms (tt) and 0.404 ms (ff_hot), with gain_after_start_db 51.98 and
 51.90 dB (startup, 01:12 UTC).
 
-**Start-up at ss_cold: the supply current settles 7 % away (open).** After the release at ss_cold
+**Start-up at ss_cold: the supply current settles 7 % away (closed since by the LNA core's NMOS-gate holding elements, LNA section; on the merged channel it settles at 0.98 ms, startup, ss_cold, 04:06 UTC).** After the release at ss_cold
 the supply current settles at 5.76 uA against 5.39 uA at the operating point (limit 5 %) and stays
 there to the end of the record (startup, ss_cold, 01:12 UTC); the other criteria settle by 1.43 ms,
 the PGA's output common mode last. The cause is the operating point of the LNA's NMOS split gates:
@@ -131,7 +131,7 @@ each converged (copies of the deck, not kept): the margin is numerical and thin,
 entries under Simulation. The pass switches are now 0.15u/2u, which also leak less into the held
 gates, and dcstate converges at every corner (01:11 UTC).
 
-**Mismatch samples without a Newton operating point (open).** With the start-up changes the cmrr
+**Mismatch samples without a Newton operating point (see also Channel, 'Mismatch samples of the merged channel').** With the start-up changes the cmrr
 bench at tt (20 samples) lost the Newton operating point in samples 8, 12 and 16 (01:49 UTC); the
 other 17 gave at worst 74.8 dB of CMRR, 10.7 mV of LNA output offset and 12.7 and 40.5 mV on the
 LNA and PGA summing nodes. The CI run of 2026-12-23 22:44 UTC had converged in all 20, and the run of 22:07 UTC had lost sample 9.
@@ -815,6 +815,56 @@ PGA's summing nodes (2.20 pS), its stacks' inner nodes (4.36 to 4.88 pS), its cm
 nodes (4.28 pS) and stack inner nodes (6.71 to 7.81 pS); at ff_hot none (least 13.2 pS).
 
 ## Channel
+
+**The merged channel lost its ff_hot operating point.** The LNA core's conditioning, the start-up
+changes and the PGA's CM sense strings each converged alone, but together every bench that holds
+its ground with datum.inc found no Newton operating point at ff_hot (`signoff run
+signoff/vierec.toml`, 2026-12-24 02:49 to 03:01 UTC), while the startup deck did. Copies of the ac
+deck at ff_hot (03:05 to 03:17 UTC, not kept): the previous pr_bias converged, and so did the core
+without its six reset and boost devices, or without only the two PMOS-gate switches xrpp and xrpn;
+without only the four boost devices, with the boost devices at a third of their width, with xrpp
+and xrpn at 0.15u/10u or 0.3u/1u, or as two in series, it failed. Fix: the PMOS gates are reset
+through their own element chains, whose gate vgf a PMOS (xhgf) pulls to tp during the hold, as the
+LNA core had it before the start-up changes; every bench then converges at ff_hot (whole run in a
+copy of the project, 03:21 UTC). The margin is numerical and thin, as in the entries under
+Simulation.
+
+**Start-up at ss_cold held by the PGA's CM sense strings.** With xhgf the startup bench at ss_cold
+missed on the output common mode, 40 mV low at the release and still 5 mV low at 14 ms (03:29
+UTC). A copy of the bench with the PGA's nodes saved showed cm at 0.24 V and cmref at 0.27 V at
+0.5 ms, rising by about 5 mV/ms towards the outputs' common mode: the strings of diode pairs that
+sense it hold these nodes with 6.7 pS at ss_cold (PGA, 'CM sense nodes held by 0.17 pS at
+ss_cold'), a time constant near 0.2 s with their capacitors, and nothing reset them. A reset of
+both nodes to vcm_pga made it worse at every corner, since with cm on vcm the CMFB loses its
+sense and the outputs fell to 0.30 V during the hold (03:52 UTC). Fix: during the hold cm is joined
+to both outputs and cmref to vcm (xrcp, xrcn, xrcr), so the loop senses the true common mode and
+both nodes leave the hold at their DC values. As NMOS switches of 0.15u/0.5u they cost the Newton
+operating point of six benches at ss_cold (whole run in a copy, 03:52 UTC), and as NMOS of
+0.15u/2u three cmrr samples (4, 9, 10; whole run in a copy, 04:07 UTC). They are PMOS of
+0.15u/0.5u, each well on its sense node so that its junctions see no bias: t_start 0.76 / 1.23 /
+0.44 ms at tt / ss_cold / ff_hot and every bench converges at every corner, with one cmrr sample
+(4) lost (whole run in a copy, 04:07 to 04:19 UTC; the PGA summing nodes move by under 0.2 mV at
+ff_hot).
+
+**Startup deck's datum.** The startup deck holds its ground through a current into a resistor
+(its comment gives the reason). With 1 kOhm the operating point at ss_cold found no Newton solution
+on the merged netlist (02:20 UTC); with 1 ohm, as stiff as the other decks' source, it converges at
+every corner. Copies of the operating point (02:25 UTC, not kept): a 1 MOhm resistor failed, a
+voltage source converged.
+
+**Mismatch samples of the merged channel.** On the merged channel 2 of the 20 cmrr samples lost
+their Newton operating point (10 and 18, whole run in a copy, 03:21 UTC); on the netlist before the
+PGA's CM sense strings, 12 and 17 (02:24 UTC). The failed samples are numerical, not a second DC
+state: sample 10 at gmin=1e-14 converges after dynamic gmin stepping to a normal state (hold
+released, LNA outputs 17 mV above vcm_lna, PGA summing node 7 mV from its output; copy, 03:29 UTC,
+not kept), and with 1 TOhm across each PGA node below 1 pS samples 12 and 17 converged (a
+diagnosis, not a fix; 02:35 UTC). Changes that leave the function alone flip single samples both
+ways: without xhgf, with the previous pr_bias or with the previous CM sense both samples converged
+(operating-point copies, 03:27 UTC); over all 20 samples xhgf at 0.15u/1u lost one, at 0.3u/2u
+three, the CM sense pairs at 1u/4u two and the follower boosts at 6 um three (03:36 to 03:47 UTC).
+itl1=10000 or gminsteps=20 on the failing samples' decks did not converge them. With the CM sense
+bypass of 'Start-up at ss_cold held by the PGA's CM sense strings' one sample is lost (4). Not fixed: the rows stand in signoff/pending
+with the figures of the samples that converge.
 
 **Spike gain lost under a large LFP in the AP range.** With a 100 Hz LFP under a 1.25 kHz spike
 tone in the AP range at tt (`make overload`), the spike gain holds within 1 dB up to 1 mVpp of

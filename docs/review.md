@@ -49,3 +49,29 @@ LNA input (22:07 UTC, and the CI run of 22:44 UTC where it says so; the README's
 | RP-3 hold cannot settle 43 pF nodes | T-switch resets; `startup` | open: 1.92 ms at ff_hot; gate_lna not settled within 3 ms at tt and ss_cold (pending) |
 | RP-4 a stalled sample fails the mains row | a sample without a Newton point gives no value | applied: a sample without a Newton point gives no value; none in the CI run of 22:44 UTC |
 | RP-5 noise shape, DR and NEF | stretch rows | printed: NEF 2.69 at tt (met); DR from the transistors 56.2 / 60.3 / 43.4 dB |
+
+## Review of the corners work and of the plan revised after it
+
+Findings RC-1 to RC-9 and RV-1 to RV-5 (in "vierec design review of the plan", sections "Review of
+the corners work" and "Review of the plan revised after the corners work"). Figures are tt /
+ss_cold / ff_hot on the schematic, from the whole run named in the README's results table unless a
+line names another run. RV-1 to RV-3 apply only to a design with input gates on the summing nodes;
+the LNA keeps its gates split, so they cover no circuit of this channel. The PGA's findings (RC-2,
+RC-3, RC-6, RC-8, RV-4) are open until its PMOS-input redesign.
+
+| finding | covered by | status today |
+|---|---|---|
+| RC-1 thick-oxide LNA input outside the device set | `make devices` (docs/device-set.md); `tests/test_device_set.py`; pending item `device_set`; README opening | listed: sg13_lv 150u/2u on the summing node gives 55 / 12 / 315 pS of gate-drain conductance, an LNA f_L of 4.4 / 1.0 / 25 Hz (devices bench, 2026-12-24 00:41 UTC); the five thick-oxide instances are the only ones the test allows |
+| RC-2 PGA input pair NMOS | pending item `pga_pmos_input` | open, not built |
+| RC-3 range pin switches no load capacitor | pending item `pga_load_switch`; band_lfp_high | open, not built: LFP upper edge 22 to 30 kHz |
+| RC-4 start-up at ss_cold | `startup` bench: supply, output CM, both stack gates and four summing nodes, each settling time printed | met: see the startup row; causes and fixes in the design notes (start-up, 'Start-up at ss_cold held by the PGA's CM sense strings') |
+| RC-5 no operating point on the extraction; nodes below 1 pS | `make conductance` (every node's DC conductance at the three corners, both ranges); lna bench `g_*_ps`; `make reversed`; every bench's oplog check and the 20 cmrr samples | schematic: every node at or above 2.2 pS (conductance survey, 2026-12-24 02:10 UTC, before the last reset devices); the reversed-order ac run converges at every corner; 2 of 20 cmrr samples find no Newton point (pending); the extraction is still open (`lna_core:spec:pm_lna_cm`, `channel_extracted`) |
+| RC-6 PGA tail in triode | headroom_pga_tail | open with the PGA redesign (pending) |
+| RC-7 LNA stacks at four times their current at ff_hot | lna_f_low at every corner; `make crossings` (lna at the fast crossings) | met: replica copies from short-device stacks (design notes) |
+| RC-8 AP range passes the LFP | spike_gain_under_lfp; `make overload` | open with the PGA redesign (pending) |
+| RC-9 area printed only by the core's configuration | lna_core_area in the channel's table | open: follows the layout key (`channel_extracted`) |
+| RV-1 no room for a PMOS cascode with gates on x | headroom_lna_in_p | not applicable: the input PMOS gates are split from x; headroom_lna_in_p is met |
+| RV-2 gate-current path at the release | startup | not applicable: no gate current leaves the summing nodes through a servo |
+| RV-3 servo loop as a double integrator | none | not applicable: no servo on a summing node |
+| RV-4 single-ended LFP load capacitor | pending item `pga_load_switch` | open with the PGA redesign |
+| RV-5 NMOS split-gate element noise | lna bench noise split (NMOS-gate elements apart) | measured: the NMOS-gate elements give 0.88 uVrms of the LNA's 2.32 uVrms at tt (lna bench, 2026-12-24 01:36 UTC); ap_noise met at every corner |

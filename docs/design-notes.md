@@ -852,6 +852,10 @@ on the merged netlist (02:20 UTC); with 1 ohm, as stiff as the other decks' sour
 every corner. Copies of the operating point (02:25 UTC, not kept): a 1 MOhm resistor failed, a
 voltage source converged.
 
+**Node conductance of the merged channel.** `make conductance` on the final netlist (2026-12-24
+04:38 UTC, both ranges): the least node is each PGA summing node, 3.97 / 1.97 / 9.74 pS at tt /
+ss_cold / ff_hot; every other node lies above them.
+
 **Mismatch samples of the merged channel.** On the merged channel 2 of the 20 cmrr samples lost
 their Newton operating point (10 and 18, whole run in a copy, 03:21 UTC); on the netlist before the
 PGA's CM sense strings, 12 and 17 (02:24 UTC). The failed samples are numerical, not a second DC

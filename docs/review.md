@@ -65,7 +65,7 @@ RC-3, RC-6, RC-8, RV-4) are open until its PMOS-input redesign.
 | RC-2 PGA input pair NMOS | pending item `pga_pmos_input` | open, not built |
 | RC-3 range pin switches no load capacitor | pending item `pga_load_switch`; band_lfp_high | open, not built: LFP upper edge 22 to 30 kHz |
 | RC-4 start-up at ss_cold | `startup` bench: supply, output CM, both stack gates and four summing nodes, each settling time printed | met: see the startup row; causes and fixes in the design notes (start-up, 'Start-up at ss_cold held by the PGA's CM sense strings') |
-| RC-5 no operating point on the extraction; nodes below 1 pS | `make conductance` (every node's DC conductance at the three corners, both ranges); lna bench `g_*_ps`; `make reversed`; every bench's oplog check and the 20 cmrr samples | schematic: every node at or above 2.2 pS (conductance survey, 2026-12-24 02:10 UTC, before the last reset devices); the reversed-order ac run converges at every corner; 2 of 20 cmrr samples find no Newton point (pending); the extraction is still open (`lna_core:spec:pm_lna_cm`, `channel_extracted`) |
+| RC-5 no operating point on the extraction; nodes below 1 pS | `make conductance` (every node's DC conductance at the three corners, both ranges); lna bench `g_*_ps`; `make reversed`; every bench's oplog check and the 20 cmrr samples | schematic: every node at or above 1.97 pS, least the PGA summing nodes at ss_cold (`make conductance`, 2026-12-24 04:38 UTC, both ranges); the reversed-order ac run converges at every corner; 2 of 20 cmrr samples find no Newton point (pending); the extraction is still open (`lna_core:spec:pm_lna_cm`, `channel_extracted`) |
 | RC-6 PGA tail in triode | headroom_pga_tail | open with the PGA redesign (pending) |
 | RC-7 LNA stacks at four times their current at ff_hot | lna_f_low at every corner; `make crossings` (lna at the fast crossings) | met: replica copies from short-device stacks (design notes) |
 | RC-8 AP range passes the LFP | spike_gain_under_lfp; `make overload` | open with the PGA redesign (pending) |

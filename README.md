@@ -54,79 +54,82 @@ output (out) so that the stability bench can open every loop; `vierec` joins the
 ## Results
 
 Every row, on the schematic, from `signoff run signoff/vierec.toml` run by `.ci/run` on a fresh
-clone of main at 2026-12-23 22:44 UTC, printed by `make results` from that run's
-`spec/values.csv` and `report.json`. The LNA core is drawn (`make layout`) and judged in its own
-configuration, signoff/lna_core.toml (same CI run: DRC 0 errors, LVS match, 0.26 mm2), but on its extraction
-the lna_stab bench finds no Newton operating point, so the channel's rows are still the
-schematic's (signoff/pending). Each cell is the least-margin figure at that corner; a number
-in brackets counts the sweep points or samples behind it. An empty cell is a corner that the row
-does not run or that gave no figure. The status is signoff's; "pending" rows stand in
-`signoff/pending` with their reasons.
+clone of commit 7b8dc5c (the circuit of this commit) with nothing beside it, 2026-12-24 04:30 to
+04:49 UTC, printed by `make results` from that run's `spec/values.csv` and `report.json`. The LNA
+core is drawn (`make layout`) and judged in its own configuration, signoff/lna_core.toml (same
+run: DRC 0 errors, LVS match, 531.3 x 545.9 um = 0.29 mm2 with 149,919 um2 of cmim, the layout
+fault caught; lna_stab on the extraction gives 79.2 deg at ss_cold and 74.6 deg at ff_hot and no
+Newton operating point at tt), so the channel's rows are still the schematic's (signoff/pending).
+Each cell is the least-margin figure at that corner; a number in brackets counts the sweep points
+or samples behind it. An empty cell is a corner that the row does not run or that gave no figure.
+The status is signoff's; "pending" rows stand in `signoff/pending` with their reasons. The rows
+over the 20 mismatch samples have no figure because sample 4 finds no Newton operating point; the
+other 19 give 70.0 dB of CMRR at worst (pending list).
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
-| ap_noise | <= 5 | uVrms | 2.196 | 2.067 | 3.244 | schematic | met |
-| lfp_thd | <= -55 | dB | -70.09 | -70.09 | -64.96 | schematic | met |
-| gain_ap | 51 to 53 | dB | 52 | 52.05 | 51.91 | schematic | met |
-| gain_lfp | 33 to 35 | dB | 33.99 | 34.05 | 33.91 | schematic | met |
-| band_ap_low | <= 300 | Hz | 0.5403 | 0.4742 | 2.272 | schematic | met |
-| band_ap_high | >= 5000 | Hz | 1.282e+04 | 1.145e+04 | 1.44e+04 | schematic | met |
-| band_lfp_low | <= 5 | Hz | 0.1962 | 0.2161 | 0.8353 | schematic | met |
-| band_lfp_high | >= 200 | Hz | 2.595e+04 | 2.242e+04 | 3.011e+04 | schematic | met |
-| mains_cmrr | >= 55 | dB | 74.3 (20) |  |  | schematic | met |
-| power | <= 15 | uW | 8.886 |  |  | schematic | met |
-| pm_lna_dm | >= 55 | deg | 93.68 (2) | 97.2 (2) | 91.84 (2) | schematic | met |
-| pm_lna_cm | >= 55 | deg | 91.21 (2) | 94.67 (2) | 85.49 (2) | schematic | met |
-| pm_pga_dm | >= 55 | deg | 92.98 (2) | 93.27 (2) | 92.66 (2) | schematic | met |
-| pm_pga_cm | >= 55 | deg | 80.36 (2) | 80.53 (2) | 80.12 (2) | schematic | met |
-| function_tt | 51 to 53 | dB | 52.01 |  |  | schematic | met |
-| function | 51 to 53 | dB | 52.01 | 52.06 | 51.92 | schematic | met |
-| startup | <= 2 | ms |  |  |  |  | error, pending |
+| ap_noise | <= 5 | uVrms | 2.426 | 2.275 | 3.77 | schematic | met |
+| lfp_thd | <= -55 | dB | -70.98 | -67.59 | -73.95 | schematic | met |
+| gain_ap | 51 to 53 | dB | 52.06 | 52.09 | 51.94 | schematic | met |
+| gain_lfp | 33 to 35 | dB | 34.06 | 34.09 | 33.98 | schematic | met |
+| band_ap_low | <= 300 | Hz | 0.4867 | 0.4801 | 1.599 | schematic | met |
+| band_ap_high | >= 5000 | Hz | 1.281e+04 | 1.149e+04 | 1.446e+04 | schematic | met |
+| band_lfp_low | <= 5 | Hz | 0.1832 | 0.1754 | 0.4654 | schematic | met |
+| band_lfp_high | >= 200 | Hz | 2.589e+04 | 2.258e+04 | 3.021e+04 | schematic | met |
+| mains_cmrr | >= 55 | dB |  |  |  |  | error, pending |
+| power | <= 15 | uW | 9.063 |  |  | schematic | met |
+| pm_lna_dm | >= 55 | deg | 95.6 (2) | 99.22 (2) | 93.21 (2) | schematic | met |
+| pm_lna_cm | >= 55 | deg | 94.91 (2) | 97.08 (2) | 91.95 (2) | schematic | met |
+| pm_pga_dm | >= 55 | deg | 92.85 (2) | 93.08 (2) | 92.5 (2) | schematic | met |
+| pm_pga_cm | >= 55 | deg | 80.48 (2) | 80.76 (2) | 79.39 (2) | schematic | met |
+| function_tt | 51 to 53 | dB | 52.08 |  |  | schematic | met |
+| function | 51 to 53 | dB | 52.08 | 52.1 | 51.95 | schematic | met |
+| startup | <= 2 | ms | 0.7601 | 1.228 | 0.4379 | schematic | met |
 | model_gain_ap | <= 0.25 | dB |  |  |  |  | missed, pending |
 | model_gain_lfp | <= 0.25 | dB |  |  |  |  | missed, pending |
-| nef | <= 3 |  | 2.694 |  |  | schematic | met, stretch |
+| nef | <= 3 |  | 3.038 |  |  | schematic | missed, stretch |
 | lfp_dynamic_range | >= 66 | dB |  |  |  |  | not measured, stretch |
 | lna_core_area | reported | um2 |  |  |  |  | not measured, stretch |
-| gmin_shift | <= 5 | % | 0.0988 | 0.07676 | 0.0116 | schematic | met |
-| summing_node_lna_p | <= 50 | mV | 2.068 | 3.19 | 19.7 | schematic | met |
-| summing_node_lna_n | <= 50 | mV | 2.046 | 3.189 | 19.71 | schematic | met |
-| summing_node_pga_p | <= 50 | mV | 13.55 | 7.791 | 13.81 | schematic | met |
-| summing_node_pga_n | <= 50 | mV | 13.54 | 7.79 | 13.81 | schematic | met |
-| startup_gain | 51 to 53 | dB |  |  |  |  | error, pending |
-| lna_output_offset | <= 20 | mV | 9.883 (20) |  |  | schematic | met |
-| summing_node_lna_samples | <= 50 | mV | 6.974 (20) |  |  | schematic | met |
-| summing_node_pga_samples | <= 50 | mV | 52.78 (20) |  |  | schematic | missed, pending |
-| lna_f_low | 0.1 to 0.5 | Hz | 0.1772 | 0.2041 | 0.7464 | schematic | missed, pending |
-| lna_thd | <= -65 | dB | -84.65 | -78.12 | -73.38 | schematic | met |
-| lfp_dynamic_range_transistors | >= 66 | dB | 56.2 | 60.34 | 43.44 | schematic | missed, stretch |
-| headroom_swing_pga | >= 200 | mV | 204.5 | 205.7 | 201.3 | schematic | met |
-| headroom_swing_lna | >= 60 | mV | 60.76 | 60.85 | 61.01 | schematic | met |
-| headroom_lna_in_p | >= 50 | mV | 88.09 | 90.66 | 47.34 | schematic | missed, pending |
-| headroom_lna_in_n | >= 50 | mV | 64.73 | 163.4 | 10.56 | schematic | missed, pending |
-| headroom_lna_casc_n | >= 50 | mV | 87.41 | 16.38 | 160.6 | schematic | missed, pending |
-| headroom_lna_tail_p | >= 50 | mV | 186.3 | 135.7 | 248.6 | schematic | met |
-| headroom_lna_tail_n | >= 50 | mV | 63.88 | 28.8 | 49.29 | schematic | missed, pending |
-| headroom_lna_cmfb | >= 50 | mV | 198.6 | 117.1 | 281 | schematic | met |
-| headroom_lna_bias | >= 50 | mV | 48.29 | -91.88 | 167.6 | schematic | missed, pending |
-| headroom_pga_in | >= 50 | mV | 420.3 | 439.3 | 399.9 | schematic | met |
-| headroom_pga_tail | >= 50 | mV | -4.34 | -16.31 | 5.689 | schematic | missed, pending |
-| headroom_pga_sink | >= 50 | mV | 52.38 | 56.8 | 57.1 | schematic | met |
-| headroom_pga_casc_n | >= 50 | mV | 106.4 | 54.08 | 127.4 | schematic | met |
-| headroom_pga_casc_p | >= 50 | mV | 54.06 | 60.93 | 45.83 | schematic | missed, pending |
-| headroom_pga_cmfb | >= 50 | mV | 320 | 304.9 | 358.8 | schematic | met |
-| headroom_pga_bias | >= 50 | mV | 233.8 | 146.7 | 94.09 | schematic | met |
-| released_ac | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_from_hold | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_noise | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_lna | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_thd | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_cmrr | <= 10 | % | 0.002043 (20) |  |  | schematic | met |
-| released_power | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_stab | <= 10 | % | 0.001969 (2) | 0.000276 (2) | 0.01501 (2) | schematic | met |
-| released_tone | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_overload | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| released_headroom | <= 10 | % | 0.001969 | 0.000276 | 0.01501 | schematic | met |
-| spike_gain_under_lfp | 51 to 53 | dB | 48.79 (5) | 48.81 (5) | 48.42 (5) | schematic | missed, pending |
+| gmin_shift | <= 5 | % | 0.1429 | 0.09542 | 0.04822 | schematic | met |
+| summing_node_lna_p | <= 50 | mV | 4.271 | 3.626 | 17.31 | schematic | met |
+| summing_node_lna_n | <= 50 | mV | 4.236 | 3.624 | 17.35 | schematic | met |
+| summing_node_pga_p | <= 50 | mV | 15.71 | 7.586 | 31.88 | schematic | met |
+| summing_node_pga_n | <= 50 | mV | 15.72 | 7.583 | 31.88 | schematic | met |
+| startup_gain | 51 to 53 | dB | 52.09 | 52.11 | 51.99 | schematic | met |
+| lna_output_offset | <= 20 | mV |  |  |  |  | error, pending |
+| summing_node_lna_samples | <= 50 | mV |  |  |  |  | error, pending |
+| summing_node_pga_samples | <= 50 | mV |  |  |  |  | error, pending |
+| lna_f_low | 0.1 to 0.5 | Hz | 0.1666 | 0.1587 | 0.373 | schematic | met |
+| lna_thd | <= -65 | dB | -84.88 | -82.15 | -82.67 | schematic | met |
+| lfp_dynamic_range_transistors | >= 66 | dB | 50.46 | 54.04 | 41.5 | schematic | missed, stretch |
+| headroom_swing_pga | >= 200 | mV | 204.4 | 205.8 | 201.7 | schematic | met |
+| headroom_swing_lna | >= 60 | mV | 60.75 | 60.78 | 60.83 | schematic | met |
+| headroom_lna_in_p | >= 50 | mV | 121.3 | 131.6 | 68.96 | schematic | met |
+| headroom_lna_in_n | >= 50 | mV | 70.85 | 61.47 | 68.59 | schematic | met |
+| headroom_lna_casc_n | >= 50 | mV | 89.2 | 73.55 | 69.34 | schematic | met |
+| headroom_lna_tail_p | >= 50 | mV | 152 | 104 | 231.6 | schematic | met |
+| headroom_lna_tail_n | >= 50 | mV | 59.13 | 62.85 | 78.02 | schematic | met |
+| headroom_lna_cmfb | >= 50 | mV | 199 | 114 | 279.5 | schematic | met |
+| headroom_lna_bias | >= 50 | mV | 107.7 | -5.463 | 155.6 | schematic | missed, pending |
+| headroom_pga_in | >= 50 | mV | 417.3 | 436.6 | 387.8 | schematic | met |
+| headroom_pga_tail | >= 50 | mV | -4.271 | -16.21 | 6.055 | schematic | missed, pending |
+| headroom_pga_sink | >= 50 | mV | 52.38 | 56.92 | 57.15 | schematic | met |
+| headroom_pga_casc_n | >= 50 | mV | 106.2 | 58.74 | 129.2 | schematic | met |
+| headroom_pga_casc_p | >= 50 | mV | 54.06 | 60.9 | 45.74 | schematic | missed, pending |
+| headroom_pga_cmfb | >= 50 | mV | 318.6 | 272.7 | 358.7 | schematic | met |
+| headroom_pga_bias | >= 50 | mV | 230.2 | 143.4 | 98.13 | schematic | met |
+| released_ac | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_from_hold | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_noise | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_lna | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_thd | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_cmrr | <= 10 | % |  |  |  |  | error, pending |
+| released_power | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_stab | <= 10 | % | 0.002244 (2) | 0.0003462 (2) | 0.01604 (2) | schematic | met |
+| released_tone | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_overload | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| released_headroom | <= 10 | % | 0.002244 | 0.0003462 | 0.01604 | schematic | met |
+| spike_gain_under_lfp | 51 to 53 | dB | 48.98 (5) | 48.73 (5) | 48.8 (5) | schematic | missed, pending |
 
 ## Set-up
 

@@ -53,7 +53,7 @@ xesn gnn tr gnr gnr sg13_lv_pmos w=0.6u l=80u
 * chain at tt / ss_cold / ff_hot (stack-biased pairs gave 0.3 pS at ss_cold, a single element 1 nS
 * and 2.7 uVrms of noise at ff_hot). The replica stands on vgg, the output of a third follower on vcm
 * equal to xfp, and the follower xnsf keeps it saturated, since its Vgs falls below zero at ff_hot.
-* vg is no longer used in the core. A hold pull-up on vgf cost a cmrr sample its Newton operating point.
+* vg is no longer used in the core; during the hold xhgf (power-up reset, below) pulls vgf to tp.
 xfg tp vcm vgg vss sg13_hv_nmos w=80u l=0.5u ng=16           ; as xfp
 xnfg vgg nfr vss vss sg13_lv_nmos w=2u l=4u ng=2              ; as xnfp
 xnkd kd ncr vss vss sg13_lv_nmos w=1u l=4u                    ; 100 nA into the replica reference

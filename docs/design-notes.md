@@ -487,7 +487,8 @@ and 71.7 dB at 0.6u/80u (same W/L, 16 times the area). With attempt 4 sample 7 o
 back to a transient operating point, as did copies with the replica loop's current or the tail
 references changed; copies without the hold pull-up on vgf (xhgf, 0.3u/0.5u from holdb) or with a
 diode-connected replica converged, so the pull-up was removed. The pmos gates now settle through
-their elements only, which at about 40 pS on 32 pF takes about a second; the start-up row was not run.
+their elements only, which at about 40 pS on 32 pF takes about a second; the start-up row was not run. The pull-up came back later for the start-up, with the merged channel's operating points checked
+(Channel, 'The merged channel lost its ff_hot operating point').
 The nmos elements of the pmos-gate chains leak to the substrate: at ff_hot gpp sits 11 mV below its
 follower (lna, 01:37 UTC). A 0.6u/160u holding element (half the conductance) lost the Newton operating
 point of cmrr sample 15 (01:44 UTC) and was put back: the margin of the operating point to the netlist is

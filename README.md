@@ -57,7 +57,7 @@ Every row, on the schematic, from `signoff run signoff/vierec.toml` run by `.ci/
 clone of commit 7b8dc5c (the circuit of this commit) with nothing beside it, 2026-12-24 04:30 to
 04:49 UTC, printed by `make results` from that run's `spec/values.csv` and `report.json`. The LNA
 core is drawn (`make layout`) and judged in its own configuration, signoff/lna_core.toml (same
-run: DRC 0 errors, LVS match, 531.3 x 545.9 um = 0.29 mm2 with 149,919 um2 of cmim, the layout
+run: DRC 0 errors, LVS match, 531.3 x 545.1 um = 0.29 mm2 (289,606 um2 by `make layout`; the report prints 2.8961e+05) with 149,919 um2 of cmim, the layout
 fault caught; lna_stab on the extraction gives 79.2 deg at ss_cold and 74.6 deg at ff_hot and no
 Newton operating point at tt), so the channel's rows are still the schematic's (signoff/pending).
 Each cell is the least-margin figure at that corner; a number in brackets counts the sweep points

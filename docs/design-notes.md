@@ -933,7 +933,7 @@ parallel devices of one size, so the shares compare as the netlist's single devi
 stand in one ring, one above the other and one strip pitch apart, so that no end strip's via lies
 under a wired strip of the other chain; the seven shares stand in one ring with their strips in
 columns of one net each, and their gate contacts sit over fingers, never over strips. Stacked so,
-the drawing is 531.3 x 545.9 um (290,031 um2, 149,919 um2 of MIM) against 531.3 x 605.4 um
+the drawing is 531.3 x 545.9 um (290,031 um2, 149,919 um2 of MIM; 531.3 x 545.1 um, 289,606 um2, once xhgf replaced the PMOS-gate switches, `make layout` of 2026-12-24 05:05 UTC) against 531.3 x 605.4 um
 (321,642 um2) with a row for each chain and each share. Both drawings were judged by the whole
 `signoff run signoff/lna_core.toml`: the row-per-share one from 01:43 to 01:53 UTC, the stacked one
 from 02:41 to 02:50 UTC on the netlist as merged at 02:41 (DRC 0 errors, LVS match, 6,665 fF of

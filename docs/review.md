@@ -75,3 +75,4 @@ RC-3, RC-6, RC-8, RV-4) are open until its PMOS-input redesign.
 | RV-3 servo loop as a double integrator | none | not applicable: no servo on a summing node |
 | RV-4 single-ended LFP load capacitor | pending item `pga_load_switch` | open with the PGA redesign |
 | RV-5 NMOS split-gate element noise | lna bench noise split (NMOS-gate elements apart) | measured: the NMOS-gate elements give 0.88 uVrms of the LNA's 2.32 uVrms at tt (lna bench, 2026-12-24 01:36 UTC); ap_noise met at every corner |
+| documents: supply ramp, drawn core in the channel, simulator settings | README opening and Set-up; pending item `channel_extracted` | open: start-up holds only from a 10 us ramp, and with the drawn core fails at every corner; runs not kept |

@@ -10,10 +10,11 @@ to 5 kHz) or 8 dB in the LFP range (34 dB, 5 to 200 Hz), selected by a static ra
 MOS-bipolar pseudo-resistors set both stages' DC points; a replica in the bias block sets their
 current, and their gates are held at vss for a time set by the bias current after power-up (a
 cmim charged by a mirrored bias current), not by the supply. Start-up is shown from a 10 us supply
-ramp only. A 1 ms ramp fails at tt and ff_hot (channel transients outside the benches, not kept),
-because the hold ends before the supply is up and the summing nodes are left far from their
-outputs, returning only through the stacks over about a second. A beta-multiplier with a start-up
-branch feeds every block.
+ramp only. A 1 ms ramp fails at tt and ff_hot, because the hold ends before the supply is up and
+the summing nodes are left far from their outputs, returning only through the stacks over about a
+second (channel transients outside the benches, not kept, so the cause is a guess until a kept run
+shows it; design notes, Pseudo-resistor bias and hold). A beta-multiplier with a start-up branch
+feeds every block.
 
 Two departures from the specification stand on the pending list. Every MOS is sg13_lv except five
 thick-oxide sg13_hv devices in the LNA core: the input PMOS (xmpp, xmpn) and the followers that set
@@ -64,11 +65,9 @@ core is drawn (`make layout`) and judged in its own configuration, signoff/lna_c
 run: DRC 0 errors, LVS match, 531.3 x 545.1 um = 0.29 mm2 (289,606 um2 by `make layout`; the report prints 2.8961e+05) with 149,919 um2 of cmim, the layout
 fault caught; lna_stab on the extraction gives 79.2 deg at ss_cold and 74.6 deg at ff_hot and no
 Newton operating point at tt), so the channel's rows are still the schematic's (signoff/pending).
-With the drawn core in the channel, start-up from a 10 us ramp fails at tt, ss_cold and ff_hot.
-The hold and holdb wires couple only to the p-side nodes of the core, so the LNA leaves the hold
-with a differential offset, and the PGA summing nodes stay more than 50 mV from their outputs
-beyond 2 ms. That channel finds no Newton operating point at tt, nor at ff_hot in the LFP range
-(channel decks on the extracted core outside the benches, not kept).
+With the drawn core in the channel, start-up from a 10 us ramp fails at tt, ss_cold and ff_hot,
+and that channel finds no Newton operating point at tt, nor at ff_hot in the LFP range (pending
+item `channel_extracted`, with the cause).
 Each cell is the least-margin figure at that corner; a number in brackets counts the sweep points
 or samples behind it. An empty cell is a corner that the row does not run or that gave no figure.
 The status is signoff's; "pending" rows stand in `signoff/pending` with their reasons. The rows
@@ -150,10 +149,10 @@ tables above that line show which row.
 Every figure needs the benches' simulator settings: node 0 at mid-supply with vss half a supply
 below it (`benches/datum.inc`), and `.option gmin=1e-15 method=gear itl1=2000 pivtol=1e-20`. With
 vss on node 0 and ngspice's defaults the channel finds no Newton operating point at tt, with the
-drawn core or the schematic one; ngspice then falls back to a transient operating point with the
-hold still asserted, so no AC, noise or THD figure above can be reproduced. The start-up
-transient also needs `.option reltol=1e-4 abstol=1e-15 chgtol=1e-17` and a 5 us step limit
-(`benches/startup.sp`).
+drawn core or the schematic one (operating-point runs outside the benches, not kept); ngspice then
+falls back to a transient operating point with the hold still asserted, so no AC, noise or THD
+figure above can be reproduced. The start-up transient also needs
+`.option reltol=1e-4 abstol=1e-15 chgtol=1e-17` and a 5 us step limit (`benches/startup.sp`).
 
     make main     # the channel's main benches (ac, noise, tone, power) at tt, then their tables
     make test     # the tests of the product code, then the whole sign-off of every configuration

@@ -30,6 +30,16 @@ would need gigaohms of rppd (millions of squares). The hold is released when a c
 a sub-nanoampere copy of the bias current crosses the threshold of a long-channel inverter
 chain.
 
+**Hold ends before a slow supply is up.** The delay is set by the bias current, not by the
+supply. Channel transients with vdd and vdd_lna ramped together in 1 ms (AP range, 1 kHz 50 uVpp
+differential tone through 100 kOhm per input, 2 pF per output; 2026-12-24, not kept): at ff_hot the
+hold peaks at 0.39 V at 0.30 ms and ends there, the LNA summing nodes are 0.50 V from their outputs
+at 20 ms and the AP gain over 15 to 20 ms is 28.9 dB; at tt the hold peaks at 0.84 V at 0.70 ms, and
+at 6 ms the LNA summing node is 0.39 V off with 49.2 dB of gain. The summing nodes return only
+through the stacks, over about a second. Those runs are not kept, so the cause stands as a guess
+until a kept run shows it. Not fixed: the startup bench ramps the supply in 10 us, where the hold
+outlasts the ramp, and start-up is claimed from that ramp only.
+
 **Replica current floored at ff_hot.** A 54 pA copy made by 0.15 um devices of unequal width came
 out at 0.94 nA at ff_hot. Rebuilt from equal 0.2 um fingers with the last pair 0.2u/40u, the LNA's
 replica still read 381 pA at ff_hot against 96 pA at tt, and lna_f_low was 0.75 Hz (lna bench,
@@ -949,6 +959,18 @@ found no label for the port vg, which no device of the netlist uses any more; it
 labelled Metal4 stub. LVS then found 8 cap_cmim groups against the netlist's 9, since the replica
 loop's capacitor was not yet drawn, and after it was drawn DRC reported two M4.d errors on its tap
 vias' Metal4 pads (under 0.144 um2), which are now 0.5 um squares.
+
+**Hold wires beside the p-side nodes only.** With the extracted core in the channel (startup
+conditions, 10 us ramp; channel decks of 2026-12-24, not kept) the LNA leaves the hold with a
+differential output offset of 42.6 mV at tt (0.1 mV with the schematic core in the same deck), 34
+mV at ss_cold and 50 mV at ff_hot; the PGA summing nodes are then 170 mV from their outputs at 2 ms
+at tt, 94 mV at 20 ms at ss_cold and 198 mV at 2 ms at ff_hot, while the gain holds (51.94 dB at
+tt). The extraction puts hold and holdb beside the p-side nodes only: hold to outp 38.6 fF, holdb
+to gnp 37.2 fF, holdb to fop 17.3 fF, hold and holdb to odp 16.6 and 16.8 fF, against 0.1 to 2.4 fF
+to their n-side partners. Taking those wire capacitors out of the extracted netlist brought the
+release offset from 42.7 to 5.9 mV at tt, and taking every wire capacitor out brought it to 0.1 mV.
+Those runs are not kept, so the cause stands as a guess until a kept run shows it. Not fixed: the
+channel's benches keep the schematic core (pending item `channel_extracted`).
 
 ## Signoff
 
